@@ -1,0 +1,57 @@
+# Subdra build, benches and tests
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/subdra.toml
+CORNER ?= tt
+JOBS ?= 6
+
+.PHONY: all netlists decks sim test signoff vmin-wide-stack write-after-write clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem refuses to start without a user folder, and runs started together
+# need the undo buffer in memory
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# whole-macro decks, from their cycle lists
+decks:
+	python3 benches/gen_benches.py
+
+# one bench at one corner: make sim BENCH=read CORNER=ss_cold
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG) -j $(JOBS)
+
+# The read stack four times wider must bisect at least 100 mV lower, which shows that
+# the discharge and not the periphery sets VMIN. Runs on a copy of the tree.
+WIDE := build/wide_stack
+vmin-wide-stack:
+	rm -rf $(WIDE) && mkdir -p $(WIDE)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(WIDE)
+	python3 benches/widen_stack.py $(WIDE)/xschem/bitcell.sch 4
+	$(MAKE) -C $(WIDE) netlists
+	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
+
+write-after-write: netlists
+	for corner in ff_hot ss_cold; do \
+	  signoff sim $(CONFIG) write_after_write --corner $$corner --at vdd=1.35 || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+"""Writes the whole-macro decks (array, energy, leakage, write-after-write) from cycle lists."""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+PERIOD = 20.0
+FIRST_EDGE = 20.0
+EDGE = 0.2
+SOURCE_OHMS = 100
+BITS = 16
+WORDS = 16
+CHECKER = 0x5555
+
+# bitcell gate sizes on the wordlines, for the lumped loads of the other columns
+READ_STACK_W = 0.42
+READ_STACK_L = 1.0
+PASS_GATE_W = 0.42
+PASS_GATE_L = 0.15
+
+
+@dataclass
+class Cycle:
+    ce: int = 0
+    we: int = 0
+    address: int = 0
+    data: int = 0
+    high: float = 10.0
+
+
+def read(address, high=10.0):
+    return Cycle(1, 0, address, 0, high)
+
+
+def write(address, data, high=10.0):
+    return Cycle(1, 1, address, data, high)
+
+
+def idle(high=10.0):
+    return Cycle(0, 0, 0, 0, high)
+
+
+def checker_word(row, inverse=False):
+    word = CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
+    return word ^ 0xFFFF if inverse else word
+
+
+def edge_time(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+# stimulus
+
+def pin_levels(cycles, pin):
+    levels = []
+    for cycle in cycles:
+        if pin == "CE":
+            levels.append(cycle.ce)
+        elif pin == "WE":
+            levels.append(cycle.we)
+        elif pin.startswith("A"):
+            levels.append((cycle.address >> int(pin[1:])) & 1)
+        else:
+            levels.append((cycle.data >> int(pin[1:])) & 1)
+    return levels
+
+
+def pwl_points(levels, launch, garbage):
+    """Times (ns) and levels (0/1) of one input pin.
+
+    Cycle k's value is launched at launch ns after the falling edge of cycle k-1. With
+    garbage set, the pin carries the complement from 1 ns after each rising edge until
+    4 ns before the next one, so only the specified setup and hold window is valid.
+    """
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        edge = edge_time(index)
+        if garbage:
+            wrong_from = edge_time(index - 1) + 1.0
+            points.append((wrong_from, 1 - levels[index]))
+            points.append((edge - 4.0, levels[index]))
+        else:
+            points.append((edge - PERIOD / 2 + launch, levels[index]))
+    return points
+
+
+def pwl_text(points, level_name):
+    words = []
+    last = None
+    for time, level in points:
+        value = f"'{level}*{level_name}'"
+        if last is None:
+            words.append(f"0 {value}")
+        elif level != last:
+            words.append(f"{time:g}n '{last}*{level_name}' {time + EDGE:g}n {value}")
+        last = level
+    return "pwl(" + " ".join(words) + ")"
+
+
+def clock_points(cycles):
+    words = ["0 0"]
+    for index, cycle in enumerate(cycles):
+        edge = edge_time(index)
+        words.append(f"{edge:g}n 0 {edge + EDGE:g}n {{vdd}}")
+        words.append(f"{edge + cycle.high:g}n {{vdd}} {edge + cycle.high + EDGE:g}n 0")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def wrap(text, width=100):
+    lines, current = [], ""
+    for word in text.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+"
+        current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def stimulus(cycles, launch=0.0, garbage=False, boost_off=0, bits=BITS):
+    pins = ["CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(bits)]
+    lines = [
+        "* rails through their source resistance",
+        "Vvcc vcc_src 0 pwl(0 0 2n {vdd})",
+        "Rvcc vcc_src vcc 1",
+        "Vvboost vboost_src 0 pwl(0 0 2n {min(vdd+boost, 1.95)})",
+        "Rvboost vboost_src vboost 1",
+        "",
+        "* inputs through the source impedance",
+        wrap(f"Vclk clk_src 0 {clock_points(cycles)}"),
+        f"Rclk clk_src clk {SOURCE_OHMS}",
+        f"Vboost_off boost_off_src 0 pwl(0 0 2n {{{boost_off}*vdd}})",
+        f"Rboost_off boost_off_src boost_off {SOURCE_OHMS}",
+    ]
+    for pin in pins:
+        points = pwl_points(pin_levels(cycles, pin), launch, garbage)
+        name = pin.lower()
+        lines.append(wrap(f"V{name} {name}_src 0 {pwl_text(points, 'vdd')}"))
+        lines.append(f"R{name} {name}_src {name} {SOURCE_OHMS}")
+    return lines
+
+
+def macro_lines():
+    data = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines = [
+        "* the macro, each output loaded by a kit inverter and its wire",
+        wrap(f"xdut clk ce we boost_off a0 a1 a2 a3 {data} {outputs} vcc vboost 0 subdra"),
+    ]
+    for bit in range(BITS):
+        lines.append(f"xqload{bit} q{bit} q{bit}_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1")
+        lines.append(f"Cqwire{bit} q{bit} 0 10f")
+    return lines
+
+
+# measurements
+
+def guarded(end, figures):
+    """Echo lines that print the figures only when the run reached the window's end.
+
+    ngspice measures a window beyond the last time point as zero, which would pass for a
+    quiet circuit, so such a figure is printed as a word that no reader takes for a number.
+    """
+    lines = [f"if time[length(time) - 1] ge {end:g}e-9"]
+    lines += [f'  echo "{figure} = $&{figure}"' for figure in figures]
+    lines += ["else"]
+    lines += [f'  echo "{figure} = window_beyond_run"' for figure in figures]
+    lines += ["end"]
+    return lines
+
+
+def energy_lines(name, start, end):
+    """Energy drawn from both rails between start and end (ns), printed in pJ.
+
+    The source currents are negative while a rail delivers charge, so the drawn charge is
+    minus their integral, and each charge is weighted by its own rail's source voltage.
+    """
+    if not end > start:
+        raise ValueError(f"energy window {name} ends at {end} ns, not after its start at {start} ns")
+    return [
+        f"meas tran {name}_qvcc integ i(vvcc) from={start:g}n to={end:g}n",
+        f"meas tran {name}_qvboost integ i(vvboost) from={start:g}n to={end:g}n",
+        f"meas tran {name}_vvcc avg v(vcc_src) from={start:g}n to={end:g}n",
+        f"meas tran {name}_vvboost avg v(vboost_src) from={start:g}n to={end:g}n",
+        f"let {name}_pj = -1e12 * ({name}_qvcc * {name}_vvcc + {name}_qvboost * {name}_vvboost)",
+    ] + guarded(end, [f"{name}_pj"])
+
+
+def current_lines(name, start, end):
+    """Mean current drawn from each rail and from both, between start and end (ns), in uA."""
+    if not end > start:
+        raise ValueError(f"current window {name} ends at {end} ns, not after its start at {start} ns")
+    return [
+        f"meas tran {name}_ivcc avg i(vvcc) from={start:g}n to={end:g}n",
+        f"meas tran {name}_ivboost avg i(vvboost) from={start:g}n to={end:g}n",
+        f"let {name}_vcc_ua = -1e6 * {name}_ivcc",
+        f"let {name}_vboost_ua = -1e6 * {name}_ivboost",
+        f"let {name}_ua = {name}_vcc_ua + {name}_vboost_ua",
+    ] + guarded(end, [f"{name}_vcc_ua", f"{name}_vboost_ua", f"{name}_ua"])
+
+
+def check_lines(cycles, sample_after=19.0):
+    """Counts the output bits that match the word last written at each read address."""
+    memory = {}
+    lines = [
+        "meas tran vcc_level find v(vcc) at=10n",
+        "let half = vcc_level / 2",
+        "let correct_bits = 0",
+    ]
+    for index, cycle in enumerate(cycles):
+        if not cycle.ce:
+            continue
+        if cycle.we:
+            memory[cycle.address] = cycle.data
+            continue
+        if cycle.address not in memory:
+            raise ValueError(f"cycle {index} reads address {cycle.address} before any write")
+        at = edge_time(index) + sample_after
+        for bit in range(BITS):
+            expected = (memory[cycle.address] >> bit) & 1
+            sample = f"s{index}_{bit}"
+            compare = "gt" if expected else "lt"
+            lines.append(f"meas tran {sample} find v(q{bit}) at={at:g}n")
+            lines.append(f"let correct_bits = correct_bits + ({sample} {compare} half)")
+    lines.append('echo "correct_bits = $&correct_bits"')
+    return lines
+
+
+def wordline_count_lines():
+    names = [f"xdut.rwl{row}" for row in range(WORDS)] + [f"xdut.wwl{row}" for row in range(WORDS)]
+    terms = " + ".join(f"(v({name}) gt wl_half)" for name in names)
+    return [
+        "let wl_half = vcc_level / 2",
+        wrap(f"let wl_count = {terms}"),
+        "let wordlines_high_max = vecmax(wl_count)",
+        'echo "wordlines_high_max = $&wordlines_high_max"',
+    ]
+
+
+RAIL_SAVES = ("vcc_src", "vboost_src", "vvcc#branch", "vvboost#branch")
+
+
+def saves(extra=(), outputs=BITS):
+    nodes = ["clk", "vcc"] + [f"q{bit}" for bit in range(outputs)] + list(extra)
+    return [wrap("save " + " ".join(nodes))]
+
+
+# decks
+
+def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_saves=(), stop=None,
+         circuit=None, bits=BITS, outputs=BITS, initial=()):
+    stop = stop if stop is not None else edge_time(len(cycles))
+    circuit = circuit if circuit is not None else [".include $ROOT/spice/subdra.spice", ""] + macro_lines()
+    lines = [
+        f"* {title}",
+        "* Generated by benches/gen_benches.py; edit the generator, not this file.",
+        "",
+    ]
+    lines += stimulus(cycles, launch, garbage, boost_off, bits)
+    lines += [""] + circuit + [""] + list(initial) + ["", f".tran 0.1n {stop:g}n", "", ".control", "set num_threads=1"]
+    lines += saves(extra_saves, outputs)
+    lines += ["run", ""] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def array_cycles():
+    cycles = [idle(), idle()]
+    for inverse, high in ((False, 6.0), (True, 10.0)):
+        cycles += [write(row, checker_word(row, inverse), high) for row in range(WORDS)]
+        cycles += [read(row, high) for row in range(WORDS)]
+    return cycles
+
+
+def array_deck():
+    cycles = array_cycles()
+    wordlines = [f"xdut.rwl{row}" for row in range(WORDS)] + [f"xdut.wwl{row}" for row in range(WORDS)]
+    control = check_lines(cycles) + wordline_count_lines()
+    return deck("Subdra array bench: checkerboard and its inverse written and read on the whole macro",
+                cycles, control, garbage=True, extra_saves=wordlines)
+
+
+def energy_cycles():
+    return [idle(), idle(),
+            write(0, 0xFFFF), write(1, 0x0000),
+            read(0), read(1), read(0), read(1),
+            write(2, 0xFFFF), read(0), read(1)]
+
+
+def energy_deck():
+    cycles = energy_cycles()
+    control = ["meas tran vcc_level find v(vcc) at=10n"]
+    control += energy_lines("discharge_read", edge_time(6), edge_time(7))
+    control += energy_lines("hold_read", edge_time(7), edge_time(8))
+    control += energy_lines("read_after_write", edge_time(8) + 10.0, edge_time(10))
+    control += [
+        "let read_pj = discharge_read_pj",
+        "if hold_read_pj gt read_pj",
+        "  let read_pj = hold_read_pj",
+        "end",
+        "if read_after_write_pj gt read_pj",
+        "  let read_pj = read_after_write_pj",
+        "end",
+        'echo "read_pj = $&read_pj"',
+    ]
+    return deck("Subdra energy bench: reads of all-discharge and all-hold words on the whole macro",
+                cycles, control, extra_saves=RAIL_SAVES)
+
+
+def leakage_deck():
+    cycles = [idle(), idle()]
+    stop = edge_time(len(cycles)) + 60.0
+    control = current_lines("retention", stop - 20.0, stop)
+    return deck("Subdra leakage bench: retention with CE low, BOOST_OFF high and the clock stopped",
+                cycles, control, boost_off=1, extra_saves=RAIL_SAVES, stop=stop)
+
+
+def write_after_write_deck():
+    cycles = [idle(), idle(),
+              write(4, 0x5555), write(5, 0xAAAA), write(6, 0x0F0F),
+              read(4), read(5), read(6)]
+    control = check_lines(cycles) + wordline_count_lines()
+    wordlines = [f"xdut.rwl{row}" for row in range(WORDS)] + [f"xdut.wwl{row}" for row in range(WORDS)]
+    return deck("Subdra write-after-write bench: address and data move right after the falling edge",
+                cycles, control, launch=0.0, extra_saves=wordlines)
+
+
+MISSING_S = 1.0
+
+
+def crossing_lines(name, condition):
+    """A crossing-time measure preset to 1 s, so a crossing that never comes reads as 1 s late."""
+    return [f"let {name} = {MISSING_S:g}", f"meas tran {name} when {condition}"]
+
+
+def latest_lines(name, candidates):
+    """Sets name to the largest of the candidate figures; a candidate that is missing voids it."""
+    lines = [f"let {name} = {candidates[0]}"]
+    for candidate in candidates[1:]:
+        lines += [f"if {candidate} gt {name}", f"  let {name} = {candidate}", "end"]
+    return lines
+
+
+def column_circuit():
+    """One column with the whole row path and control; the other 15 columns as real loads."""
+    rwl = " ".join(f"rwl{row}" for row in range(WORDS))
+    wwl = " ".join(f"wwl{row}" for row in range(WORDS))
+    lines = [
+        ".include $ROOT/spice/control.spice",
+        ".include $ROOT/spice/rowdec.spice",
+        ".include $ROOT/spice/column.spice",
+        "",
+        "* periphery and row path",
+        "xcontrol clk ce we boost_off a0 a1 a2 a3 la0 la1 la2 la3 ren wen pre_n lopen vcs_boost vwl_boost vcc 0 control",
+        wrap(f"xrowdec la0 la1 la2 la3 ren wen {rwl} {wwl} vcc vwl 0 rowdec"),
+        "xrailshift vwl_boost gccw gbstw vcc vboost 0 split_shifter",
+        "xrail gccw gbstw vwl vcc vboost 0 rail_switch",
+        "",
+        "* the column under test",
+        "xdlatch d0 lopen ld vcc 0 input_latch",
+        "xshift vcs_boost gcc gbst vcc vboost 0 split_shifter",
+        wrap(f"xcolumn {rwl} {wwl} pre_n ld wen gcc gbst so vcc vboost 0 column"),
+        "xout so ren q0 vcc 0 output_latch",
+        "xqload q0 q0_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1",
+        "Cqwire q0 0 10f",
+        "",
+        "* the other 15 columns' loads on the control lines",
+    ]
+    for column in range(1, BITS):
+        lines.append(f"xload_driver{column} ld wen wbl_load{column} wblb_load{column} vcc 0 write_driver")
+        lines.append(f"Cload_wbl{column} wbl_load{column} 0 5f")
+        lines.append(f"Cload_wblb{column} wblb_load{column} 0 5f")
+        lines.append(f"xload_shift{column} vcs_boost gcc_load{column} gbst_load{column} vcc vboost 0 split_shifter")
+    # One wide finger each: the kit's models take narrow fingers with nf above 1 into a
+    # bin with negative mobility.
+    lines += ["", "* the other 15 columns' cells on each wordline, as their gates"]
+    for row in range(WORDS):
+        lines.append(f"XMload_rwl{row} 0 rwl{row} 0 0 sky130_fd_pr__nfet_01v8 L={READ_STACK_L} W={15 * READ_STACK_W:g} nf=1"
+                     f" ad=0 as=0 pd=0 ps=0")
+        lines.append(f"XMload_wwl{row} 0 wwl{row} 0 0 sky130_fd_pr__nfet_01v8 L={PASS_GATE_L} W={30 * PASS_GATE_W:g} nf=1"
+                     f" ad=0 as=0 pd=0 ps=0")
+    return lines
+
+
+def write_cycles():
+    cycles = [idle(), idle()]
+    cycles += [write(row, 1, 6.0) for row in range(WORDS)]
+    cycles += [write(row, 0, 10.0) for row in range(WORDS)]
+    return cycles
+
+
+def write_deck():
+    cycles = write_cycles()
+    control = ["meas tran vcc_level find v(vcc) at=10n",
+               "let half = vcc_level / 2",
+               "let high_mark = 0.9 * vcc_level",
+               "let low_mark = 0.1 * vcc_level"]
+    names = {6.0: [], 10.0: []}
+    for index, cycle in enumerate(cycles):
+        if not (cycle.ce and cycle.we):
+            continue
+        row, edge = cycle.address, edge_time(index)
+        rising, falling = ("q", "qb") if cycle.data else ("qb", "q")
+        name = f"settle{index}"
+        control += [f"meas tran edge{index} when v(clk)=half rise=1 from={edge - 1:g}n"]
+        control += crossing_lines(f"up{index}", f"v(xcolumn.xcell{row}.{rising})=high_mark rise=1 from={edge:g}n")
+        control += crossing_lines(f"down{index}", f"v(xcolumn.xcell{row}.{falling})=low_mark fall=1 from={edge:g}n")
+        control += latest_lines(f"{name}_s", [f"up{index}", f"down{index}"])
+        control += [f"let {name} = ({name}_s - edge{index}) * 1e9"]
+        names[cycle.high].append(name)
+    control += latest_lines("settle_6ns_high_ns", names[6.0])
+    control += latest_lines("settle_10ns_high_ns", names[10.0])
+    control += latest_lines("settle_ns", ["settle_6ns_high_ns", "settle_10ns_high_ns"])
+    control += [f'echo "{figure} = $&{figure}"' for figure in ("settle_6ns_high_ns", "settle_10ns_high_ns", "settle_ns")]
+    nodes = [f"xcolumn.xcell{row}.{node}" for row in range(WORDS) for node in ("q", "qb")]
+    initial = [".ic " + " ".join(f"v(xcolumn.xcell{row}.q)=0" for row in range(WORDS))]
+    return deck("Subdra write bench: one column writes 1 and then 0 into all 16 cells",
+                cycles, control, garbage=True, extra_saves=nodes, circuit=column_circuit(),
+                bits=1, outputs=1, initial=[wrap(initial[0])])
+
+
+DECKS = {
+    "array.sp": array_deck,
+    "energy.sp": energy_deck,
+    "leakage.sp": leakage_deck,
+    "write_after_write.sp": write_after_write_deck,
+    "write.sp": write_deck,
+}
+
+
+def main(argv):
+    target = Path(argv[1]) if len(argv) > 1 else BENCHES
+    for name, make in DECKS.items():
+        (target / name).write_text(make())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,140 @@
+* Critical read path: one column with its row path, control, sense and output latch
+* Needs .param vread, boost_off and boost. Row 0 holds 1 and row 1 holds 0. The bench reads
+* row 1 (the complement) on the edge at 10 ns and row 0 on the edge at 30 ns.
+
+.param vbr={min(vread+boost, 1.95)}
+.param tr=0.2n
+
+* rails through their source resistance, already up at the operating point so that the
+* stored word holds
+Vvcc vcc_src 0 {vread}
+Rvcc vcc_src vcc 1
+Vvboost vboost_src 0 {vbr}
+Rvboost vboost_src vboost 1
+
+* clock, 10 ns high; inputs move on the falling edge
+Vclk clk_src 0 pwl(0 0 10n 0 '10n+tr' {vread} 20n {vread} '20n+tr' 0 30n 0 '30n+tr' {vread} 40n {vread} '40n+tr' 0)
+Rclk clk_src clk 100
+Vce ce_src 0 {vread}
+Rce ce_src ce 100
+Va0 a0_src 0 pwl(0 {vread} 20.5n {vread} '20.5n+tr' 0)
+Ra0 a0_src a0 100
+Vboff boff_src 0 {boost_off*vread}
+Rboff boff_src boost_off 100
+Rwe we 0 100
+Ra1 a1 0 100
+Ra2 a2 0 100
+Ra3 a3 0 100
+Rd d 0 100
+
+* periphery
+xcontrol clk ce we boost_off a0 a1 a2 a3 la0 la1 la2 la3 ren wen pre_n lopen vcs_boost vwl_boost vcc 0 control
+xrailshift vwl_boost gccw gbstw vcc vboost 0 split_shifter
+xrail gccw gbstw vwl vcc vboost 0 rail_switch
+xdlatch d lopen ld vcc 0 input_latch
+xcolshift vcs_boost gcc gbst vcc vboost 0 split_shifter
+
+* row path: the predecoders and rows 0 and 1 as in the row decoder
+xpre0 la0 la1 p00 p01 p02 p03 vcc 0 predecoder
+xpre1 la2 la3 p10 p11 p12 p13 vcc 0 predecoder
+xrnand0 p00 p10 ren rsel0_n vcc 0 row_nand
+xrnand1 p01 p10 ren rsel1_n vcc 0 row_nand
+xwnand0 p00 p10 wen wsel0_n vcc 0 row_nand
+xwnand1 p01 p10 wen wsel1_n vcc 0 row_nand
+xrdrv0 rsel0_n rwl0 vcc vwl 0 wordline_driver
+xrdrv1 rsel1_n rwl1 vcc vwl 0 wordline_driver
+xwdrv0 wsel0_n wwl0 vcc vwl 0 wordline_driver
+xwdrv1 wsel1_n wwl1 vcc vwl 0 wordline_driver
+
+* rows 2 to 15 stay unselected: one driver with its input high holds each set
+xrdrvrest vcc rwl_rest vcc vwl 0 wordline_driver
+xwdrvrest vcc wwl_rest vcc vwl 0 wordline_driver
+
+* wordline wire, 80 um of met1 at 0.17 fF/um as in the row decoder
+Crwl0 rwl0 0 13.6f
+Crwl1 rwl1 0 13.6f
+Cwwl0 wwl0 0 13.6f
+Cwwl1 wwl1 0 13.6f
+
+* the column under test
+xcolumn rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
++ rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
++ wwl0 wwl1 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
++ wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
++ pre_n ld wen gcc gbst so vcc vboost 0 column
+xout so ren q vcc 0 output_latch
+xqload q q_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1
+Cqwire q 0 10f
+
+* The other 15 columns and 14 rows load the shared lines as their gates. Each lumped
+* device is the sum of the gates it stands for, with its channel on its own rail.
+* rows 0 and 1: 15 read-access gates (0.42/1) and 30 pass gates (0.42/0.15) each
+XMload_rwl0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_rwl1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_wwl0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_wwl1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+* REN: 14 row NAND inputs (N 2.0 lvt, P 0.84) and 15 output latch enables (N 1.42, P 0.84)
+XMload_ren_n 0 ren 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=49.3 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_ren_p vcc ren vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=24.4 nf=1 ad=0 as=0 pd=0 ps=0
+* WEN: 14 row NAND inputs and 15 write drivers' pass gates (2 x 2.0 each)
+XMload_wen_n 0 wen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=88 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_wen_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.8 nf=1 ad=0 as=0 pd=0 ps=0
+* PRE_N: 15 precharge PMOS (1.0)
+XMload_pre vcc pre_n vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 ad=0 as=0 pd=0 ps=0
+* VCS_BOOST: 15 split shifter inputs (N 0.42, P 0.84)
+XMload_vcs_n 0 vcs_boost 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_vcs_p vcc vcs_boost vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+* LOPEN: 15 data latch enables (N 0.84, P 0.84)
+XMload_lopen_n 0 lopen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_lopen_p vcc lopen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+
+* stored word: row 0 holds 1 and row 1 holds 0
+.ic v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0
+
+.tran 0.1n 50n
+
+.control
+set num_threads=1
+save clk rwl0 so q vcc vwl
+run
+
+* levels just before the measured read
+meas tran vcc_read find v(vcc) at=28n
+meas tran vwl_read find v(vwl) at=28n
+let vcc_half = vcc_read / 2
+let vwl_half = vwl_read / 2
+
+meas tran t_clock find time when v(clk)=vcc_half rise=1 from=29n
+meas tran q_complement find v(q) at=16n
+meas tran q_final find v(q) at=49n
+let t_clock_ns = t_clock * 1e9
+let q_complement_ok = q_complement lt vcc_half
+let q_final_ok = q_final gt vcc_half
+echo "t_clock_ns = $&t_clock_ns"
+echo "q_complement_ok = $&q_complement_ok"
+echo "q_final_ok = $&q_final_ok"
+
+* stage times, each may find nothing
+meas tran t_wordline find time when v(rwl0)=vwl_half rise=1 from=29n
+let t_wordline_ns = t_wordline * 1e9
+echo "t_wordline_ns = $&t_wordline_ns"
+meas tran t_sense find time when v(so)=vcc_half rise=1 from=29n
+let t_sense_ns = t_sense * 1e9
+echo "t_sense_ns = $&t_sense_ns"
+meas tran t_output find time when v(q)=vcc_half rise=1 from=29n
+let t_output_ns = t_output * 1e9
+echo "t_output_ns = $&t_output_ns"
+meas tran vwl_low min v(vwl) from=29n to=36n
+meas tran rwl_at_trip find v(rwl0) when v(so)=vcc_half rise=1 from=29n
+let delay_ns = t_output_ns - t_clock_ns
+let periphery_ns = t_wordline_ns - t_clock_ns + t_output_ns - t_sense_ns
+let discharge_ns = t_sense_ns - t_wordline_ns
+let vwl_min_v = vwl_low
+let rwl_at_trip_v = rwl_at_trip
+echo "delay_ns = $&delay_ns"
+echo "periphery_ns = $&periphery_ns"
+echo "discharge_ns = $&discharge_ns"
+echo "vwl_min_v = $&vwl_min_v"
+echo "rwl_at_trip_v = $&rwl_at_trip_v"
+echo "deck_done = 1"
+.endc

@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each note below records a design failure met while building Subdra, its cause and
+the fix. Figures are from the schematic (with junction areas and estimated wire
+loads) unless a note says otherwise, and name the bench and corner that made them.
+
+Read stack too fast for the boost to matter
+-------------------------------------------
+
+With both read-stack devices at L = 0.5 um the bitline discharge took about 1.0 ns
+at ss, -40 C, boosted (``column_read``), so the periphery would have set the
+access and the boost would have bought little VMIN. The access device (gate RWL)
+went to L = 1 um, which keeps the read wordline near 70 fF, and the driver device
+(gate Q) was lengthened in three steps. Each step was measured with ``vmin`` at
+ss_cold without mismatch, and with ``read`` at ss_cold and 1.35 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read driver L (um)
+     - VMIN with boost (V)
+     - VMIN, boost off (V)
+     - Gain (mV)
+     - Periphery share at boosted VMIN
+     - Read delay at 1.35 V (ns)
+   * - 3
+     - 1.17
+     - 1.24
+     - 70
+     - 31 %
+     - 3.50
+   * - 4.5
+     - 1.22
+     - 1.32
+     - 100
+     - 26 %
+     - 4.31
+   * - 6
+     - 1.28
+     - 1.39
+     - 110
+     - 22 %
+     - 4.99
+
+L = 4.5 um was kept. It meets the 100 mV design target and leaves 1.7 ns of the
+6 ns read limit at ss_cold for mismatch and the extracted column, where L = 6 um
+would leave 1 ns. The trend is the one the plan predicts: the longer the stack
+takes, the smaller the periphery's share and the closer the gain gets to the
+150 mV of boost.
+
+The keeper cannot set the unboosted VMIN at ss, -40 C
+-----------------------------------------------------
+
+The plan counts the keeper, which stays on VCC, as a second lever: at low VCC the
+unboosted stack should lose to it. At ss and -40 C the PMOS threshold is close to
+1 V. Measured with RBL held at 0.7 VCC, an L = 1 um keeper gives 1.8 uA at 1.35 V
+and 18 nA at 1.0 V, while the boosted stack only goes from 17 uA to 6 uA. The
+keeper therefore weakens much faster than the stack as VCC falls, and contention
+can never decide the unboosted read there. We made the keeper weak (0.42/4), just
+strong enough to hold a precharged RBL against 15 leaking cells at ff, 125 C and
+1.8 V (RBL stays at 1792 mV through a 10 ns high phase), and left the VMIN gain to
+the discharge time.
+
+Sense inverter floor near 1.0 V
+-------------------------------
+
+At ss, -40 C and VCC 1.0 V, RBL falls to 69 mV in a boosted read, but SO reaches
+only 0.33 V in 8 ns because the sense PMOS is below threshold. Every VCC-powered
+PMOS in the periphery shares this floor, so neither VMIN can fall much below
+1.0 V at that corner. With the stack above, both VMINs sit well above it (1.22 V
+and 1.32 V), so the floor does not limit the gain. It is not fixed.
+
+Split shifter slow at VCC 0.8 V, ss, -40 C
+------------------------------------------
+
+Into 20 fF, the split shifter turns the boost switch on in 20 ns and the VCC
+switch back on in more than 60 ns at VCC 0.8 V, ss, -40 C, because its PMOS
+devices are below threshold on a 0.95 V rail. At tt and 0.8 V it works in 6.6 ns,
+and at 1.35 V in under 1 ns at every corner. The VMIN search never goes below the
+1.0 V floor above, so this does not touch a specified figure. It is not fixed.
+
+Column read bench wrote 16 rows at once
+---------------------------------------
+
+An early ``column_read`` deck wrote all 16 rows in one cycle to set them up. At ff
+and 125 C this dragged WBL to 0.1 V and left WBLB at 0.9 V, so row 0 kept its old
+value and the read found no edge. The write driver is sized for one row at a time,
+so the bench now presets the other rows with ``.ic`` and writes row 0 only.
+
+Stored word lost at the operating point
+---------------------------------------
+
+The first ``read`` deck ramped the rails from 0 V and preset the two cells with
+``.ic``. With every rail at 0 V the operating point holds no data, the cells came
+up symmetric, and row 0 read as empty at tt. The rails now start at their DC
+levels, so the preset word holds from the operating point on.
+
+Energy window beyond the end of a run
+-------------------------------------
+
+ngspice integrates a window that lies beyond the last time point as zero, so a
+mistyped window would have read as zero energy and passed. The energy and current
+measures of the whole-macro decks now print a word in place of the figure when
+the run ended before the window did, which fails the row
+(``tests/test_bench_measures.py``).

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases by hand. A second reading of the plan
+added two more cases (R1 and R2). Every finding below changed the plan, and each
+names the bench or test that covers it. "Open" means the covering run does not
+exist yet or has not passed, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - fatal
+     - At ss and -40 C a 13-gate periphery was slower than the bitline
+       discharge, so a 150 mV boost, which speeds only the discharge, gained
+       25 to 60 mV of VMIN.
+     - The read stack is made weak (minimum width, long channel) so that its
+       discharge sets the access. The periphery is custom logic of at most
+       seven stages and takes at most 40 % of the access at the boosted VMIN.
+       The keeper stays on VCC as a second lever.
+     - ``vmin`` prints both VMINs, the stage that missed at each and the
+       periphery share at the boosted VMIN; ``read`` prints periphery and
+       discharge apart; ``make vmin-wide-stack`` reruns the search with a
+       read stack four times wider. Open until ``vmin_gain`` is met.
+   * - 2
+     - fatal
+     - Writing 0x5555 to row 4 and then 0xAAAA to row 5: latches opening on
+       the falling edge let the new data reach row 4 while WWL 4 was still up.
+     - The falling edge is ordered. Phase enables fall and the output latch
+       closes straight from CLK, while precharge re-arm and latch opening wait
+       for a delayed clock.
+     - ``array`` writes alternating words into consecutive rows and prints the
+       largest number of wordlines high at once (row
+       ``one_wordline_at_a_time``); ``make write-after-write`` moves address
+       and data right after the falling edge at ff_hot and ss_cold.
+   * - 3
+     - fatal
+     - NAND2 predecoders gave active-low lines, so a NAND3 row gate selected
+       nine rows for address 0 and not row 0.
+     - Predecoders have active-high outputs (NAND2 and inverter), off the read
+       path.
+     - ``array`` checkerboard and its count of wordlines high at once.
+   * - 4
+     - serious
+     - VWL fed by column switches with no decoupling: one RWL rise of about
+       70 fF stalls near 0.9 V and the boost arrives after the discharge.
+     - A rail switch with its own PMOS pair and kit MOS decoupling on VWL,
+       sized for less than 50 mV of droop. Benches feed VBOOST through a real
+       source resistance.
+     - ``read`` prints the lowest VWL and the RWL level at the sense trip;
+       ``row_path`` prints the droop at ss_cold and ff_hot.
+   * - 5
+     - serious
+     - The macro holds about 3,200 MOSFETs and eight whole-macro runs side by
+       side need more memory than the machine has.
+     - Faults aim at column benches, the segment runs 8 words in at most 80
+       cycles, the model takes its parameters from column benches, CI runs
+       signoff on six cores and benches save only measured nodes.
+     - One ``array`` run at tt under ``/usr/bin/time -v`` and one timed CI run
+       in a fresh clone, recorded in the README.
+   * - 6
+     - serious
+     - The bisection assumed a pass at 1.35 V, a read with no wordline could
+       pass on the last word held at Q, and a failed measure could reuse a
+       stale value.
+     - Search 0.6 V to 1.8 V, confirm a pass at the top and a fail at the
+       bottom or exit non-zero, read the complement before each measured
+       read, and count a measure that finds nothing as a failing step.
+     - ``tests/test_vmin.py`` (known answers, brackets that fail, missing and
+       garbled results, a wordline that never rises).
+   * - 7
+     - serious
+     - The self-test compared Q after the falling edge, so at even duty a read
+       taking 8 ns passed the boost-off screen.
+     - The production march runs with a 6 ns high phase and the macro works
+       with high phases from 6 ns to 10 ns.
+     - ``write`` writes with 6 ns and 10 ns high phases; ``array`` runs its
+       first pattern at 6 ns and its inverse at 10 ns. The model check of an
+       8 ns read is open until the model exists.
+   * - 8
+     - serious
+     - Low-threshold PMOS in the read path leak about 20 uA at 125 C, ten times
+       the retention limit.
+     - No low-threshold PMOS anywhere, low-threshold NMOS only in the read
+       path.
+     - ``leakage`` prints the current of each rail at ff_hot. The per-block
+       split is open.
+   * - R1
+     - serious
+     - No bench used the 6 ns high phase or the 4 ns setup that the ports
+       allow. A write following a read, with WE changing 4 ns before the edge,
+       could start with VCS still on VBOOST.
+     - Inputs in ``array`` and ``write`` carry wrong values except from 4 ns
+       before to 1 ns after each rising edge, and both benches use 6 ns and
+       10 ns high phases.
+     - ``array`` (rows ``checkerboard`` and ``function_typical``) and
+       ``write`` (row ``write_settle``).
+   * - R2
+     - serious
+     - The whole macro was never simulated above VCC 1.35 V, although ff_hot
+       and fs_hot are defined at 1.8 V.
+     - The array bench also runs at ff_hot and fs_hot at their own 1.8 V, with
+       VBOOST at 1.95 V.
+     - Row ``checkerboard_high_supply``.

@@ -1,0 +1,148 @@
+* Subdra row decoder, 16 rows of read and write wordlines
+
+.subckt rowdec LA0 LA1 LA2 LA3 REN WEN
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ VCC VWL VSS
+
+* predecoders
+XPL LA0 LA1 LO0 LO1 LO2 LO3 VCC VSS predecoder
+XPH LA2 LA3 HI0 HI1 HI2 HI3 VCC VSS predecoder
+
+* rows
+XRN0 LO0 HI0 REN RSEL_N0 VCC VSS row_nand
+XRD0 RSEL_N0 RWL0 VCC VWL VSS wordline_driver
+XWN0 LO0 HI0 WEN WSEL_N0 VCC VSS row_nand
+XWD0 WSEL_N0 WWL0 VCC VWL VSS wordline_driver
+
+XRN1 LO1 HI0 REN RSEL_N1 VCC VSS row_nand
+XRD1 RSEL_N1 RWL1 VCC VWL VSS wordline_driver
+XWN1 LO1 HI0 WEN WSEL_N1 VCC VSS row_nand
+XWD1 WSEL_N1 WWL1 VCC VWL VSS wordline_driver
+
+XRN2 LO2 HI0 REN RSEL_N2 VCC VSS row_nand
+XRD2 RSEL_N2 RWL2 VCC VWL VSS wordline_driver
+XWN2 LO2 HI0 WEN WSEL_N2 VCC VSS row_nand
+XWD2 WSEL_N2 WWL2 VCC VWL VSS wordline_driver
+
+XRN3 LO3 HI0 REN RSEL_N3 VCC VSS row_nand
+XRD3 RSEL_N3 RWL3 VCC VWL VSS wordline_driver
+XWN3 LO3 HI0 WEN WSEL_N3 VCC VSS row_nand
+XWD3 WSEL_N3 WWL3 VCC VWL VSS wordline_driver
+
+XRN4 LO0 HI1 REN RSEL_N4 VCC VSS row_nand
+XRD4 RSEL_N4 RWL4 VCC VWL VSS wordline_driver
+XWN4 LO0 HI1 WEN WSEL_N4 VCC VSS row_nand
+XWD4 WSEL_N4 WWL4 VCC VWL VSS wordline_driver
+
+XRN5 LO1 HI1 REN RSEL_N5 VCC VSS row_nand
+XRD5 RSEL_N5 RWL5 VCC VWL VSS wordline_driver
+XWN5 LO1 HI1 WEN WSEL_N5 VCC VSS row_nand
+XWD5 WSEL_N5 WWL5 VCC VWL VSS wordline_driver
+
+XRN6 LO2 HI1 REN RSEL_N6 VCC VSS row_nand
+XRD6 RSEL_N6 RWL6 VCC VWL VSS wordline_driver
+XWN6 LO2 HI1 WEN WSEL_N6 VCC VSS row_nand
+XWD6 WSEL_N6 WWL6 VCC VWL VSS wordline_driver
+
+XRN7 LO3 HI1 REN RSEL_N7 VCC VSS row_nand
+XRD7 RSEL_N7 RWL7 VCC VWL VSS wordline_driver
+XWN7 LO3 HI1 WEN WSEL_N7 VCC VSS row_nand
+XWD7 WSEL_N7 WWL7 VCC VWL VSS wordline_driver
+
+XRN8 LO0 HI2 REN RSEL_N8 VCC VSS row_nand
+XRD8 RSEL_N8 RWL8 VCC VWL VSS wordline_driver
+XWN8 LO0 HI2 WEN WSEL_N8 VCC VSS row_nand
+XWD8 WSEL_N8 WWL8 VCC VWL VSS wordline_driver
+
+XRN9 LO1 HI2 REN RSEL_N9 VCC VSS row_nand
+XRD9 RSEL_N9 RWL9 VCC VWL VSS wordline_driver
+XWN9 LO1 HI2 WEN WSEL_N9 VCC VSS row_nand
+XWD9 WSEL_N9 WWL9 VCC VWL VSS wordline_driver
+
+XRN10 LO2 HI2 REN RSEL_N10 VCC VSS row_nand
+XRD10 RSEL_N10 RWL10 VCC VWL VSS wordline_driver
+XWN10 LO2 HI2 WEN WSEL_N10 VCC VSS row_nand
+XWD10 WSEL_N10 WWL10 VCC VWL VSS wordline_driver
+
+XRN11 LO3 HI2 REN RSEL_N11 VCC VSS row_nand
+XRD11 RSEL_N11 RWL11 VCC VWL VSS wordline_driver
+XWN11 LO3 HI2 WEN WSEL_N11 VCC VSS row_nand
+XWD11 WSEL_N11 WWL11 VCC VWL VSS wordline_driver
+
+XRN12 LO0 HI3 REN RSEL_N12 VCC VSS row_nand
+XRD12 RSEL_N12 RWL12 VCC VWL VSS wordline_driver
+XWN12 LO0 HI3 WEN WSEL_N12 VCC VSS row_nand
+XWD12 WSEL_N12 WWL12 VCC VWL VSS wordline_driver
+
+XRN13 LO1 HI3 REN RSEL_N13 VCC VSS row_nand
+XRD13 RSEL_N13 RWL13 VCC VWL VSS wordline_driver
+XWN13 LO1 HI3 WEN WSEL_N13 VCC VSS row_nand
+XWD13 WSEL_N13 WWL13 VCC VWL VSS wordline_driver
+
+XRN14 LO2 HI3 REN RSEL_N14 VCC VSS row_nand
+XRD14 RSEL_N14 RWL14 VCC VWL VSS wordline_driver
+XWN14 LO2 HI3 WEN WSEL_N14 VCC VSS row_nand
+XWD14 WSEL_N14 WWL14 VCC VWL VSS wordline_driver
+
+XRN15 LO3 HI3 REN RSEL_N15 VCC VSS row_nand
+XRD15 RSEL_N15 RWL15 VCC VWL VSS wordline_driver
+XWN15 LO3 HI3 WEN WSEL_N15 VCC VSS row_nand
+XWD15 WSEL_N15 WWL15 VCC VWL VSS wordline_driver
+
+* Wire estimates use met1 0.14 um wide from the kit's extraction rules: 25.78 aF/um2 area,
+* 40.57 aF/um fringe per edge and 44 aF/um sidewall to each neighbour, 0.17 fF/um in all.
+* The VWL rail is 1.0 um wide without neighbours, 0.11 fF/um.
+
+* wordlines, 80 um each at 0.17 fF/um
+CRWL0 RWL0 VSS 13.6f
+CRWL1 RWL1 VSS 13.6f
+CRWL2 RWL2 VSS 13.6f
+CRWL3 RWL3 VSS 13.6f
+CRWL4 RWL4 VSS 13.6f
+CRWL5 RWL5 VSS 13.6f
+CRWL6 RWL6 VSS 13.6f
+CRWL7 RWL7 VSS 13.6f
+CRWL8 RWL8 VSS 13.6f
+CRWL9 RWL9 VSS 13.6f
+CRWL10 RWL10 VSS 13.6f
+CRWL11 RWL11 VSS 13.6f
+CRWL12 RWL12 VSS 13.6f
+CRWL13 RWL13 VSS 13.6f
+CRWL14 RWL14 VSS 13.6f
+CRWL15 RWL15 VSS 13.6f
+CWWL0 WWL0 VSS 13.6f
+CWWL1 WWL1 VSS 13.6f
+CWWL2 WWL2 VSS 13.6f
+CWWL3 WWL3 VSS 13.6f
+CWWL4 WWL4 VSS 13.6f
+CWWL5 WWL5 VSS 13.6f
+CWWL6 WWL6 VSS 13.6f
+CWWL7 WWL7 VSS 13.6f
+CWWL8 WWL8 VSS 13.6f
+CWWL9 WWL9 VSS 13.6f
+CWWL10 WWL10 VSS 13.6f
+CWWL11 WWL11 VSS 13.6f
+CWWL12 WWL12 VSS 13.6f
+CWWL13 WWL13 VSS 13.6f
+CWWL14 WWL14 VSS 13.6f
+CWWL15 WWL15 VSS 13.6f
+
+* predecoded lines, 50 um each at 0.17 fF/um
+CLO0 LO0 VSS 8.5f
+CLO1 LO1 VSS 8.5f
+CLO2 LO2 VSS 8.5f
+CLO3 LO3 VSS 8.5f
+CHI0 HI0 VSS 8.5f
+CHI1 HI1 VSS 8.5f
+CHI2 HI2 VSS 8.5f
+CHI3 HI3 VSS 8.5f
+
+* phase enables, 48 um along the rows at 0.17 fF/um
+CREN REN VSS 8.2f
+CWEN WEN VSS 8.2f
+
+* VWL rail, 48 um along the rows plus a 20 um feed at 0.11 fF/um
+CVWL VWL VSS 7.5f
+
+.ends rowdec

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+T {@symname} -40 -70 0 0 0.3 0.3 {}
+T {@name} -40 55 0 0 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=PRE_N dir=in}
+T {PRE_N} -55 -36 0 0 0.2 0.2 {}
+L 4 60 -30 80 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=RBL dir=inout}
+T {RBL} 55 -36 0 0 0.2 0.2 {}
+L 4 60 -10 80 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=SO dir=out}
+T {SO} 55 -16 0 0 0.2 0.2 {}
+L 4 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=VCC dir=inout}
+T {VCC} 55 4 0 0 0.2 0.2 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=VSS dir=inout}
+T {VSS} 55 24 0 0 0.2 0.2 {}

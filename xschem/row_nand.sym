@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+T {@symname} -40 -70 0 0 0.3 0.3 {}
+T {@name} -40 45 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=A dir=in}
+L 4 -100 -20 -80 -20 {}
+T {A} -75 -24 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=B dir=in}
+L 4 -100 0 -80 0 {}
+T {B} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=C dir=in}
+L 4 -100 20 -80 20 {}
+T {C} -75 16 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=Y dir=out}
+L 4 80 -20 100 -20 {}
+T {Y} 75 -24 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VCC dir=inout}
+L 4 80 0 100 0 {}
+T {VCC} 75 -4 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+L 4 80 20 100 20 {}
+T {VSS} 75 16 0 1 0.2 0.2 {}

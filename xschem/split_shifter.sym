@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+T {@symname} -40 -80 0 0 0.3 0.3 {}
+T {@name} -40 65 0 0 0.2 0.2 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=IN dir=in}
+T {IN} -55 -46 0 0 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=GCC dir=out}
+T {GCC} 55 -46 0 0 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=GBST dir=out}
+T {GBST} 55 -26 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VCC dir=inout}
+T {VCC} 55 -6 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=VBOOST dir=inout}
+T {VBOOST} 55 14 0 0 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+T {VSS} 55 34 0 0 0.2 0.2 {}

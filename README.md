@@ -1,0 +1,77 @@
+# Subdra
+
+Subdra is a 16-word by 16-bit SRAM macro of 8T cells for the always-on controller of an
+automotive power-train chip, in SKY130 with 1.8 V devices only. It runs on two rails. The
+periphery sits on VCC (1.35 V to 1.8 V), and a bench rail VBOOST follows VCC + 150 mV up
+to 1.95 V. In a read the selected read wordline (RWL) and the cell supply of every column
+(VCS) switch to VBOOST, which gives the weak read stack more gate drive than the
+periphery has. In a write the selected write wordline (WWL) goes to VBOOST while VCS
+stays on VCC, so the boosted pass gates easily overpower the cell pull-ups. The boost buys
+read VMIN: the specification asks for at least 80 mV lower VMIN with boost than with the
+boost held off, and the design aims at 100 mV.
+
+## Block diagram
+
+```
+             CLK CE WE A[3:0] BOOST_OFF            D[15:0]
+                      |                               |
+               +------v------+                 16 x input_latch
+               |   control   |-- LOPEN ---------------+
+               |  latches,   |-- PRE_N -------------+ |
+               |  phase      |-- REN ------------+  | |
+               |  enables,   |-- WEN ---------+  |  | |
+               |  delayed    |-- VCS_BOOST -+ |  |  | |
+               |  clock      |-- VWL_BOOST  | |  |  | |
+               +------+------+      |       | |  |  | |
+                  LA[3:0]     split_shifter | |  |  | |
+                      |             |       | |  |  | |
+  VBOOST --> rail_switch --VWL--+   |   16 x split_shifter -> GCC/GBST
+                      |         |   |       | |  |  | |
+               +------v------+  |   |   +---v-v--v--v-v-----------------+
+               |   rowdec    |<-+   |   | 16 x column                   |
+               | predecoders |      |   |  16 bitcells on VCS           |
+               | 32 row_nand |-RWL->|   |  read_sense (precharge,       |
+               | 32 wordline |-WWL->|   |    keeper, sense inverter)    |
+               |   drivers   |      |   |  supply_mux (VCC/VBOOST->VCS) |
+               +-------------+      |   |  write_driver                 |
+                                    |   +---------------+---------------+
+                                    |                   | SO
+                                    |          16 x output_latch (REN)
+                                    |                   |
+                                    |                Q[15:0]
+```
+
+Leaf cells are xschem schematics in `xschem/`. The column, row decoder, control and macro
+are SPICE in `spice/`. The decks and commands that measure the design are in `benches/`,
+and `signoff/subdra.toml` holds every bench and row.
+
+## Results
+
+Every figure below comes from the schematic (kit devices with junction areas, wire loads
+estimated from the kit's metal capacitance). Nothing is extracted yet, and no figure
+comes from a model. Each names the signoff bench and the corner it ran at.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| read_delay | at most 6 ns | 4.27 ns at ss_cold, 2.90 ns to 4.27 ns over the five corners | `read`, all corners, VCC 1.35 V |
+| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.21 V to 1.22 V with boost, 1.31 V to 1.33 V without) | `vmin`, ss_cold, 5 fixed-seed samples |
+
+The pending list `signoff/pending` names every row and part that is not met or not
+built, with its reason and its best figure so far.
+
+## Commands
+
+The project needs `signoff`, the sign-off command installed on this machine, together
+with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make test` | builds the netlists and passes the tests of the project's own measurement code |
+| `make sim BENCH=array CORNER=tt` | runs the whole macro, writing and reading the checkerboard and its inverse, at the typical corner |
+| `make signoff` | runs `signoff run signoff/subdra.toml` on six cores |
+| `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider |
+| `make write-after-write` | writes consecutive rows with address and data moving right after the falling edge, at ff_hot and ss_cold |
+
+`.ci/run` does all of this from a clean clone: it builds the netlists, runs `make test`,
+runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
