@@ -3,5 +3,6 @@
 .include $ROOT/spice/column.spice
 .param vread={vdd}
 .param boost_off=0
+.include $ROOT/benches/column_loads.cir
 .include $ROOT/benches/read_path.cir
 .end

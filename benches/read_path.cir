@@ -1,4 +1,5 @@
 * Critical read path: one column with its row path, control, sense and output latch
+* Needs column_loads.cir beside it for the other 15 columns.
 * Needs .param vread, boost_off and boost. Row 0 holds 1 and row 1 holds 0. The bench reads
 * row 1 (the complement) on the edge at 10 ns and row 0 on the edge at 30 ns.
 
@@ -66,27 +67,17 @@ xout so ren q vcc 0 output_latch
 xqload q q_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1
 Cqwire q 0 10f
 
-* The other 15 columns and 14 rows load the shared lines as their gates. Each lumped
-* device is the sum of the gates it stands for, with its channel on its own rail.
-* rows 0 and 1: 15 read-access gates (0.42/1) and 30 pass gates (0.42/0.15) each
+* the other 14 rows: their read-access (0.42/1) and pass gates (0.42/0.15) on rows 0 and 1
+* come from the other 15 columns; REN and WEN also reach 14 more row NAND inputs
+* (N 2.0 lvt, P 0.84). The other columns' loads on the control lines are in column_loads.cir.
 XMload_rwl0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_rwl1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_wwl0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_wwl1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
-* REN: 14 row NAND inputs (N 2.0 lvt, P 0.84) and 15 output latch enables (N 1.42, P 0.84)
-XMload_ren_n 0 ren 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=49.3 nf=1 ad=0 as=0 pd=0 ps=0
-XMload_ren_p vcc ren vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=24.4 nf=1 ad=0 as=0 pd=0 ps=0
-* WEN: 14 row NAND inputs and 15 write drivers' pass gates (2 x 2.0 each)
-XMload_wen_n 0 wen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=88 nf=1 ad=0 as=0 pd=0 ps=0
-XMload_wen_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.8 nf=1 ad=0 as=0 pd=0 ps=0
-* PRE_N: 15 precharge PMOS (1.0)
-XMload_pre vcc pre_n vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 ad=0 as=0 pd=0 ps=0
-* VCS_BOOST: 15 split shifter inputs (N 0.42, P 0.84)
-XMload_vcs_n 0 vcs_boost 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
-XMload_vcs_p vcc vcs_boost vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
-* LOPEN: 15 data latch enables (N 0.84, P 0.84)
-XMload_lopen_n 0 lopen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
-XMload_lopen_p vcc lopen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_ren_rows_n 0 ren 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=28 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_ren_rows_p vcc ren vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_wen_rows_n 0 wen 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=28 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_wen_rows_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad=0 as=0 pd=0 ps=0
 
 * stored word: row 0 holds 1 and row 1 holds 0
 .ic v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0

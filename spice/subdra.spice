@@ -2,9 +2,17 @@
 
 .subckt subdra CLK CE WE BOOST_OFF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VCC VBOOST VSS
 
-* control and row path
+* control and row path, 100 um of each control line below
 xcontrol CLK CE WE BOOST_OFF A0 A1 A2 A3 LA0 LA1 LA2 LA3 REN WEN PRE_N LOPEN VCS_BOOST VWL_BOOST VCC VSS control
 xrowdec LA0 LA1 LA2 LA3 REN WEN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VCC VWL VSS rowdec
+
+* control lines from the control block across the 16 columns, met1 at 0.17 fF/um
+* (the row decoder holds the last 48 um of REN and WEN)
+Cren REN VSS 17f
+Cwen WEN VSS 17f
+Cpre PRE_N VSS 17f
+Clopen LOPEN VSS 17f
+Cvcs_boost VCS_BOOST VSS 17f
 
 * wordline rail
 xrailshift VWL_BOOST GCCW GBSTW VCC VBOOST VSS split_shifter

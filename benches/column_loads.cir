@@ -1,0 +1,23 @@
+* The other 15 columns on the control lines, each as the sum of its gates
+* Needs nodes ren, wen, pre_n, vcs_boost, lopen and vcc. One wide finger each: the kit's
+* models take narrow fingers with nf above 1 into a bin with negative mobility.
+
+* REN: 15 output latch enables (N 0.42 + 1.5 lvt, P 0.42 + 0.42 long)
+XMload_ren_n 0 ren 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=28.8 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_ren_p vcc ren vcc vcc sky130_fd_pr__pfet_01v8 L=0.2 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+* WEN: 15 write drivers' pass gates (2 x 2.0)
+XMload_wen_n 0 wen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=1 ad=0 as=0 pd=0 ps=0
+* PRE_N: 15 precharge PMOS (1.0)
+XMload_pre vcc pre_n vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 ad=0 as=0 pd=0 ps=0
+* VCS_BOOST: 15 split shifter inputs (N 0.42 + 1.0, P 0.84)
+XMload_vcs_n 0 vcs_boost 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=21.3 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_vcs_p vcc vcs_boost vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+* LOPEN: 15 data latch enables (N 0.42 + 0.84, P 0.42 + 0.42 long)
+XMload_lopen_n 0 lopen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=18.9 nf=1 ad=0 as=0 pd=0 ps=0
+XMload_lopen_p vcc lopen vcc vcc sky130_fd_pr__pfet_01v8 L=0.25 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
+* control lines across the 16 columns, 100 um of met1 at 0.17 fF/um, as in the macro
+Cren_wire ren 0 17f
+Cwen_wire wen 0 17f
+Cpre_wire pre_n 0 17f
+Clopen_wire lopen 0 17f
+Cvcs_boost_wire vcs_boost 0 17f
