@@ -153,7 +153,7 @@ def macro_lines():
         wrap(f"xdut clk ce we boost_off a0 a1 a2 a3 {data} {outputs} vcc vboost 0 subdra"),
     ]
     for bit in range(BITS):
-        lines.append(f"xqload{bit} q{bit} q{bit}_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1")
+        lines.append(f"xqload{bit} q{bit} 0 0 vcc vcc q{bit}_load sky130_fd_sc_hd__inv_1")
         lines.append(f"Cqwire{bit} q{bit} 0 10f")
     return lines
 
@@ -365,7 +365,7 @@ def column_circuit():
         "xshift vcs_boost gcc gbst vcc vboost 0 split_shifter",
         wrap(f"xcolumn {rwl} {wwl} pre_n ld wen gcc gbst so vcc vboost 0 column"),
         "xout so ren q0 vcc 0 output_latch",
-        "xqload q0 q0_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1",
+        "xqload q0 0 0 vcc vcc q0_load sky130_fd_sc_hd__inv_1",
         "Cqwire q0 0 10f",
         "",
         ".include $ROOT/benches/column_loads.cir",

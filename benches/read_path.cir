@@ -64,7 +64,7 @@ xcolumn rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
 + wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
 + pre_n ld wen gcc gbst so vcc vboost 0 column
 xout so ren q vcc 0 output_latch
-xqload q q_load 0 0 vcc vcc sky130_fd_sc_hd__inv_1
+xqload q 0 0 vcc vcc q_load sky130_fd_sc_hd__inv_1
 Cqwire q 0 10f
 
 * the other 14 rows: their read-access (0.42/1) and pass gates (0.42/0.15) on rows 0 and 1

@@ -104,3 +104,72 @@ mistyped window would have read as zero energy and passed. The energy and curren
 measures of the whole-macro decks now print a word in place of the figure when
 the run ended before the window did, which fails the row
 (``tests/test_bench_measures.py``).
+
+VWL droop near its limit at ff_hot
+----------------------------------
+
+With 0.7 pF and then 1.4 pF of MOS decoupling on the wordline rail, one RWL rise
+pulled VWL down by 45 mV to 47 mV at ff_hot (``row_path``), against 50 mV. At the
+fast corner the RWL takes about 116 fC at 1.95 V in under 0.15 ns, far faster than
+a 40 um switch can refill the rail, so the decoupling supplies nearly all of it.
+The decoupling is now an nfet_01v8 of W = 80 um and L = 4 um (about 3.5 pF), and
+the droop is 30 mV.
+
+Slow wordline fall
+------------------
+
+The first wordline driver let its wordline fall in 1.4 ns at ss_cold, because of
+a weak long-channel pull-up on the shifter node and a minimum PMOS on the row
+NAND's enable input. The shifter pull-up is now 0.84/0.15, the NAND's enable PMOS
+0.84 um and the output NMOS 3.0 um, which gives 0.89 ns (``row_path``, ss_cold)
+while the select still works at VCC 1.0 V. A series PMOS gated by the input, tried
+to remove the shifter's contention, did not help at low VCC, where the input
+inverter is the limit, and slowed the fall to 1.16 ns, so it was dropped.
+
+Delayed clock far too long
+--------------------------
+
+The first clock delay chain used 0.42/2.0 um inverters and took 4.4 ns at tt, so
+it did not finish inside a 6 ns high phase. The delay grows about as L squared.
+Two stages at L = 0.8 um with a 0.84 um PMOS now give 1.32 ns at tt and 0.63 ns
+at ff_hot (``control``), which still covers the wordline fall there.
+
+Periphery leakage 20 to 50 times too high
+-----------------------------------------
+
+The first control cut, with minimum-length PMOS, drew 5.6 uA in the control,
+6.1 uA in the 16 output latches and 2.6 uA in the 16 data latches at ff, 125 C
+and 1.35 V (``control``). A minimum-length pfet_01v8 leaks about 66 nA/um there,
+against 6 nA/um at L = 0.18 um and 0.04 nA/um at L = 0.25 um. Every PMOS of the
+control and the latches that is off in retention is now 0.25 um long, or 0.18 um
+on the read path, which brings the control and its 32 latches to about 0.11 uA.
+The bitcell pull-ups are still minimum length, so the array's leakage is open.
+
+Output latch and enables too slow
+---------------------------------
+
+An inverter, transmission gate and inverter took 0.34 ns from SO to Q at
+ss_cold. A clocked inverter with a low-threshold NMOS stack and the output
+inverter now take 0.23 ns. REN needed 0.39 ns against its 0.4 ns budget with a
+22 um driver PMOS and now takes 0.33 ns with 34 um. VCS_BOOST took 3.4 ns from
+the inputs after the long-PMOS change, most of the 4 ns setup, and now takes
+1.74 ns with a NAND3 in place of two NAND2 levels and wider input-latch PMOS.
+
+Kit MOSFET bins hidden by the sign-off start-up file
+----------------------------------------------------
+
+The lumped gate loads of the first read bench used 15 fingers of 0.42 um, and the
+write-enable driver 2 fingers of 3 um. With nf above 1 these fall into model bins
+with negative mobility, and ngspice refuses them, but the sign-off command starts
+ngspice with ``ng_nomodcheck`` and the decks ran without a word. Every such device
+now has one wide finger. ``tests/test_device_forms.py`` runs each distinct device
+form of the design and its benches through the kit's model check at all five
+process corners.
+
+Print step holding back the transient
+-------------------------------------
+
+ngspice never takes an internal step longer than the ``.tran`` print step, so
+20 ps forced at least 35,000 steps on the 700 ns write bench. With 0.1 ns the read
+deck ran in 9.2 s instead of 24.3 s with the read delay within 0.7 %, and KLU took
+it to 6.7 s. Every deck now uses a 0.1 ns step and the configuration turns KLU on.
