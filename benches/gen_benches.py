@@ -252,8 +252,10 @@ def saves(extra=(), outputs=BITS):
 
 # decks
 
+# ngspice never steps further than the print step, which set the run time of the long
+# decks; edges are still resolved by its own error control.
 def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_saves=(), stop=None,
-         circuit=None, bits=BITS, outputs=BITS, initial=()):
+         circuit=None, bits=BITS, outputs=BITS, initial=(), step=0.5):
     stop = stop if stop is not None else edge_time(len(cycles))
     circuit = circuit if circuit is not None else MACRO_LEVELS + [""] + macro_lines()
     lines = [
@@ -262,7 +264,7 @@ def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_s
         "",
     ]
     lines += stimulus(cycles, launch, garbage, boost_off, bits)
-    lines += [""] + circuit + [""] + list(initial) + ["", f".tran 0.1n {stop:g}n", "", ".control", "set num_threads=1"]
+    lines += [""] + circuit + [""] + list(initial) + ["", f".tran {step:g}n {stop:g}n", "", ".control", "set num_threads=1"]
     lines += saves(extra_saves, outputs)
     lines += ["run", ""] + control + [".endc", ".end", ""]
     return "\n".join(lines)
@@ -292,23 +294,24 @@ def energy_cycles():
 
 
 def energy_deck():
+    """Energy of one 20 ns clock period of a read, the worst of four placements.
+
+    Reads after a read are taken from rising edge to rising edge (all bits discharging,
+    then all holding). A read after a write is taken both from its rising edge and from
+    the write's falling edge, so that the cell supplies rising to VBOOST for it count.
+    """
     cycles = energy_cycles()
     control = ["meas tran vcc_level find v(vcc) at=10n"]
     control += energy_lines("discharge_read", edge_time(6), edge_time(7))
     control += energy_lines("hold_read", edge_time(7), edge_time(8))
-    control += energy_lines("read_after_write", edge_time(8) + 10.0, edge_time(10))
-    control += [
-        "let read_pj = discharge_read_pj",
-        "if hold_read_pj gt read_pj",
-        "  let read_pj = hold_read_pj",
-        "end",
-        "if read_after_write_pj gt read_pj",
-        "  let read_pj = read_after_write_pj",
-        "end",
-        'echo "read_pj = $&read_pj"',
-    ]
+    control += energy_lines("read_after_write", edge_time(9), edge_time(10))
+    control += energy_lines("read_after_write_from_fall", edge_time(8) + 10.0, edge_time(9) + 10.0)
+    control += energy_lines("write_low_phase_and_read", edge_time(8) + 10.0, edge_time(10))
+    control += latest_lines("read_pj", ["discharge_read_pj", "hold_read_pj", "read_after_write_pj",
+                                        "read_after_write_from_fall_pj"])
+    control += guarded(edge_time(10), ["read_pj"])
     return deck("Subdra energy bench: reads of all-discharge and all-hold words on the whole macro",
-                cycles, control, extra_saves=RAIL_SAVES)
+                cycles, control, extra_saves=RAIL_SAVES, step=0.1)
 
 
 def leakage_deck():
@@ -414,7 +417,7 @@ def write_deck():
     initial = [".ic " + " ".join(f"v(xcolumn.xcell{row}.q)=0" for row in range(WORDS))]
     return deck("Subdra write bench: one column writes 1 and then 0 into all 16 cells",
                 cycles, control, garbage=True, extra_saves=nodes, circuit=column_circuit(),
-                bits=1, outputs=1, initial=[wrap(initial[0])])
+                bits=1, outputs=1, initial=[wrap(initial[0])], step=0.25)
 
 
 DECKS = {

@@ -173,3 +173,25 @@ ngspice never takes an internal step longer than the ``.tran`` print step, so
 20 ps forced at least 35,000 steps on the 700 ns write bench. With 0.1 ns the read
 deck ran in 9.2 s instead of 24.3 s with the read delay within 0.7 %, and KLU took
 it to 6.7 s. Every deck now uses a 0.1 ns step and the configuration turns KLU on.
+
+Output load wired with the kit's port order wrong
+-------------------------------------------------
+
+The first energy and leakage runs drew about 50 mA from VCC: 2049 pJ per read at
+tt and 26 mA in retention at ff_hot. The kit inverter that loads each Q pin had
+been connected as if its ports were A, Y, grounds, supplies, while the kit's order
+is A, VGND, VNB, VPB, VPWR, Y. Its output sat on VCC and its PMOS body on ground,
+so every load forward-biased a junction. The loads now follow the kit's order in
+every deck, and the array, energy and leakage runs were repeated.
+
+Read energy window longer than a clock period
+---------------------------------------------
+
+The first energy deck charged a read that follows a write with 30 ns, from the
+write's falling edge to the rising edge after the read, and read 4.95 pJ at tt
+against 5 pJ. That window holds one and a half clock periods, and half a period of
+it belongs to the write. Read energy is the energy of one clock period of a read,
+so every window is now 20 ns. A read after a write is taken twice, from its own
+rising edge and from the write's falling edge, which holds the cell supplies
+rising to VBOOST, and the worst of the four windows is the figure. The 30 ns sum
+is still printed as ``write_low_phase_and_read_pj``.

@@ -119,3 +119,15 @@ def test_crossing_that_never_comes_is_the_latest(tmp_path):
     control += ['echo "worst = $&worst"']
     figures = run_ngspice(tmp_path, ["Vvcc vcc 0 pwl(0 1.35 10n 1.35 11n 0)"], control)
     assert figures["worst"] == gen_benches.MISSING_S
+
+
+def test_read_energy_windows_are_one_clock_period():
+    text = gen_benches.energy_deck()
+    windows = dict(re.findall(r"meas tran (\w+)_qvcc integ i\(vvcc\) from=(\S+) to=", text))
+    ends = dict(re.findall(r"meas tran (\w+)_qvcc integ i\(vvcc\) from=\S+ to=(\S+)", text))
+    candidates = re.findall(r"let read_pj = (\w+)_pj|if (\w+)_pj gt read_pj", text)
+    names = {first or second for first, second in candidates}
+    assert names == {"discharge_read", "hold_read", "read_after_write", "read_after_write_from_fall"}
+    for name in names:
+        length = float(ends[name].rstrip("n")) - float(windows[name].rstrip("n"))
+        assert length == gen_benches.PERIOD, name

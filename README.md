@@ -53,8 +53,11 @@ comes from a model. Each names the signoff bench and the corner it ran at.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| read_delay | at most 6 ns | 4.27 ns at ss_cold, 2.90 ns to 4.27 ns over the five corners | `read`, all corners, VCC 1.35 V |
-| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.21 V to 1.22 V with boost, 1.31 V to 1.33 V without) | `vmin`, ss_cold, 5 fixed-seed samples |
+| read_delay | at most 6 ns | 4.34 ns at ss_cold, the worst of the five corners | `read`, every corner, VCC 1.35 V |
+| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.21 V to 1.22 V with boost, 1.31 V to 1.33 V with the boost held off) | `vmin`, ss_cold, 5 fixed-seed samples |
+| write_settle | at most 10 ns | 1.80 ns with a 6 ns high phase, 1.07 ns with 10 ns | `write`, ss_cold, VCC 1.35 V, no mismatch |
+| read_energy | at most 5 pJ | 3.70 pJ (a read after a write, with the cell supplies rising); 2.76 pJ for a read of all ones after a read | `energy`, tt, VCC 1.35 V |
+| retention_leakage (stretch) | at most 2 uA | 28.3 uA (24.8 uA from VCC, 3.6 uA from VBOOST), unmet | `leakage`, ff_hot, VCC 1.35 V |
 
 The pending list `signoff/pending` names every row and part that is not met or not
 built, with its reason and its best figure so far.
