@@ -49,9 +49,7 @@ vmin-wide-stack:
 	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
 
 write-after-write: netlists
-	for corner in ff_hot ss_cold; do \
-	  signoff sim $(CONFIG) write_after_write --corner $$corner --at vdd=1.35 || exit 1; \
-	done
+	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt
 
 clean:
 	rm -rf build
