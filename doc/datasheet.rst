@@ -108,16 +108,16 @@ Timing and function
      - Bench, corner
    * - Read delay, CLK to Q
      - 6 ns
-     - 4.34 ns at ss_cold (worst of five corners)
+     - 4.33 ns at ss_cold (worst of five corners)
      - ``read``, VCC 1.35 V
    * - Write, CLK to 90 % of the rail
      - 10 ns
-     - 1.80 ns (6 ns high phase), 1.07 ns (10 ns high phase)
+     - 1.81 ns to 2.07 ns over 10 samples, 6 ns and 10 ns high phases
      - ``write``, ss_cold, VCC 1.35 V
    * - Checkerboard and inverse, whole macro
      - 512 bits
-     - 512 bits
-     - ``array``, tt, VCC 1.35 V
+     - 512 bits at every corner
+     - ``array``, VCC 1.35 V, and 1.8 V at ff_hot and fs_hot
 
 VMIN
 ----

@@ -195,3 +195,14 @@ so every window is now 20 ns. A read after a write is taken twice, from its own
 rising edge and from the write's falling edge, which holds the cell supplies
 rising to VBOOST, and the worst of the four windows is the figure. The 30 ns sum
 is still printed as ``write_low_phase_and_read_pj``.
+
+Planted wordline fault not counted as a catch
+---------------------------------------------
+
+The fault that keeps every wordline low was first aimed at ``vmin_gain``. The
+``vmin`` command then exits non-zero, as it must when the top of the search fails,
+but the sign-off command counts a command that exits non-zero as a crash and not
+as a caught fault, so the first CI run failed its faults check. The fault now aims
+at ``read_delay``, whose measures find no wordline and fail, and
+``tests/test_vmin_fault.py`` applies the same patch to a copy and checks that
+``vmin`` exits non-zero.

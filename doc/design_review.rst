@@ -81,8 +81,10 @@ are from the schematic.
        bottom or exit non-zero, read the complement before each measured
        read, and count a measure that finds nothing as a failing step.
      - ``tests/test_vmin.py`` (known answers, brackets that fail, missing and
-       garbled results, a wordline that never rises) and the planted fault
-       ``wordline_pullup_gate_on_rail``, which makes ``vmin`` exit non-zero.
+       garbled results, a wordline that never rises), and
+       ``tests/test_vmin_fault.py``, which applies the planted fault
+       ``wordline_pullup_gate_on_rail`` to a copy and sees ``vmin`` exit
+       non-zero. The same fault is a ``[[fault]]`` on ``read_delay``.
    * - 7
      - serious
      - The self-test compared Q after the falling edge, so at even duty a read

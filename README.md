@@ -55,9 +55,9 @@ comes from a model. Each names the signoff bench and the corner it ran at.
 |---|---|---|---|
 | function_typical, checkerboard | 512 bits | 512 bits at all five corners, never more than one wordline above VCC/2 | `array`, every corner, VCC 1.35 V |
 | checkerboard_high_supply (own row) | 512 bits | 512 bits at ff_hot and fs_hot | `array`, VCC 1.8 V, VBOOST 1.95 V |
-| read_delay | at most 6 ns | 4.34 ns at ss_cold, the worst of the five corners | `read`, every corner, VCC 1.35 V |
+| read_delay | at most 6 ns | 4.33 ns at ss_cold, the worst of the five corners (2.89 ns at ff_hot) | `read`, every corner, VCC 1.35 V |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.21 V to 1.22 V with boost, 1.31 V to 1.33 V with the boost held off) | `vmin`, ss_cold, 5 fixed-seed samples |
-| write_settle | at most 10 ns | 1.80 ns with a 6 ns high phase, 1.07 ns with 10 ns | `write`, ss_cold, VCC 1.35 V, no mismatch |
+| write_settle | at most 10 ns | 1.81 ns to 2.07 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
 | read_energy | at most 5 pJ | 3.70 pJ (a read after a write, with the cell supplies rising); 2.76 pJ for a read of all ones after a read | `energy`, tt, VCC 1.35 V |
 | retention_leakage (stretch) | at most 2 uA | 28.3 uA (24.8 uA from VCC, 3.6 uA from VBOOST), unmet | `leakage`, ff_hot, VCC 1.35 V |
 
@@ -86,6 +86,10 @@ SIGNOFF PASS is signed off.
 `.ci/run` does all of this from a clean clone: it builds the netlists, runs `make test`,
 runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
+The figures above are those of a whole `.ci/run`. `make vmin-wide-stack` bisects the
+boosted VMIN at 1.12 V with a read stack four times wider, 100 mV below the design's
+1.22 V (no mismatch), so the bitline discharge and not the periphery sets VMIN.
+
 ## Run time
 
 One whole-macro `array` run (about 3,200 MOSFETs, 64 cycles) at tt took 27 minutes and
@@ -93,4 +97,6 @@ One whole-macro `array` run (about 3,200 MOSFETs, 64 cycles) at tt took 27 minut
 decks now use a 0.5 ns print step (ngspice never steps further than that, and still
 refines every edge), and the seven array runs of a sign-off ran side by side in
 21 minutes, each under 2.8 GB. Each column-level `vmin` sample takes about 3 minutes on
-two threads and each `write` sample about 3 minutes.
+two threads and each `write` sample about 3 minutes. A whole `.ci/run` in a fresh clone
+with an empty HOME took 40 minutes on eight cores (`signoff run -j 6`), and no process
+went above 2.76 GB.
