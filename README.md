@@ -98,5 +98,5 @@ decks now use a 0.5 ns print step (ngspice never steps further than that, and st
 refines every edge), and the seven array runs of a sign-off ran side by side in
 21 minutes, each under 2.8 GB. Each column-level `vmin` sample takes about 3 minutes on
 two threads and each `write` sample about 3 minutes. A whole `.ci/run` in a fresh clone
-with an empty HOME took 40 minutes on eight cores (`signoff run -j 6`), and no process
+with an empty HOME took 46 minutes on eight cores (`signoff run -j 6`), and no process
 went above 2.76 GB.
