@@ -67,9 +67,9 @@ xout so ren q vcc 0 output_latch
 xqload q 0 0 vcc vcc q_load sky130_fd_sc_hd__inv_1
 Cqwire q 0 10f
 
-* the other 14 rows: their read-access (0.42/1) and pass gates (0.42/0.15) on rows 0 and 1
-* come from the other 15 columns; REN and WEN also reach 14 more row NAND inputs
-* (N 2.0 lvt, P 0.84). The other columns' loads on the control lines are in column_loads.cir.
+* Rows 0 and 1 carry the read-access (0.42/1) and pass gates (0.42/0.15) of the other
+* 15 columns, and REN and WEN reach the row NAND inputs (N 2.0 lvt, P 0.84) of the
+* other 14 rows. The other columns' loads on the control lines are in column_loads.cir.
 XMload_rwl0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_rwl1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6.3 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_wwl0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0

@@ -206,3 +206,14 @@ as a caught fault, so the first CI run failed its faults check. The fault now ai
 at ``read_delay``, whose measures find no wordline and fail, and
 ``tests/test_vmin_fault.py`` applies the same patch to a copy and checks that
 ``vmin`` exits non-zero.
+
+Critical column preset rather than written
+------------------------------------------
+
+The plan writes the critical column at 1.35 V and then reads it at the candidate
+VCC. With two write cycles and a supply ramp the read deck ran 110 ns and took
+100 s at tt, which put a 5-sample bisection far beyond the CI budget. The ``read``
+and ``vmin`` decks now start with the rails at their read levels and preset the
+two cells with ``.ic``, then read the complement and the measured word (50 ns,
+about 10 s). Writing is covered by the ``write`` and ``array`` benches, and a cell
+holds the same state whether it was written at 1.35 V or preset at the read supply.
