@@ -161,4 +161,4 @@ Energy and leakage
 
 The retention current is set by the 256 cells, whose devices are all minimum
 length. The periphery's off PMOS are 0.25 um long and the control with its 32
-latches draws about 0.11 uA there.
+latches draws about 0.11 uA there (``control`` bench, ff_hot at 1.35 V).

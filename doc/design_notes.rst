@@ -54,7 +54,8 @@ The keeper cannot set the unboosted VMIN at ss, -40 C
 
 The plan counts the keeper, which stays on VCC, as a second lever: at low VCC the
 unboosted stack should lose to it. At ss and -40 C the PMOS threshold is close to
-1 V. Measured with RBL held at 0.7 VCC, an L = 1 um keeper gives 1.8 uA at 1.35 V
+1 V. Measured in a one-off DC deck that was not kept, with RBL held at 0.7 VCC, an
+L = 1 um keeper gives 1.8 uA at 1.35 V
 and 18 nA at 1.0 V, while the boosted stack only goes from 17 uA to 6 uA. The
 keeper therefore weakens much faster than the stack as VCC falls, and contention
 can never decide the unboosted read there. We made the keeper weak (0.42/4), just
@@ -65,7 +66,7 @@ the discharge time.
 Sense inverter floor near 1.0 V
 -------------------------------
 
-At ss, -40 C and VCC 1.0 V, RBL falls to 69 mV in a boosted read, but SO reaches
+At ss, -40 C and VCC 1.0 V (``column_read``), RBL falls to 69 mV in a boosted read, but SO reaches
 only 0.33 V in 8 ns because the sense PMOS is below threshold. Every VCC-powered
 PMOS in the periphery shares this floor, so neither VMIN can fall much below
 1.0 V at that corner. With the stack above, both VMINs sit well above it (1.22 V
@@ -74,7 +75,7 @@ and 1.32 V), so the floor does not limit the gain. It is not fixed.
 Split shifter slow at VCC 0.8 V, ss, -40 C
 ------------------------------------------
 
-Into 20 fF, the split shifter turns the boost switch on in 20 ns and the VCC
+Into 20 fF, in a one-off deck that was not kept, the split shifter turns the boost switch on in 20 ns and the VCC
 switch back on in more than 60 ns at VCC 0.8 V, ss, -40 C, because its PMOS
 devices are below threshold on a 0.95 V rail. At tt and 0.8 V it works in 6.6 ns,
 and at 1.35 V in under 1 ns at every corner. The VMIN search never goes below the
@@ -139,10 +140,12 @@ Periphery leakage 20 to 50 times too high
 
 The first control cut, with minimum-length PMOS, drew 5.6 uA in the control,
 6.1 uA in the 16 output latches and 2.6 uA in the 16 data latches at ff, 125 C
-and 1.35 V (``control``). A minimum-length pfet_01v8 leaks about 66 nA/um there,
+and 1.35 V (``control``). A minimum-length pfet_01v8 leaks about 66 nA/um there
+(a one-off device sweep, not kept),
 against 6 nA/um at L = 0.18 um and 0.04 nA/um at L = 0.25 um. Every PMOS of the
 control and the latches that is off in retention is now 0.25 um long, or 0.18 um
-on the read path, which brings the control and its 32 latches to about 0.11 uA.
+on the read path, which brings the control and its 32 latches to about 0.11 uA
+(``control``, ff_hot at 1.35 V).
 The bitcell pull-ups are still minimum length, so the array's leakage is open.
 
 Output latch and enables too slow
