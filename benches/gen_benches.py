@@ -414,10 +414,10 @@ def write_deck():
     control += latest_lines("settle_ns", ["settle_6ns_high_ns", "settle_10ns_high_ns"])
     control += [f'echo "{figure} = $&{figure}"' for figure in ("settle_6ns_high_ns", "settle_10ns_high_ns", "settle_ns")]
     nodes = [f"xcolumn.xcell{row}.{node}" for row in range(WORDS) for node in ("q", "qb")]
-    initial = [".ic " + " ".join(f"v(xcolumn.xcell{row}.q)=0" for row in range(WORDS))]
+    initial = wrap(".ic " + " ".join(f"v(xcolumn.xcell{row}.q)=0" for row in range(WORDS)))
     return deck("Subdra write bench: one column writes 1 and then 0 into all 16 cells",
                 cycles, control, garbage=True, extra_saves=nodes, circuit=column_circuit(),
-                bits=1, outputs=1, initial=[wrap(initial[0])], step=0.25)
+                bits=1, outputs=1, initial=[initial], step=0.25)
 
 
 DECKS = {
