@@ -10,9 +10,18 @@ CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
 
-.PHONY: all netlists decks sim test signoff vmin-wide-stack write-after-write clean
+.PHONY: all setup setup-test setup-sim netlists decks sim test signoff vmin-wide-stack write-after-write clean
 
 all: netlists
+
+# tools each command needs, installed where missing
+setup-test:
+	bash scripts/setup.sh make python3 pytest xschem ngspice patch
+
+setup-sim:
+	bash scripts/setup.sh make python3 xschem ngspice signoff
+
+setup: setup-test setup-sim
 
 netlists: $(NETLISTS)
 
@@ -29,10 +38,12 @@ decks:
 	python3 benches/gen_benches.py
 
 # one bench at one corner: make sim BENCH=read CORNER=ss_cold
-sim: netlists
+sim: setup-sim
+	$(MAKE) netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlists
+test: setup-test
+	$(MAKE) netlists
 	python3 -m pytest -q tests
 
 signoff: netlists

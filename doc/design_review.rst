@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the
-specification and working concrete cases by hand. A second reading of the plan
-added two more cases (R1 and R2). Every finding below changed the plan, and each
+The plan was reviewed before any circuit was drawn. It was read against the
+specification and the locked limits in three passes (ordinary operation; limits,
+errors and mode changes; budgets), and each pass worked concrete cases through
+the plan's own numbers, such as headroom, currents and delays at the worst
+corner, without simulation. A second reading of the plan added two more cases (R1
+and R2). Every finding below changed the plan, and each
 names the bench or test that covers it. "Open" means the covering run does not
 exist yet or has not passed, and the item stands in ``signoff/pending``. Results
 are from the schematic.
