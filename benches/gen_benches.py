@@ -270,11 +270,11 @@ def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_s
     return "\n".join(lines)
 
 
-def array_cycles():
+def array_cycles(rows=range(WORDS)):
     cycles = [idle(), idle()]
     for inverse, high in ((False, 6.0), (True, 10.0)):
-        cycles += [write(row, checker_word(row, inverse), high) for row in range(WORDS)]
-        cycles += [read(row, high) for row in range(WORDS)]
+        cycles += [write(row, checker_word(row, inverse), high) for row in rows]
+        cycles += [read(row, high) for row in rows]
     return cycles
 
 
@@ -284,6 +284,18 @@ def array_deck():
     control = check_lines(cycles) + wordline_count_lines()
     return deck("Subdra array bench: checkerboard and its inverse written and read on the whole macro",
                 cycles, control, garbage=True, extra_saves=wordlines)
+
+
+# The two rows at each end of the column: row 0 next to the periphery, row 15 at the
+# far end of the bitlines, each beside its neighbour with the opposite word.
+SHORT_ROWS = (0, 1, 14, 15)
+
+
+def array_short_deck():
+    cycles = array_cycles(SHORT_ROWS)
+    control = check_lines(cycles)
+    return deck("Subdra short array bench: both checkerboards on four words of the whole macro",
+                cycles, control, garbage=True)
 
 
 def energy_cycles():
@@ -422,6 +434,7 @@ def write_deck():
 
 DECKS = {
     "array.sp": array_deck,
+    "array_short.sp": array_short_deck,
     "energy.sp": energy_deck,
     "leakage.sp": leakage_deck,
     "write_after_write.sp": write_after_write_deck,
