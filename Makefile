@@ -10,7 +10,7 @@ CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
 
-.PHONY: all netlists decks sim test signoff vmin-wide-stack write-after-write clean
+.PHONY: all netlists decks sim test signoff vmin-wide-stack write-after-write clean layout render
 
 all: netlists
 
@@ -23,6 +23,22 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# The column's layout, drawn by Magic with the kit's device generators. Magic exits
+# with 0 when the script fails, so the GDS is removed first and must come back.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/column.gds
+
+build/layout/column.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	echo 'source layout/column.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# picture of the built column for the documentation; needs KLayout's Python module
+PYTHON_EXE ?= python3
+render: build/layout/column.gds
+	$(PYTHON_EXE) layout/render.py $< doc/column_layout.png
 
 # whole-macro decks, from their cycle lists
 decks:

@@ -220,3 +220,80 @@ and ``vmin`` decks now start with the rails at their read levels and preset the
 two cells with ``.ic``, then read the complement and the measured word (50 ns,
 about 10 s). Writing is covered by the ``write`` and ``array`` benches, and a cell
 holds the same state whether it was written at 1.35 V or preset at the read supply.
+
+Column layout: read bitline three times its estimated load
+----------------------------------------------------------
+
+The first column layout ran RBL on a 0.26 um met2 line at the same pitch of about
+0.6 um as WBL and the supply lines, and put the keeper at the far end of the periphery.
+Magic's extraction (``signoff extract signoff/column.toml column``) gave RBL
+16.5 fF of wiring against the 5 fF that ``spice/column.spice`` had assumed, and the
+``column_mismatch`` bench read a stored 1 in 5.44 ns at ss_cold (extracted, no
+mismatch) against the 4.5 ns row. The estimate took 48 um of bitline. The drawn
+bitline is about 70 um long, and a line of any width carries about 0.08 fF/um of
+fringe to the substrate before its neighbours and the 32 wordline crossings are
+counted. The stack sizes are not the layout's to change, so we took the load out
+of the layout:
+
+- RBL is a 0.14 um met2 line with no parallel wire within 1 um. VSS and VBOOST
+  run on met3 and the wordlines on met4, and the gap between the read stack and
+  the storage core is 0.2 um wider than the rules need.
+- The met1 of the VSS and VBOOST rails stops 0.35 um either side of RBL, and the
+  taps' li carries the rails under it.
+- Q reaches the read driver's gate through the right inverter's poly, which
+  removed a contact row, and the taps shrank to 0.29 um. The cell went from
+  3.915 um to 3.495 um tall.
+- The keeper, the precharge device and the sense PMOS sit right under row 0, and
+  SO runs to its pin away from D.
+
+RBL now carries 9.3 fF of wiring. The bench also drives RWL0 from an inv_12 rather
+than an inv_4, which is nearer the wordline driver's 10 um pull-up since the kit
+cells' PMOS are high-threshold, and that alone took 0.14 ns. The read takes
+4.26 ns at ss_cold, 3.50 ns at tt and 2.34 ns at ff_hot (``signoff sim
+signoff/column.toml column_mismatch --corner CORNER --samples 0``, extracted), and
+4.14 ns to 4.35 ns over the 10 fixed-seed samples of ``signoff run
+signoff/column.toml`` at ss_cold. In one-off copies of the deck that were not kept,
+each extra femtofarad cost 0.18 ns at ss_cold on RBL and 0.04 ns on SO. Note that ``spice/column.spice`` no
+longer holds the bitline estimates, so a schematic run of the column has no wire
+load at all.
+
+Column layout: n-well notch at the pull-ups
+-------------------------------------------
+
+The kit's PMOS generator draws its own n-well 0.31 um beyond the pull-up's
+diffusion, past the 0.18 um that our well strip allowed. The two wells left a notch
+that Magic's full rules report as n-well spacing (nwell.2a), and the generator's
+well came within 0.34 um of the core NMOS (diff/tap.9). Our well now starts at the
+generator's edge, and the pull-ups sit 0.65 um above the core NMOS.
+
+Column layout: columns side by side
+-----------------------------------
+
+Two columns placed side by side in a one-off GDS (``signoff run`` with only
+``drc`` on it) showed the bitcell taps, which then stopped 0.13 um short of each
+side, 0.26 um apart, and their implants closer than 0.38 um (difftap.3, nsdm.1 and
+psdm.1). Both taps now run to the side edges and join the next column's, so their
+implant reaches 0.125 um and the n-well 0.18 um past the 5.8 um pitch, and the
+periphery's VSS tap stops 0.32 um short of each side. Columns abut in one
+orientation. A mirrored neighbour still fails nsdm.1 at the VCC tap and the WBLB
+pass gate of the periphery.
+
+Column layout: read driver gate at the longest lengths
+------------------------------------------------------
+
+The bitcell must stay clean with the pull-ups and pull-downs at 0.35 um and the
+pass gates at 0.25 um. At those lengths the right inverter's gate, which carries Q
+down to the read driver, landed past the driver's gate onto its source diffusion
+(poly.4 in Magic's rules). The read driver now starts 0.2 um further right, and
+the cell passes DRC and LVS at both the drawn and the longest lengths, alone and
+as the whole column.
+
+Column layout: output latch listed as a cell
+--------------------------------------------
+
+The column's row loads SO with the output_latch leaf cell. Listed in
+``signoff/column.toml`` as a cell without a layout, it made the sign-off command
+count the row as a schematic result, and the row failed although its figure was
+met. The bench now includes the latch's netlist itself, and the sign-off command
+notes the 27 kit devices of the bench that lie in no layout (the latch and the 15
+read access gates loading RWL0).

@@ -27,13 +27,4 @@ xsense PRE_N RBL SO VCC VSS read_sense
 xmux GCC GBST VCS VCC VBOOST supply_mux
 xwrite D WEN WBL WBLB VCC VSS write_driver
 
-* wire estimates from the kit's maximum-corner met1 values (35.7 aF/um2 area, 49.59 aF/um fringe each edge)
-* RBL, 48 um of 0.14 um met1 at 0.104 fF/um
-crbl RBL VSS 5.0f
-* WBL, 48 um of 0.14 um met1 at 0.104 fF/um
-cwbl WBL VSS 5.0f
-* WBLB, 48 um of 0.14 um met1 at 0.104 fF/um
-cwblb WBLB VSS 5.0f
-* VCS, 48 um of 0.3 um met1 at 0.110 fF/um
-cvcs VCS VSS 5.3f
 .ends column

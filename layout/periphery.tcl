@@ -1,0 +1,299 @@
+# Subdra column periphery below row 0, in the column's coordinates
+
+proc periphery_draw {} {
+    global bitcell periphery
+    set width $bitcell(width)
+    set vss_x $bitcell(vss_x)
+    set rbl_x $bitcell(rbl_x)
+    set wbl_x $bitcell(wbl_x)
+    set vboost_x $bitcell(vboost_x)
+    set vcs_x $bitcell(vcs_x)
+    set wblb_x $bitcell(wblb_x)
+
+    # met2 that starts in the periphery
+    set so_x 1.3
+    set d_x 2.35
+    set gbst_x 2.75
+    set wen_via_x 2.75
+    set vcc_x [expr {($vcs_x + $wblb_x) / 2.0}]
+    set gcc_x [expr {$vboost_x + 0.5}]
+
+    cellname create periphery
+    load periphery
+
+    # VBOOST leaves met3 before the met3 control lines
+    set vboost_step_y -0.7
+    rect m3 [expr {$vboost_x - 0.15}] $vboost_step_y [expr {$vboost_x + 0.15}] 0
+    via2 $vboost_x $vboost_step_y
+
+    # Everything on RBL sits right under the array, because RBL's load sets the read
+    # time. The keeper (gate SO, L = 4) spans the top of the VCC well.
+    set keeper_top -1.35
+    set keeper_y [expr {$keeper_top - 0.21}]
+    set keeper_bottom [expr {$keeper_top - 0.42}]
+    set keeper_rbl_x 0.5
+    set keeper_vcc_x [expr {$keeper_rbl_x + 0.29 + 4.0}]
+    mos pfet_01v8 0.42 4 [expr {$keeper_rbl_x + 0.145 + 2.0}] $keeper_y
+    mcon $keeper_rbl_x $keeper_y x
+    rect m1 [expr {$keeper_rbl_x - 0.145}] [expr {$keeper_y - 0.13}] [expr {$rbl_x + 0.18}] [expr {$keeper_y + 0.13}]
+    via1 $rbl_x $keeper_y
+    rect m2 [expr {$rbl_x - 0.07}] $keeper_y [expr {$rbl_x + 0.07}] 0
+    mcon $keeper_vcc_x $keeper_y x
+    rect m1 [expr {$vcc_x - 0.18}] [expr {$keeper_y - 0.13}] [expr {$keeper_vcc_x + 0.145}] [expr {$keeper_y + 0.13}]
+    via1 $vcc_x $keeper_y
+
+    # PMOS row: precharge (RBL, PRE_N, VCC), sense PMOS (VCC, RBL, SO), write
+    # inverters (DT, DB, VCC, D, DB)
+    set pmos_top [expr {$keeper_bottom - 0.85}]
+    set pmos_y [expr {$pmos_top - 1.0}]
+    set pmos_bottom [expr {$pmos_top - 2.0}]
+    set precharge_rbl_x $keeper_rbl_x
+    set precharge_gate_x [expr {$precharge_rbl_x + 0.22}]
+    set precharge_vcc_x [expr {$precharge_rbl_x + 0.44}]
+    set precharge_y [expr {$pmos_top - 0.5}]
+    mos pfet_01v8 1 0.15 $precharge_gate_x $precharge_y
+    set sense_vcc_x [expr {$precharge_vcc_x + 0.57}]
+    set sense_gate_x [expr {$sense_vcc_x + 0.22}]
+    set sense_so_x [expr {$sense_vcc_x + 0.44}]
+    mos pfet_01v8 2 0.15 $sense_gate_x $pmos_y
+    set dt_x 2.705
+    set db_gate_x [expr {$dt_x + 0.22}]
+    set inv_vcc_x [expr {$dt_x + 0.44}]
+    set d_gate_x [expr {$dt_x + 0.66}]
+    set db_x [expr {$dt_x + 0.88}]
+    mos pfet_01v8 2 0.15 $db_gate_x $pmos_y
+    mos pfet_01v8 2 0.15 $d_gate_x $pmos_y
+
+    # RBL: keeper drain down to the precharge drain in li, over to the sense gate
+    set rbl_gate_y [expr {$pmos_top + 0.32}]
+    set rbl_contact_x $sense_vcc_x
+    rect li [expr {$keeper_rbl_x - 0.085}] $precharge_y [expr {$keeper_rbl_x + 0.085}] $keeper_y
+    rect li [expr {$keeper_rbl_x - 0.085}] [expr {$rbl_gate_y - 0.085}] [expr {$rbl_contact_x + 0.165}] [expr {$rbl_gate_y + 0.085}]
+    rect poly [expr {$sense_gate_x - 0.075}] $pmos_top [expr {$sense_gate_x + 0.075}] $rbl_gate_y
+    rect poly $rbl_contact_x [expr {$rbl_gate_y - 0.135}] $sense_gate_x [expr {$rbl_gate_y + 0.135}]
+    polycontact $rbl_contact_x $rbl_gate_y x x
+
+    # SO: keeper gate, down the sense drains, and out to its pin
+    set keeper_so_x 2.2
+    set keeper_so_y [expr {$keeper_bottom - 0.32}]
+    rect poly [expr {$keeper_so_x - 0.135}] $keeper_so_y [expr {$keeper_so_x + 0.135}] $keeper_bottom
+    polycontact $keeper_so_x $keeper_so_y y x
+    rect li [expr {$sense_so_x - 0.085}] [expr {$keeper_so_y - 0.085}] $keeper_so_x [expr {$keeper_so_y + 0.085}]
+    set so_via_y [expr {$pmos_top - 1.2}]
+    mcon $sense_so_x $so_via_y x
+    rect m1 [expr {$so_x - 0.18}] [expr {$so_via_y - 0.13}] [expr {$sense_so_x + 0.145}] [expr {$so_via_y + 0.13}]
+    via1 $so_x $so_via_y
+
+    # VCC: precharge and sense sources joined in li, the PMOS row's met1 out to VCC
+    rect li $precharge_vcc_x [expr {$precharge_y - 0.085}] $sense_vcc_x [expr {$precharge_y + 0.085}]
+    set vcc_row_y [expr {$pmos_top - 1.75}]
+    mcon $sense_vcc_x $vcc_row_y x
+    mcon $inv_vcc_x $vcc_row_y x
+    rect m1 [expr {$sense_vcc_x - 0.145}] [expr {$vcc_row_y - 0.13}] [expr {$vcc_x + 0.18}] [expr {$vcc_row_y + 0.13}]
+    via1 $vcc_x $vcc_row_y
+
+    # VCC tap beside the write inverters
+    set vcc_tap_y [expr {$pmos_top - 0.7}]
+    set vcc_tap_left [expr {$db_x + 0.145 + 0.27}]
+    set vcc_tap_right [expr {$width - 0.2}]
+    rect nsd $vcc_tap_left [expr {$vcc_tap_y - 0.145}] $vcc_tap_right [expr {$vcc_tap_y + 0.145}]
+    rect li $vcc_tap_left [expr {$vcc_tap_y - 0.085}] $vcc_tap_right [expr {$vcc_tap_y + 0.085}]
+    rect m1 $vcc_tap_left [expr {$vcc_tap_y - 0.17}] $vcc_tap_right [expr {$vcc_tap_y + 0.17}]
+    for {set x [expr {$vcc_tap_left + 0.25}]} {$x < $vcc_tap_right - 0.2} {set x [expr {$x + 0.5}]} {
+        square nsc $x $vcc_tap_y 0.17
+        square mcon $x $vcc_tap_y 0.17
+    }
+    via1 $vcc_x $vcc_tap_y
+    rect nwell 0 [expr {$pmos_bottom - 0.31}] $width -0.45
+
+    # PRE_N below the precharge device, out to its met3 line
+    set pre_y [expr {$precharge_y - 0.5 - 0.32}]
+    rect poly [expr {$precharge_gate_x - 0.075}] $pre_y [expr {$precharge_gate_x + 0.075}] [expr {$precharge_y - 0.5}]
+    polycontact $precharge_gate_x $pre_y x x
+    mcon $precharge_gate_x $pre_y x
+    via1 $precharge_gate_x $pre_y
+    via2 $precharge_gate_x $pre_y
+    rect m3 0 [expr {$pre_y - 0.15}] $width [expr {$pre_y + 0.15}]
+
+    # D above the write PMOS, stepped left past WBL to its pin
+    set d_y $rbl_gate_y
+    rect poly [expr {$d_gate_x - 0.075}] $pmos_top [expr {$d_gate_x + 0.075}] $d_y
+    polycontact $d_gate_x $d_y y x
+    mcon $d_gate_x $d_y x
+    rect m1 [expr {$d_x - 0.18}] [expr {$d_y - 0.13}] [expr {$d_gate_x + 0.145}] [expr {$d_y + 0.13}]
+    via1 $d_x $d_y
+
+    # NMOS row: sense inverter (VSS, RBL, SO), write inverters (DT, DB, VSS, D, DB) and
+    # the WBLB pass gate (DB, WEN, WBLB)
+    set nmos_top [expr {$pmos_bottom - 0.65}]
+    set nmos_y [expr {$nmos_top - 0.5}]
+    set nmos_bottom [expr {$nmos_top - 1.0}]
+    set sense_n_y [expr {$nmos_top - 0.21}]
+    mos nfet_01v8 0.42 0.15 $sense_gate_x $sense_n_y
+    mos nfet_01v8 1 0.15 $db_gate_x $nmos_y
+    mos nfet_01v8 1 0.15 $d_gate_x $nmos_y
+    set wblb_pass_x [expr {$wblb_x - 0.22}]
+    set db_pass_x [expr {$wblb_x - 0.44}]
+    set wblb_pass_y [expr {$nmos_top - 1.0}]
+    mos nfet_01v8 2 0.15 $wblb_pass_x $wblb_pass_y
+    mcon $wblb_x $wblb_pass_y y
+    via1 $wblb_x $wblb_pass_y
+    rect m2 [expr {$wblb_x - 0.1}] $wblb_pass_y [expr {$wblb_x + 0.1}] 0
+
+    # inverter gates through the gap between the rows, and their outputs
+    foreach x [list $sense_gate_x $db_gate_x $d_gate_x] {
+        rect poly [expr {$x - 0.075}] $nmos_top [expr {$x + 0.075}] $pmos_bottom
+    }
+    rect li [expr {$sense_so_x - 0.085}] $sense_n_y [expr {$sense_so_x + 0.085}] $keeper_so_y
+    rect li [expr {$db_x - 0.085}] $nmos_y [expr {$db_x + 0.085}] $pmos_y
+
+    # VSS of the NMOS row, from the array's VSS line
+    set sense_vss_x $sense_vcc_x
+    mcon $sense_vss_x $sense_n_y x
+    mcon $inv_vcc_x $sense_n_y x
+    rect m1 [expr {$vss_x - 0.18}] [expr {$sense_n_y - 0.13}] [expr {$inv_vcc_x + 0.145}] [expr {$sense_n_y + 0.13}]
+    via1 $vss_x $sense_n_y
+
+    # WBL pass gate (DT, WEN, WBL) below the inverters; DB joins the second
+    # inverter's gate and the WBLB pass gate between them
+    set db_y [expr {$nmos_bottom - 0.505}]
+    set db_contact_x [expr {$db_gate_x + 0.12}]
+    rect poly [expr {$db_gate_x - 0.075}] $db_y [expr {$db_gate_x + 0.075}] $nmos_bottom
+    rect poly $db_gate_x [expr {$db_y - 0.165}] $db_contact_x [expr {$db_y + 0.165}]
+    polycontact $db_contact_x $db_y y y
+    rect li [expr {$db_contact_x - 0.085}] [expr {$db_y - 0.085}] [expr {$db_pass_x + 0.085}] [expr {$db_y + 0.085}]
+    rect li [expr {$db_x - 0.085}] $db_y [expr {$db_x + 0.085}] $nmos_y
+
+    set pass_top [expr {$db_y - 0.51}]
+    set pass_y [expr {$pass_top - 1.0}]
+    set pass_bottom [expr {$pass_top - 2.0}]
+    set wbl_pass_x [expr {$dt_x + 0.22}]
+    set wbl_contact_x [expr {$dt_x + 0.44}]
+    mos nfet_01v8 2 0.15 $wbl_pass_x $pass_y
+    rect li [expr {$dt_x - 0.085}] $pass_y [expr {$dt_x + 0.085}] $pmos_y
+    mcon $wbl_contact_x $pass_y y
+    rect m1 [expr {$wbl_contact_x - 0.115}] [expr {$pass_y - 0.145}] [expr {$wbl_x + 0.18}] [expr {$pass_y + 0.145}]
+    via1 $wbl_x $pass_y
+    rect m2 [expr {$wbl_x - 0.1}] $pass_y [expr {$wbl_x + 0.1}] 0
+
+    # WEN under both pass gates, out to its met3 line
+    set wen_y [expr {$pass_bottom - 0.275}]
+    foreach {x top} [list $wbl_pass_x $pass_bottom $wblb_pass_x [expr {$wblb_pass_y - 1.0}]] {
+        rect poly [expr {$x - 0.075}] $wen_y [expr {$x + 0.075}] $top
+        polycontact $x $wen_y x x
+        mcon $x $wen_y x
+    }
+    rect m1 [expr {$wen_via_x - 0.18}] [expr {$wen_y - 0.13}] [expr {$wblb_pass_x + 0.145}] [expr {$wen_y + 0.13}]
+    via1 $wen_via_x $wen_y
+    via2 $wen_via_x $wen_y
+    rect m3 0 [expr {$wen_y - 0.15}] $width [expr {$wen_y + 0.15}]
+
+    # VSS tap below, with the VSS met3 line
+    set vss_tap_y [expr {$wen_y - 0.65}]
+    rect psd 0.32 [expr {$vss_tap_y - 0.145}] [expr {$width - 0.32}] [expr {$vss_tap_y + 0.145}]
+    rect li 0.32 [expr {$vss_tap_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_tap_y + 0.085}]
+    rect m1 0 [expr {$vss_tap_y - 0.17}] $width [expr {$vss_tap_y + 0.17}]
+    for {set x 0.55} {$x < $width - 0.5} {set x [expr {$x + 0.5}]} {
+        square psc $x $vss_tap_y 0.17
+        square mcon $x $vss_tap_y 0.17
+    }
+    via1 $vss_x $vss_tap_y
+    via2 $vss_x $vss_tap_y
+    rect m2 [expr {$vss_x - 0.15}] $vss_tap_y [expr {$vss_x + 0.15}] 0
+    rect m3 0 [expr {$vss_tap_y - 0.15}] $width [expr {$vss_tap_y + 0.15}]
+
+    # supply_mux: VBOOST, GBST, VCS, GCC, VCC, GCC, VCS, GBST, VBOOST
+    set well_top [expr {$vss_tap_y - 0.6}]
+    set mux_top [expr {$well_top - 0.6}]
+    set mux_y [expr {$mux_top - 1.0}]
+    set mux_bottom [expr {$mux_top - 2.0}]
+    set mux_x0 2.9
+    for {set k 0} {$k < 4} {incr k} {
+        set gate($k) [expr {$mux_x0 + 0.22 + 0.44 * $k}]
+        mos pfet_01v8 2 0.15 $gate($k) $mux_y
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set contact($k) [expr {$mux_x0 + 0.44 * $k}]
+    }
+
+    # GBST bar above, out to its pin on the left
+    set gbst_y [expr {$mux_top + 0.475}]
+    foreach k {0 3} {
+        rect poly [expr {$gate($k) - 0.075}] $mux_top [expr {$gate($k) + 0.075}] $gbst_y
+    }
+    rect poly [expr {$gate(0) - 0.075}] [expr {$gbst_y - 0.135}] [expr {$gate(3) + 0.075}] [expr {$gbst_y + 0.135}]
+    polycontact $gate(0) $gbst_y x x
+    mcon $gate(0) $gbst_y x
+    rect m1 [expr {$gbst_x - 0.18}] [expr {$gbst_y - 0.13}] [expr {$gate(0) + 0.145}] [expr {$gbst_y + 0.13}]
+    via1 $gbst_x $gbst_y
+
+    # GCC bar below, out to its pin
+    set gcc_y [expr {$mux_bottom - 0.475}]
+    foreach k {1 2} {
+        rect poly [expr {$gate($k) - 0.075}] $gcc_y [expr {$gate($k) + 0.075}] $mux_bottom
+    }
+    rect poly [expr {$gate(1) - 0.075}] [expr {$gcc_y - 0.135}] [expr {$gate(2) + 0.075}] [expr {$gcc_y + 0.135}]
+    polycontact $gate(2) $gcc_y x x
+    mcon $gate(2) $gcc_y x
+    rect m1 [expr {$gate(2) - 0.145}] [expr {$gcc_y - 0.13}] [expr {$gcc_x + 0.18}] [expr {$gcc_y + 0.13}]
+    via1 $gcc_x $gcc_y
+
+    # VCS, VBOOST and VCC on three met1 levels across the fingers
+    set vcs_y [expr {$mux_top - 0.35}]
+    mcon $contact(1) $vcs_y x
+    mcon $contact(3) $vcs_y x
+    rect m1 [expr {$contact(1) - 0.145}] [expr {$vcs_y - 0.13}] [expr {$vcs_x + 0.18}] [expr {$vcs_y + 0.13}]
+    via1 $vcs_x $vcs_y
+    rect m2 [expr {$vcs_x - 0.1}] $vcs_y [expr {$vcs_x + 0.1}] 0
+
+    mcon $contact(0) $mux_y x
+    mcon $contact(4) $mux_y x
+    rect m1 [expr {$contact(0) - 0.145}] [expr {$mux_y - 0.13}] [expr {$contact(4) + 0.145}] [expr {$mux_y + 0.13}]
+    via1 $vboost_x $mux_y
+
+    # the VCC met3 line sits here, clear of WBLB's met2
+    set vcc_mux_y [expr {$mux_bottom + 0.35}]
+    set vcc_pin_x [expr {$wblb_x}]
+    mcon $contact(2) $vcc_mux_y x
+    rect m1 [expr {$contact(2) - 0.145}] [expr {$vcc_mux_y - 0.13}] [expr {$vcc_pin_x + 0.18}] [expr {$vcc_mux_y + 0.13}]
+    via1 $vcc_x $vcc_mux_y
+    rect m2 [expr {$vcc_x - 0.1}] $vcc_mux_y [expr {$vcc_x + 0.1}] $keeper_y
+    rect m2 $vcc_x [expr {$vcc_mux_y - 0.19}] $vcc_pin_x [expr {$vcc_mux_y + 0.19}]
+    via2 $vcc_pin_x $vcc_mux_y
+    rect m3 0 [expr {$vcc_mux_y - 0.15}] $width [expr {$vcc_mux_y + 0.15}]
+
+    # VBOOST tap under the switches, with the VBOOST met3 line
+    set vboost_tap_y [expr {$gcc_y - 0.5}]
+    set tap_left [expr {$contact(0) - 0.145}]
+    set tap_right [expr {$contact(4) + 0.145}]
+    rect nsd $tap_left [expr {$vboost_tap_y - 0.145}] $tap_right [expr {$vboost_tap_y + 0.145}]
+    rect li $tap_left [expr {$vboost_tap_y - 0.085}] $tap_right [expr {$vboost_tap_y + 0.085}]
+    rect m1 $tap_left [expr {$vboost_tap_y - 0.17}] $tap_right [expr {$vboost_tap_y + 0.17}]
+    for {set x [expr {$tap_left + 0.25}]} {$x < $tap_right - 0.2} {set x [expr {$x + 0.5}]} {
+        square nsc $x $vboost_tap_y 0.17
+        square mcon $x $vboost_tap_y 0.17
+    }
+    via1 $vboost_x $vboost_tap_y
+    via2 $vboost_x $vboost_tap_y
+    rect m2 [expr {$vboost_x - 0.15}] $vboost_tap_y [expr {$vboost_x + 0.15}] $vboost_step_y
+    rect m3 0 [expr {$vboost_tap_y - 0.15}] $width [expr {$vboost_tap_y + 0.15}]
+    rect nwell [expr {$tap_left - 0.3}] [expr {$vboost_tap_y - 0.325}] [expr {$tap_right + 0.3}] $well_top
+
+    # pins of the column's own signals leave at the bottom edge
+    set bottom [expr {$vboost_tap_y - 0.6}]
+    rect m2 [expr {$so_x - 0.1}] $bottom [expr {$so_x + 0.1}] $so_via_y
+    rect m2 [expr {$d_x - 0.1}] $bottom [expr {$d_x + 0.1}] $d_y
+    rect m2 [expr {$gbst_x - 0.1}] $bottom [expr {$gbst_x + 0.1}] $gbst_y
+    rect m2 [expr {$gcc_x - 0.1}] $bottom [expr {$gcc_x + 0.1}] $gcc_y
+
+    set periphery(bottom) $bottom
+    set periphery(wen_y) $wen_y
+    set periphery(pre_y) $pre_y
+    set periphery(vss_y) $vss_tap_y
+    set periphery(vcc_y) $vcc_mux_y
+    set periphery(vboost_y) $vboost_tap_y
+    set periphery(so_x) $so_x
+    set periphery(d_x) $d_x
+    set periphery(gbst_x) $gbst_x
+    set periphery(gcc_x) $gcc_x
+}
