@@ -225,10 +225,10 @@ Column layout: read bitline three times its estimated load
 ----------------------------------------------------------
 
 The first column layout ran RBL on a 0.26 um met2 line at the same pitch of about
-0.6 um as WBL and the supply lines, and put the keeper at the far end of the periphery.
-Magic's extraction (``signoff extract signoff/column.toml column``) gave RBL
-16.5 fF of wiring against the 5 fF that ``spice/column.spice`` had assumed, and the
-``column_mismatch`` bench read a stored 1 in 5.44 ns at ss_cold (extracted, no
+0.6 um as WBL and the supply lines, and put the keeper at the far end of the
+periphery. Magic's extraction (``signoff extract signoff/column.toml column``)
+gave RBL 16.5 fF of wiring against the 5 fF that ``spice/column.spice`` had
+assumed, and the ``column_mismatch`` bench read a stored 1 in 5.44 ns at ss_cold (extracted, no
 mismatch) against the 4.5 ns row. The estimate took 48 um of bitline. The drawn
 bitline is about 70 um long, and a line of any width carries about 0.08 fF/um of
 fringe to the substrate before its neighbours and the 32 wordline crossings are
@@ -252,10 +252,10 @@ cells' PMOS are high-threshold, and that alone took 0.14 ns. The read takes
 4.26 ns at ss_cold, 3.50 ns at tt and 2.34 ns at ff_hot (``signoff sim
 signoff/column.toml column_mismatch --corner CORNER --samples 0``, extracted), and
 4.14 ns to 4.35 ns over the 10 fixed-seed samples of ``signoff run
-signoff/column.toml`` at ss_cold. In one-off copies of the deck that were not kept,
-each extra femtofarad cost 0.18 ns at ss_cold on RBL and 0.04 ns on SO. Note that ``spice/column.spice`` no
-longer holds the bitline estimates, so a schematic run of the column has no wire
-load at all.
+signoff/column.toml`` at ss_cold. In one-off copies of the deck that were not
+kept, each extra femtofarad cost 0.18 ns at ss_cold on RBL and 0.04 ns on SO. Note
+that ``spice/column.spice`` no longer holds the bitline estimates, so a schematic
+run of the column has no wire load at all.
 
 Column layout: n-well notch at the pull-ups
 -------------------------------------------
@@ -274,9 +274,9 @@ Two columns placed side by side in a one-off GDS (``signoff run`` with only
 side, 0.26 um apart, and their implants closer than 0.38 um (difftap.3, nsdm.1 and
 psdm.1). Both taps now run to the side edges and join the next column's, so their
 implant reaches 0.125 um and the n-well 0.18 um past the 5.8 um pitch, and the
-periphery's VSS tap stops 0.32 um short of each side. Columns abut in one
-orientation. A mirrored neighbour still fails nsdm.1 at the VCC tap and the WBLB
-pass gate of the periphery.
+periphery's VSS tap stops 0.32 um short of each side. Three columns side by side
+now pass both decks. A mirrored neighbour still fails nsdm.1 at the VCC tap and
+the WBLB pass gate of the periphery, so the columns abut in one orientation.
 
 Column layout: read driver gate at the longest lengths
 ------------------------------------------------------
