@@ -14,6 +14,10 @@ BITS = 16
 WORDS = 16
 CHECKER = 0x5555
 
+# Rows that a deck never writes hold all ones, so each of their read drivers is on and
+# leaks from its read bitline.
+UNWRITTEN_FILL = 0xFFFF
+
 # bitcell gate sizes on the wordlines, for the lumped loads of the other columns
 READ_STACK_W = 0.42
 READ_STACK_L = 1.0
@@ -122,10 +126,11 @@ def wrap(text, width=100):
 def stimulus(cycles, launch=0.0, garbage=False, boost_off=0, bits=BITS):
     pins = ["CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(bits)]
     lines = [
-        "* rails through their source resistance",
-        "Vvcc vcc_src 0 pwl(0 0 2n {vdd})",
+        "* rails through their source resistance, already up at the operating point so that",
+        "* the preset cells hold",
+        "Vvcc vcc_src 0 {vdd}",
         "Rvcc vcc_src vcc 1",
-        "Vvboost vboost_src 0 pwl(0 0 2n {min(vdd+boost, 1.95)})",
+        "Vvboost vboost_src 0 {min(vdd+boost, 1.95)}",
         "Rvboost vboost_src vboost 1",
         "",
         "* inputs through the source impedance",
@@ -158,19 +163,69 @@ def macro_lines():
     return lines
 
 
+# presets
+
+def cell_node(row, node, column=None):
+    """Storage node q or qb of one bitcell, in the macro (column given) or in a column bench."""
+    owner = "xcolumn" if column is None else f"xdut.xcol{column}"
+    return f"{owner}.xcell{row}.{node}"
+
+
+def preset_lines(words, macro=True):
+    """An .ic line that holds each row's word (16 bits in the macro, bit 0 in a column bench).
+
+    Each cell is preset through the node that holds 0, so the preset does not depend on
+    the supply, and the other node resolves at the operating point.
+    """
+    if sorted(words) != list(range(WORDS)):
+        raise ValueError(f"presets cover rows {sorted(words)}, not all {WORDS}")
+    columns = range(BITS) if macro else [None]
+    terms = []
+    for row in range(WORDS):
+        for column in columns:
+            bit = (words[row] >> (column or 0)) & 1
+            terms.append(f"v({cell_node(row, 'qb' if bit else 'q', column)})=0")
+    return [wrap(".ic " + " ".join(terms))]
+
+
+def first_writes(cycles):
+    """The first word written to each row."""
+    words = {}
+    for cycle in cycles:
+        if cycle.ce and cycle.we:
+            words.setdefault(cycle.address, cycle.data)
+    return words
+
+
+def complement_presets(cycles, fill=None, macro=True):
+    """Each written row starts from the complement of its first write, so that write flips
+    every cell; the rows never written hold fill."""
+    mask = (1 << BITS) - 1 if macro else 1
+    written = first_writes(cycles)
+    words = {row: (written[row] ^ mask) if row in written else fill for row in range(WORDS)}
+    if None in words.values():
+        raise ValueError("rows that are never written need a fill word")
+    return preset_lines(words, macro)
+
+
 # measurements
 
-def guarded(end, figures):
-    """Echo lines that print the figures only when the run reached the window's end.
+def guarded(end, figures, checks=()):
+    """Echo lines that print the figures only when the run reached the window's end and
+    every further (condition, word) check holds; otherwise the failed check's word.
 
     ngspice measures a window beyond the last time point as zero, which would pass for a
     quiet circuit, so such a figure is printed as a word that no reader takes for a number.
     """
-    lines = [f"if time[length(time) - 1] ge {end:g}e-9"]
-    lines += [f'  echo "{figure} = $&{figure}"' for figure in figures]
-    lines += ["else"]
-    lines += [f'  echo "{figure} = window_beyond_run"' for figure in figures]
-    lines += ["end"]
+    checks = [(f"time[length(time) - 1] ge {end:g}e-9", "window_beyond_run"), *checks]
+    lines = []
+    for depth, (condition, _) in enumerate(checks):
+        lines.append("  " * depth + f"if {condition}")
+    lines += ["  " * len(checks) + f'echo "{figure} = $&{figure}"' for figure in figures]
+    for depth, (_, word) in reversed(list(enumerate(checks))):
+        lines.append("  " * depth + "else")
+        lines += ["  " * (depth + 1) + f'echo "{figure} = {word}"' for figure in figures]
+        lines.append("  " * depth + "end")
     return lines
 
 
@@ -191,7 +246,7 @@ def energy_lines(name, start, end):
     ] + guarded(end, [f"{name}_pj"])
 
 
-def current_lines(name, start, end):
+def rail_current_lines(name, start, end):
     """Mean current drawn from each rail and from both, between start and end (ns), in uA."""
     if not end > start:
         raise ValueError(f"current window {name} ends at {end} ns, not after its start at {start} ns")
@@ -201,7 +256,12 @@ def current_lines(name, start, end):
         f"let {name}_vcc_ua = -1e6 * {name}_ivcc",
         f"let {name}_vboost_ua = -1e6 * {name}_ivboost",
         f"let {name}_ua = {name}_vcc_ua + {name}_vboost_ua",
-    ] + guarded(end, [f"{name}_vcc_ua", f"{name}_vboost_ua", f"{name}_ua"])
+    ]
+
+
+def current_lines(name, start, end):
+    """The rail currents of rail_current_lines, printed."""
+    return rail_current_lines(name, start, end) + guarded(end, [f"{name}_vcc_ua", f"{name}_vboost_ua", f"{name}_ua"])
 
 
 def check_lines(cycles, sample_after=19.0):
@@ -283,7 +343,7 @@ def array_deck():
     wordlines = [f"xdut.rwl{row}" for row in range(WORDS)] + [f"xdut.wwl{row}" for row in range(WORDS)]
     control = check_lines(cycles) + wordline_count_lines()
     return deck("Subdra array bench: checkerboard and its inverse written and read on the whole macro",
-                cycles, control, garbage=True, extra_saves=wordlines)
+                cycles, control, garbage=True, extra_saves=wordlines, initial=complement_presets(cycles))
 
 
 def energy_cycles():
@@ -311,15 +371,117 @@ def energy_deck():
                                         "read_after_write_from_fall_pj"])
     control += guarded(edge_time(10), ["read_pj"])
     return deck("Subdra energy bench: reads of all-discharge and all-hold words on the whole macro",
-                cycles, control, extra_saves=RAIL_SAVES, step=0.1)
+                cycles, control, extra_saves=RAIL_SAVES, step=0.1,
+                initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
+
+
+# Switches that feed the wordline rail and each column's cell supply, as (VBOOST side,
+# VCC side). The column's are inside it, so they need new names once it is extracted.
+VWL_SWITCHES = ("xdut.xrail.xmpb", "xdut.xrail.xmpc")
+VCS_SWITCHES = [(f"xdut.xcol{column}.xmux.xm2", f"xdut.xcol{column}.xmux.xm1") for column in range(BITS)]
+
+
+def switch_current(path):
+    """Current that a kit PMOS switch passes from its source rail into its drain."""
+    return f"@m.{path}.msky130_fd_pr__pfet_01v8[id]"
+
+
+def block_current_lines(name, start, end):
+    """Mean current into the wordline rail and the cell supplies, and the rest of each rail, in uA.
+
+    Needs the rail totals of current_lines under the same name.
+    """
+    sums = {
+        "vwl_vboost": [switch_current(VWL_SWITCHES[0])],
+        "vwl_vcc": [switch_current(VWL_SWITCHES[1])],
+        "vcs_vboost": [switch_current(boost) for boost, _ in VCS_SWITCHES],
+        "vcs_vcc": [switch_current(vcc) for _, vcc in VCS_SWITCHES],
+    }
+    lines = []
+    for part, terms in sums.items():
+        lines.append(wrap(f"let {name}_{part} = " + " + ".join(terms)))
+        lines.append(f"meas tran {name}_i{part} avg {name}_{part} from={start:g}n to={end:g}n")
+    lines += [
+        f"let {name}_vwl_ua = 1e6 * ({name}_ivwl_vboost + {name}_ivwl_vcc)",
+        f"let {name}_vcs_ua = 1e6 * ({name}_ivcs_vboost + {name}_ivcs_vcc)",
+        f"let {name}_vboost_rest_ua = {name}_vboost_ua - 1e6 * ({name}_ivwl_vboost + {name}_ivcs_vboost)",
+        f"let {name}_vcc_rest_ua = {name}_vcc_ua - 1e6 * ({name}_ivwl_vcc + {name}_ivcs_vcc)",
+    ]
+    return lines
+
+
+def held_lines(name, value):
+    """Counts the cells whose q node sits on the side of VCC/2 that value (0 or 1) puts it."""
+    compare = "gt" if value else "lt"
+    lines = ["let last = length(time) - 1",
+             "meas tran vcc_level find v(vcc) at=10n",
+             "let half = vcc_level / 2",
+             f"let {name}_cells_held = 0"]
+    # one column a line, since ngspice drops a let of all 256 terms without a word
+    for column in range(BITS):
+        terms = [f"(v({cell_node(row, 'q', column)})[last] {compare} half)" for row in range(WORDS)]
+        lines.append(wrap(f"let {name}_cells_held = {name}_cells_held + " + " + ".join(terms)))
+    return lines
+
+
+LEAKAGE_PATTERNS = (("ones", 1), ("zeros", 0))
+
+
+def leakage_probes():
+    probes = [switch_current(path) for path in VWL_SWITCHES]
+    probes += [switch_current(path) for pair in VCS_SWITCHES for path in pair]
+    probes += [cell_node(row, "q", column) for row in range(WORDS) for column in range(BITS)]
+    return RAIL_SAVES + tuple(probes)
+
+
+def leakage_control(start, stop):
+    """Each pattern's currents over start to stop (ns), and the worse total as retention_ua.
+
+    The patterns after the first are further transients of the same run: alterparam sets
+    the preset parameter ones, and reset loads the circuit again with the preset
+    re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
+    """
+    cells = WORDS * BITS
+    control = []
+    for index, (name, value) in enumerate(LEAKAGE_PATTERNS):
+        if index:
+            # reset forgets the save list, and saving every node would double the memory
+            control += ["", f"alterparam ones={value}", "reset"] + saves(leakage_probes()) + ["run"]
+        figures = [f"{name}_vcc_ua", f"{name}_vboost_ua", f"{name}_ua", f"{name}_vwl_ua",
+                   f"{name}_vcs_ua", f"{name}_vboost_rest_ua", f"{name}_vcc_rest_ua"]
+        control += rail_current_lines(name, start, stop)
+        control += block_current_lines(name, start, stop)
+        control += held_lines(name, value)
+        control += [f'echo "{name}_cells_held = $&{name}_cells_held"']
+        control += guarded(stop, figures, [(f"{name}_cells_held eq {cells}", "pattern_not_held")])
+        control += [f"set {name}_plot = $curplot"]
+
+    # worse of the patterns, each from its own run's plot
+    checks = []
+    for name, _ in LEAKAGE_PATTERNS:
+        control += [f"let {name}_total = {{${name}_plot}}.{name}_ua",
+                    f"let {name}_held = {{${name}_plot}}.{name}_cells_held",
+                    f"let {name}_last = {{${name}_plot}}.time[length({{${name}_plot}}.time) - 1]"]
+        checks.append((f"{name}_last ge {stop:g}e-9", "window_beyond_run"))
+        checks.append((f"{name}_held eq {cells}", "pattern_not_held"))
+    control += latest_lines("retention_ua", [f"{name}_total" for name, _ in LEAKAGE_PATTERNS])
+    control += guarded(stop, ["retention_ua"], checks)
+    return control
 
 
 def leakage_deck():
+    """Retention current with every cell holding 1 and then 0, split by rail and block."""
     cycles = [idle(), idle()]
     stop = edge_time(len(cycles)) + 60.0
-    control = current_lines("retention", stop - 20.0, stop)
+    terms = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            terms.append(f"v({cell_node(row, 'q', column)})={{ones*vdd}}")
+            terms.append(f"v({cell_node(row, 'qb', column)})={{vdd-ones*vdd}}")
+    initial = [f".param ones={LEAKAGE_PATTERNS[0][1]}", wrap(".ic " + " ".join(terms))]
     return deck("Subdra leakage bench: retention with CE low, BOOST_OFF high and the clock stopped",
-                cycles, control, boost_off=1, extra_saves=RAIL_SAVES, stop=stop)
+                cycles, leakage_control(stop - 20.0, stop), boost_off=1, extra_saves=leakage_probes(),
+                stop=stop, initial=initial)
 
 
 def write_after_write_deck():
@@ -329,7 +491,8 @@ def write_after_write_deck():
     control = check_lines(cycles) + wordline_count_lines()
     wordlines = [f"xdut.rwl{row}" for row in range(WORDS)] + [f"xdut.wwl{row}" for row in range(WORDS)]
     return deck("Subdra write-after-write bench: address and data move right after the falling edge",
-                cycles, control, launch=0.0, extra_saves=wordlines)
+                cycles, control, launch=0.0, extra_saves=wordlines,
+                initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
 
 
 MISSING_S = 1.0
@@ -397,6 +560,7 @@ def write_deck():
                "let high_mark = 0.9 * vcc_level",
                "let low_mark = 0.1 * vcc_level"]
     names = {6.0: [], 10.0: []}
+    edges = {"rise": [], "fall": []}
     for index, cycle in enumerate(cycles):
         if not (cycle.ce and cycle.we):
             continue
@@ -404,20 +568,28 @@ def write_deck():
         rising, falling = ("q", "qb") if cycle.data else ("qb", "q")
         name = f"settle{index}"
         control += [f"meas tran edge{index} when v(clk)=half rise=1 from={edge - 1:g}n"]
-        control += crossing_lines(f"up{index}", f"v(xcolumn.xcell{row}.{rising})=high_mark rise=1 from={edge:g}n")
-        control += crossing_lines(f"down{index}", f"v(xcolumn.xcell{row}.{falling})=low_mark fall=1 from={edge:g}n")
+        control += crossing_lines(f"up{index}", f"v({cell_node(row, rising)})=high_mark rise=1 from={edge:g}n")
+        control += crossing_lines(f"down{index}", f"v({cell_node(row, falling)})=low_mark fall=1 from={edge:g}n")
         control += latest_lines(f"{name}_s", [f"up{index}", f"down{index}"])
-        control += [f"let {name} = ({name}_s - edge{index}) * 1e9"]
+        control += [f"let {name} = ({name}_s - edge{index}) * 1e9",
+                    f"let rise{index} = (up{index} - edge{index}) * 1e9",
+                    f"let fall{index} = (down{index} - edge{index}) * 1e9"]
         names[cycle.high].append(name)
+        edges["rise"].append(f"rise{index}")
+        edges["fall"].append(f"fall{index}")
     control += latest_lines("settle_6ns_high_ns", names[6.0])
     control += latest_lines("settle_10ns_high_ns", names[10.0])
     control += latest_lines("settle_ns", ["settle_6ns_high_ns", "settle_10ns_high_ns"])
-    control += [f'echo "{figure} = $&{figure}"' for figure in ("settle_6ns_high_ns", "settle_10ns_high_ns", "settle_ns")]
-    nodes = [f"xcolumn.xcell{row}.{node}" for row in range(WORDS) for node in ("q", "qb")]
-    initial = wrap(".ic " + " ".join(f"v(xcolumn.xcell{row}.q)=0" for row in range(WORDS)))
+
+    # the rising node, which climbs the last part through the cell's own pull-up
+    control += latest_lines("rise_90_ns", edges["rise"])
+    control += latest_lines("fall_10_ns", edges["fall"])
+    figures = ("settle_6ns_high_ns", "settle_10ns_high_ns", "settle_ns", "rise_90_ns", "fall_10_ns")
+    control += [f'echo "{figure} = $&{figure}"' for figure in figures]
+    nodes = [cell_node(row, node) for row in range(WORDS) for node in ("q", "qb")]
     return deck("Subdra write bench: one column writes 1 and then 0 into all 16 cells",
                 cycles, control, garbage=True, extra_saves=nodes, circuit=column_circuit(),
-                bits=1, outputs=1, initial=[initial], step=0.25)
+                bits=1, outputs=1, initial=complement_presets(cycles, macro=False), step=0.25)
 
 
 DECKS = {

@@ -1,7 +1,8 @@
 * Critical read path: one column with its row path, control, sense and output latch
 * Needs column_loads.cir beside it for the other 15 columns.
-* Needs .param vread, boost_off and boost. Row 0 holds 1 and row 1 holds 0. The bench reads
-* row 1 (the complement) on the edge at 10 ns and row 0 on the edge at 30 ns.
+* Needs .param vread, boost_off and boost. Row 0 holds 1, row 1 holds 0 and the other rows
+* hold 1. The bench reads row 1 (the complement) on the edge at 10 ns and row 0 on the edge
+* at 30 ns.
 
 .param vbr={min(vread+boost, 1.95)}
 .param tr=0.2n
@@ -79,8 +80,14 @@ XMload_ren_rows_p vcc ren vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad
 XMload_wen_rows_n 0 wen 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=28 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_wen_rows_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad=0 as=0 pd=0 ps=0
 
-* stored word: row 0 holds 1 and row 1 holds 0
-.ic v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0
+* Stored word: row 0 holds 1 and row 1 holds 0. Rows 2 to 15 hold 1, which turns their
+* read drivers on and reads slower than holding 0 (design notes). Every cell is preset
+* through the node that holds 0, in this statement alone, so the extracted column's flat
+* names (xcolumn.xcell0_qb) change nothing else.
+.ic v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0 v(xcolumn.xcell2.qb)=0 v(xcolumn.xcell3.qb)=0
++ v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell5.qb)=0 v(xcolumn.xcell6.qb)=0 v(xcolumn.xcell7.qb)=0
++ v(xcolumn.xcell8.qb)=0 v(xcolumn.xcell9.qb)=0 v(xcolumn.xcell10.qb)=0 v(xcolumn.xcell11.qb)=0
++ v(xcolumn.xcell12.qb)=0 v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell14.qb)=0 v(xcolumn.xcell15.qb)=0
 
 .tran 0.1n 50n
 

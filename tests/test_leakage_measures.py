@@ -1,0 +1,165 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import gen_benches  # noqa: E402
+from test_bench_measures import run_ngspice  # noqa: E402
+
+WORDS, BITS = gen_benches.WORDS, gen_benches.BITS
+
+
+# presets
+
+def test_preset_holds_each_bit_through_its_low_node():
+    words = {row: 0 for row in range(WORDS)}
+    words[3] = 0x0005
+    line = " ".join(gen_benches.preset_lines(words)).replace("\n+", "")
+    assert "v(xdut.xcol0.xcell3.qb)=0" in line
+    assert "v(xdut.xcol1.xcell3.q)=0" in line
+    assert "v(xdut.xcol2.xcell3.qb)=0" in line
+    assert "v(xdut.xcol15.xcell0.q)=0" in line
+    assert line.count("=0") == WORDS * BITS
+
+
+def test_column_preset_uses_the_column_bench_names():
+    words = {row: row % 2 for row in range(WORDS)}
+    line = " ".join(gen_benches.preset_lines(words, macro=False))
+    assert "v(xcolumn.xcell0.q)=0" in line
+    assert "v(xcolumn.xcell1.qb)=0" in line
+    assert line.count("=0") == WORDS
+
+
+def test_preset_must_cover_every_row():
+    with pytest.raises(ValueError):
+        gen_benches.preset_lines({row: 0 for row in range(WORDS - 1)})
+
+
+def test_written_rows_start_from_the_complement_of_their_first_write():
+    cycles = [gen_benches.write(2, 0x00F0), gen_benches.write(2, 0xFFFF), gen_benches.read(2)]
+    line = " ".join(gen_benches.complement_presets(cycles, fill=0xFFFF))
+    # row 2 starts at 0xFF0F, so bit 4 holds 0 and bit 0 holds 1; row 5 holds the fill
+    assert "v(xdut.xcol4.xcell2.q)=0" in line
+    assert "v(xdut.xcol0.xcell2.qb)=0" in line
+    assert "v(xdut.xcol4.xcell5.qb)=0" in line
+
+
+def test_rows_never_written_need_a_fill():
+    with pytest.raises(ValueError):
+        gen_benches.complement_presets([gen_benches.write(0, 1)])
+
+
+# retention split, on a stand-in macro with the same hierarchy
+
+# Switch stand-ins under the kit device's name, so that the probes read the same vectors.
+TOY_DEVICES = [
+    ".model toyp pmos level=1 vto=-0.4 kp=5e-2",
+    ".subckt sky130_fd_pr__pfet_01v8 d g s b",
+    "msky130_fd_pr__pfet_01v8 d g s b toyp w=100u l=1u",
+    ".ends",
+]
+
+
+def toy_macro(stuck_cell=None, rest_ohms="13.5k/(1+ones)"):
+    """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA from VCC,
+    the rest of VBOOST 50 uA and the rest of VCC 1.35 V over rest_ohms. Cells hold ones."""
+    lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 1.5",
+             "Rvboost vboost_src vboost 1", "Rclk clk 0 1k"]
+    lines += [f"Rq{bit} q{bit} 0 1k" for bit in range(BITS)]
+    lines += TOY_DEVICES
+    lines += [".subckt toyrail vwl vcc vboost",
+              "xmpb vwl 0 vboost vboost sky130_fd_pr__pfet_01v8",
+              "xmpc vwl vcc vcc vboost sky130_fd_pr__pfet_01v8",
+              "Rload vwl 0 15k",
+              ".ends",
+              ".subckt toymux vcs vcc vboost",
+              "xm1 vcs 0 vcc vboost sky130_fd_pr__pfet_01v8",
+              "xm2 vcs vboost vboost vboost sky130_fd_pr__pfet_01v8",
+              ".ends",
+              ".subckt toycell vcc",
+              "Bq q 0 v=ones*1.35",
+              ".ends",
+              ".subckt toystuck vcc",
+              "Vq q 0 0",
+              ".ends"]
+    for column in range(BITS):
+        lines += [f".subckt toycol{column} vcc vboost", "xmux vcs vcc vboost toymux", "Rcells vcs 0 135k"]
+        for row in range(WORDS):
+            kind = "toystuck" if (row, column) == stuck_cell else "toycell"
+            lines.append(f"xcell{row} vcc {kind}")
+        lines.append(".ends")
+    lines += [".subckt toymacro vcc vboost", "xrail vwl vcc vboost toyrail"]
+    lines += [f"xcol{column} vcc vboost toycol{column}" for column in range(BITS)]
+    lines += [f"Rrest vcc 0 {{{rest_ohms}}}", "Rboost vboost 0 30k", ".ends",
+              ".param ones=1", "xdut vcc vboost toymacro"]
+    return lines
+
+
+def run_leakage(tmp_path, netlist):
+    control = gen_benches.saves(gen_benches.leakage_probes()) + ["run"]
+    control += gen_benches.leakage_control(25, 35)
+    return run_ngspice(tmp_path, netlist, control)
+
+
+def test_split_known_answer(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro())
+    # ones: the rest of VCC is 200 uA
+    assert figures["ones_vwl_ua"] == pytest.approx(100, rel=0.01)
+    assert figures["ones_vcs_ua"] == pytest.approx(160, rel=0.01)
+    assert figures["ones_vboost_rest_ua"] == pytest.approx(50, rel=0.01)
+    assert figures["ones_vcc_rest_ua"] == pytest.approx(200, rel=0.01)
+    assert figures["ones_vcc_ua"] == pytest.approx(360, rel=0.01)
+    assert figures["ones_vboost_ua"] == pytest.approx(150, rel=0.01)
+    # zeros, from the second transient: the rest of VCC is 100 uA
+    assert figures["zeros_vcc_rest_ua"] == pytest.approx(100, rel=0.01)
+    assert figures["zeros_ua"] == pytest.approx(410, rel=0.01)
+    assert figures["ones_cells_held"] == 256
+    assert figures["zeros_cells_held"] == 256
+
+
+def test_worse_pattern_is_kept_in_both_orders(tmp_path):
+    first_worse = run_leakage(tmp_path, toy_macro(rest_ohms="13.5k/(1+ones)"))
+    assert first_worse["ones_ua"] > first_worse["zeros_ua"]
+    assert first_worse["retention_ua"] == pytest.approx(first_worse["ones_ua"], rel=1e-6)
+
+    second_worse = run_leakage(tmp_path, toy_macro(rest_ohms="13.5k/(2-ones)"))
+    assert second_worse["zeros_ua"] > second_worse["ones_ua"]
+    assert second_worse["retention_ua"] == pytest.approx(second_worse["zeros_ua"], rel=1e-6)
+
+
+def test_a_cell_off_its_pattern_voids_the_figure(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro(stuck_cell=(7, 11)))
+    # the stuck cell holds 0, which the second pattern wants
+    assert figures["ones_cells_held"] == 255
+    assert figures["ones_ua"] == "pattern_not_held"
+    assert figures["zeros_cells_held"] == 256
+    assert isinstance(figures["zeros_ua"], float)
+    assert figures["retention_ua"] == "pattern_not_held"
+
+
+def test_window_beyond_the_run_voids_the_figure(tmp_path):
+    control = gen_benches.saves(gen_benches.leakage_probes()) + ["run"]
+    control += gen_benches.leakage_control(35, 45)
+    figures = run_ngspice(tmp_path, toy_macro(), control)
+    assert figures["ones_ua"] == "window_beyond_run"
+    assert figures["retention_ua"] == "window_beyond_run"
+
+
+def test_guard_checks_print_the_word_of_the_check_that_failed(tmp_path):
+    control = ["let level = 3", "let figure = 7"]
+    control += gen_benches.guarded(30, ["figure"], [("level eq 3", "level_wrong")])
+    control += ["let other = 5"]
+    control += gen_benches.guarded(30, ["other"], [("level eq 4", "level_wrong")])
+    figures = run_ngspice(tmp_path, ["Vvcc vcc 0 1.35", "Rvcc vcc 0 1k"], control)
+    assert figures["figure"] == 7
+    assert figures["other"] == "level_wrong"
+
+
+def test_leakage_deck_measures_every_switch_and_cell():
+    text = gen_benches.leakage_deck()
+    assert len(re.findall(r"xmux\.xm[12]\.msky130_fd_pr__pfet_01v8\[id\]", text.split(".control")[1])) >= 2 * BITS
+    assert text.count("alterparam ones=0") == 1
+    assert ".param ones=1" in text
