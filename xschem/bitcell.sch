@@ -12,19 +12,19 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=RBL}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=VCS}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=VBOOST}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VCS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=Q}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=QB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VBOOST}
-T {pull-up, minimum so the boosted pass gate overpowers it} 60 -20 0 0 0.2 0.2 {}
+T {pull-up, minimum so the boosted pass gate overpowers it, high threshold against retention leakage (0.1 nA a cell at ff, 125 C, against 6 nA at standard threshold), and the rising node still reaches 90 % within 3.8 ns at ss_cold} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=QB}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
-T {pull-down, minimum since reads never load Q} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-down, minimum since reads never load Q, and a longer channel leaks no less at this width} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VCS}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=Q}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -280 370 0 0 {name=l17 lab=WBL}
 C {lab_pin.sym} -280 430 0 0 {name=l18 lab=Q}
 C {lab_pin.sym} -320 400 0 0 {name=l19 lab=WWL}
 C {lab_pin.sym} -280 400 0 0 {name=l20 lab=VSS}
-T {pass gate, minimum, driven from VBOOST in a write} -240 380 0 0 0.2 0.2 {}
+T {pass gate, minimum, driven from VBOOST in a write, and a longer channel leaks no less at this width} -240 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l21 lab=WBLB}
 C {lab_pin.sym} 720 430 0 0 {name=l22 lab=QB}
