@@ -45,12 +45,12 @@ xwnand0 p00 p10 wen wsel0_n vcc 0 row_nand
 xwnand1 p01 p10 wen wsel1_n vcc 0 row_nand
 xrdrv0 rsel0_n rwl0 vcc vwl 0 wordline_driver
 xrdrv1 rsel1_n rwl1 vcc vwl 0 wordline_driver
-xwdrv0 wsel0_n wwl0 vcc vwl 0 wordline_driver
-xwdrv1 wsel1_n wwl1 vcc vwl 0 wordline_driver
+xwdrv0 wsel0_n wwl0 vcc vwl 0 write_wordline_driver
+xwdrv1 wsel1_n wwl1 vcc vwl 0 write_wordline_driver
 
 * rows 2 to 15 stay unselected: one driver with its input high holds each set
 xrdrvrest vcc rwl_rest vcc vwl 0 wordline_driver
-xwdrvrest vcc wwl_rest vcc vwl 0 wordline_driver
+xwdrvrest vcc wwl_rest vcc vwl 0 write_wordline_driver
 
 * wordline wire, 80 um of met1 at 0.17 fF/um as in the row decoder
 Crwl0 rwl0 0 13.6f

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {level-shifting wordline driver, VCC in, VWL out} 0 -200 0 0 0.4 0.4 {}
+T {level-shifting read wordline driver, VCC in, VWL out} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN_N}
 C {opin.sym} 0 40 0 0 {name=p2 lab=WL}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VCC}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=VWL}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPI
-L=0.15
-W=3.0
+L=0.18
+W=4.0
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,7 +26,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} 380 0 0 0 {name=l2 lab=IN_N}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 lab=VCC}
 C {lab_pin.sym} 420 0 0 1 {name=l4 lab=VCC}
-T {IN rising starts every select and is the first stage to slow at low VCC} 460 40 0 0 0.2 0.2 {}
+T {IN rising starts every select and is the first stage to slow at low VCC, 0.18 um long since it is off in retention (7 nA at ff, 125 C, against 180 nA at minimum length)} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNI
 L=0.15
 W=0.42
@@ -95,7 +95,7 @@ C {lab_pin.sym} 380 300 0 0 {name=l18 lab=XB}
 C {lab_pin.sym} 420 270 0 1 {name=l19 lab=VWL}
 C {lab_pin.sym} 420 300 0 1 {name=l20 lab=VWL}
 T {a third of MNS, so the select still wins at VCC 1.0 V, ss_cold} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPSB
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=MPSB
 L=0.15
 W=0.42
 nf=1
@@ -104,31 +104,31 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 330 0 1 {name=l21 lab=XB}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=X}
 C {lab_pin.sym} 820 270 0 1 {name=l23 lab=VWL}
 C {lab_pin.sym} 820 300 0 1 {name=l24 lab=VWL}
-T {releases MPS once X falls} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPO
+T {releases MPS once X falls, high threshold since it is off in retention} 860 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=MPO
 L=0.15
-W=10.0
+W=16.0
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=WL}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=VWL}
 C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VWL}
-T {charges the RWL (about 80 fC) to 90 % in 0.15 ns at ss_cold} 1260 340 0 0 0.2 0.2 {}
+T {charges the RWL (about 80 fC), high threshold since it is off in retention (0.5 uA at ff, 125 C with standard threshold), and 16 um wide to keep the RWL rise near 0.54 ns at ss_cold} 1260 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNO
 L=0.15
 W=3.0
