@@ -19,9 +19,12 @@ setup-test:
 	bash scripts/setup.sh make python3 pytest xschem ngspice patch
 
 setup-sim:
-	bash scripts/setup.sh make python3 xschem ngspice signoff
+	bash scripts/setup.sh make python3 xschem ngspice magic signoff
 
-setup: setup-test setup-sim
+setup-layout:
+	bash scripts/setup.sh make magic netgen klayout
+
+setup: setup-test setup-sim setup-layout
 
 netlists: $(NETLISTS)
 
@@ -55,27 +58,29 @@ decks:
 
 # one bench at one corner: make sim BENCH=read CORNER=ss_cold
 sim: setup-sim
-	$(MAKE) netlists
+	$(MAKE) netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup-test
 	$(MAKE) netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # The read stack four times wider must bisect at least 100 mV lower, which shows that
-# the discharge and not the periphery sets VMIN. Runs on a copy of the tree.
+# the discharge and not the periphery sets VMIN. Runs on a copy of the tree. Only the
+# schematic is widened, so both searches run on the schematic column.
 WIDE := build/wide_stack
-vmin-wide-stack:
+vmin-wide-stack: netlists layout
 	rm -rf $(WIDE) && mkdir -p $(WIDE)
 	git ls-files | tar -cf - -T - | tar -xf - -C $(WIDE)
 	python3 benches/widen_stack.py $(WIDE)/xschem/bitcell.sch 4
-	$(MAKE) -C $(WIDE) netlists
-	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
+	$(MAKE) -C $(WIDE) netlists layout
+	signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --schematic --out build/narrow_stack | tee build/narrow_stack.txt
+	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --schematic | tee ../wide_stack.txt
 
-write-after-write: netlists
+write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt
 
 clean:

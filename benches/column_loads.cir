@@ -15,9 +15,11 @@ XMload_vcs_p vcc vcs_boost vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=1 ad
 * LOPEN: 15 data latch enables (N 0.42 + 0.84, P 0.42 + 0.42 long)
 XMload_lopen_n 0 lopen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=18.9 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_lopen_p vcc lopen vcc vcc sky130_fd_pr__pfet_01v8 L=0.25 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0
-* control lines across the 16 columns, 100 um of met1 at 0.17 fF/um, as in the macro
+* Control lines across the 16 columns, 100 um of met1 at 0.17 fF/um as in the macro.
+* WEN and PRE_N cross the drawn columns instead, at the extracted 2.32 fF and 1.21 fF
+* of each of the other 15, with 10 um at 0.17 fF/um from the control block.
 Cren_wire ren 0 17f
-Cwen_wire wen 0 17f
-Cpre_wire pre_n 0 17f
+Cwen_wire wen 0 36.5f
+Cpre_wire pre_n 0 19.9f
 Clopen_wire lopen 0 17f
 Cvcs_boost_wire vcs_boost 0 17f

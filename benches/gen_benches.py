@@ -24,6 +24,10 @@ READ_STACK_L = 1.0
 PASS_GATE_W = 0.42
 PASS_GATE_L = 0.15
 
+# wordline wire inside one drawn column, from its extraction (fF)
+COLUMN_RWL_FF = 1.47
+COLUMN_WWL_FF = 1.92
+
 
 @dataclass
 class Cycle:
@@ -166,9 +170,12 @@ def macro_lines():
 # presets
 
 def cell_node(row, node, column=None):
-    """Storage node q or qb of one bitcell, in the macro (column given) or in a column bench."""
+    """Storage node q or qb of one bitcell, in the macro (column given) or in a column bench.
+
+    The column is simulated from its flat extraction, where xcell3/q becomes xcell3_q.
+    """
     owner = "xcolumn" if column is None else f"xdut.xcol{column}"
-    return f"{owner}.xcell{row}.{node}"
+    return f"{owner}.xcell{row}_{node}"
 
 
 def preset_lines(words, macro=True):
@@ -548,13 +555,15 @@ def column_circuit():
         "",
         ".include $ROOT/benches/column_loads.cir",
         "",
-        "* the other 15 columns' cells on each wordline, as their gates",
+        "* the other 15 columns on each wordline, as their gates and their extracted wire",
     ]
     for row in range(WORDS):
         lines.append(f"XMload_rwl{row} 0 rwl{row} 0 0 sky130_fd_pr__nfet_01v8 L={READ_STACK_L} W={15 * READ_STACK_W:g} nf=1"
                      f" ad=0 as=0 pd=0 ps=0")
         lines.append(f"XMload_wwl{row} 0 wwl{row} 0 0 sky130_fd_pr__nfet_01v8 L={PASS_GATE_L} W={30 * PASS_GATE_W:g} nf=1"
                      f" ad=0 as=0 pd=0 ps=0")
+        lines.append(f"Crwl_wire{row} rwl{row} 0 {15 * COLUMN_RWL_FF:.2f}f")
+        lines.append(f"Cwwl_wire{row} wwl{row} 0 {15 * COLUMN_WWL_FF:.2f}f")
     return lines
 
 

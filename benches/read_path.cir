@@ -52,11 +52,12 @@ xwdrv1 wsel1_n wwl1 vcc vwl 0 write_wordline_driver
 xrdrvrest vcc rwl_rest vcc vwl 0 wordline_driver
 xwdrvrest vcc wwl_rest vcc vwl 0 write_wordline_driver
 
-* wordline wire, 80 um of met1 at 0.17 fF/um as in the row decoder
-Crwl0 rwl0 0 13.6f
-Crwl1 rwl1 0 13.6f
-Cwwl0 wwl0 0 13.6f
-Cwwl1 wwl1 0 13.6f
+* Wordline wire of the other 15 columns at their extracted 1.47 fF (RWL) and 1.92 fF
+* (WWL) each, and 10 um of met1 at 0.17 fF/um from the driver to the first column
+Crwl0 rwl0 0 23.8f
+Crwl1 rwl1 0 23.8f
+Cwwl0 wwl0 0 30.5f
+Cwwl1 wwl1 0 30.5f
 
 * the column under test
 xcolumn rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
@@ -82,12 +83,11 @@ XMload_wen_rows_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad
 
 * Stored word: row 0 holds 1 and row 1 holds 0. Rows 2 to 15 hold 1, which turns their
 * read drivers on and reads slower than holding 0 (design notes). Every cell is preset
-* through the node that holds 0, in this statement alone, so the extracted column's flat
-* names (xcolumn.xcell0_qb) change nothing else.
-.ic v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0 v(xcolumn.xcell2.qb)=0 v(xcolumn.xcell3.qb)=0
-+ v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell5.qb)=0 v(xcolumn.xcell6.qb)=0 v(xcolumn.xcell7.qb)=0
-+ v(xcolumn.xcell8.qb)=0 v(xcolumn.xcell9.qb)=0 v(xcolumn.xcell10.qb)=0 v(xcolumn.xcell11.qb)=0
-+ v(xcolumn.xcell12.qb)=0 v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell14.qb)=0 v(xcolumn.xcell15.qb)=0
+* through the node that holds 0, by the extracted column's flat names.
+.ic v(xcolumn.xcell0_qb)=0 v(xcolumn.xcell1_q)=0 v(xcolumn.xcell2_qb)=0 v(xcolumn.xcell3_qb)=0
++ v(xcolumn.xcell4_qb)=0 v(xcolumn.xcell5_qb)=0 v(xcolumn.xcell6_qb)=0 v(xcolumn.xcell7_qb)=0
++ v(xcolumn.xcell8_qb)=0 v(xcolumn.xcell9_qb)=0 v(xcolumn.xcell10_qb)=0 v(xcolumn.xcell11_qb)=0
++ v(xcolumn.xcell12_qb)=0 v(xcolumn.xcell13_qb)=0 v(xcolumn.xcell14_qb)=0 v(xcolumn.xcell15_qb)=0
 
 .tran 0.1n 50n
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_BODY = ROOT / "benches" / "read_path.cir"
-LEVELS = [ROOT / "spice" / "control.spice", ROOT / "spice" / "column.spice", ROOT / "benches" / "column_loads.cir"]
+# The column comes from $SIGNOFF_NETLIST, extracted once drawn, and never from its SPICE level.
+LEVELS = [ROOT / "spice" / "control.spice", ROOT / "benches" / "column_loads.cir"]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LOW_V = 0.6

@@ -94,39 +94,40 @@ XWD15 WSEL_N15 WWL15 VCC VWL VSS write_wordline_driver
 * 40.57 aF/um fringe per edge and 44 aF/um sidewall to each neighbour, 0.17 fF/um in all.
 * The VWL rail is 1.0 um wide without neighbours, 0.11 fF/um.
 
-* wordlines, 80 um each at 0.17 fF/um
-CRWL0 RWL0 VSS 13.6f
-CRWL1 RWL1 VSS 13.6f
-CRWL2 RWL2 VSS 13.6f
-CRWL3 RWL3 VSS 13.6f
-CRWL4 RWL4 VSS 13.6f
-CRWL5 RWL5 VSS 13.6f
-CRWL6 RWL6 VSS 13.6f
-CRWL7 RWL7 VSS 13.6f
-CRWL8 RWL8 VSS 13.6f
-CRWL9 RWL9 VSS 13.6f
-CRWL10 RWL10 VSS 13.6f
-CRWL11 RWL11 VSS 13.6f
-CRWL12 RWL12 VSS 13.6f
-CRWL13 RWL13 VSS 13.6f
-CRWL14 RWL14 VSS 13.6f
-CRWL15 RWL15 VSS 13.6f
-CWWL0 WWL0 VSS 13.6f
-CWWL1 WWL1 VSS 13.6f
-CWWL2 WWL2 VSS 13.6f
-CWWL3 WWL3 VSS 13.6f
-CWWL4 WWL4 VSS 13.6f
-CWWL5 WWL5 VSS 13.6f
-CWWL6 WWL6 VSS 13.6f
-CWWL7 WWL7 VSS 13.6f
-CWWL8 WWL8 VSS 13.6f
-CWWL9 WWL9 VSS 13.6f
-CWWL10 WWL10 VSS 13.6f
-CWWL11 WWL11 VSS 13.6f
-CWWL12 WWL12 VSS 13.6f
-CWWL13 WWL13 VSS 13.6f
-CWWL14 WWL14 VSS 13.6f
-CWWL15 WWL15 VSS 13.6f
+* Wordlines, 10 um each at 0.17 fF/um from the driver to the first column. Each
+* column carries its own part in its extraction.
+CRWL0 RWL0 VSS 1.7f
+CRWL1 RWL1 VSS 1.7f
+CRWL2 RWL2 VSS 1.7f
+CRWL3 RWL3 VSS 1.7f
+CRWL4 RWL4 VSS 1.7f
+CRWL5 RWL5 VSS 1.7f
+CRWL6 RWL6 VSS 1.7f
+CRWL7 RWL7 VSS 1.7f
+CRWL8 RWL8 VSS 1.7f
+CRWL9 RWL9 VSS 1.7f
+CRWL10 RWL10 VSS 1.7f
+CRWL11 RWL11 VSS 1.7f
+CRWL12 RWL12 VSS 1.7f
+CRWL13 RWL13 VSS 1.7f
+CRWL14 RWL14 VSS 1.7f
+CRWL15 RWL15 VSS 1.7f
+CWWL0 WWL0 VSS 1.7f
+CWWL1 WWL1 VSS 1.7f
+CWWL2 WWL2 VSS 1.7f
+CWWL3 WWL3 VSS 1.7f
+CWWL4 WWL4 VSS 1.7f
+CWWL5 WWL5 VSS 1.7f
+CWWL6 WWL6 VSS 1.7f
+CWWL7 WWL7 VSS 1.7f
+CWWL8 WWL8 VSS 1.7f
+CWWL9 WWL9 VSS 1.7f
+CWWL10 WWL10 VSS 1.7f
+CWWL11 WWL11 VSS 1.7f
+CWWL12 WWL12 VSS 1.7f
+CWWL13 WWL13 VSS 1.7f
+CWWL14 WWL14 VSS 1.7f
+CWWL15 WWL15 VSS 1.7f
 
 * predecoded lines, 50 um each at 0.17 fF/um
 CLO0 LO0 VSS 8.5f

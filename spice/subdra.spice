@@ -6,11 +6,12 @@
 xcontrol CLK CE WE BOOST_OFF A0 A1 A2 A3 LA0 LA1 LA2 LA3 REN WEN PRE_N LOPEN VCS_BOOST VWL_BOOST VCC VSS control
 xrowdec LA0 LA1 LA2 LA3 REN WEN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VCC VWL VSS rowdec
 
-* control lines from the control block across the 16 columns, met1 at 0.17 fF/um
-* (the row decoder holds the last 48 um of REN and WEN)
+* Control lines from the control block across the 16 columns, met1 at 0.17 fF/um (the
+* row decoder holds the last 48 um of REN and WEN). WEN and PRE_N cross the drawn
+* columns, whose extraction holds that part, so only 10 um to the first column is here.
 Cren REN VSS 17f
-Cwen WEN VSS 17f
-Cpre PRE_N VSS 17f
+Cwen WEN VSS 1.7f
+Cpre PRE_N VSS 1.7f
 Clopen LOPEN VSS 17f
 Cvcs_boost VCS_BOOST VSS 17f
 
