@@ -375,15 +375,26 @@ def energy_deck():
                 initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
 
 
-# Switches that feed the wordline rail and each column's cell supply, as (VBOOST side,
-# VCC side). The column's are inside it, so they need new names once it is extracted.
-VWL_SWITCHES = ("xdut.xrail.xmpb", "xdut.xrail.xmpc")
-VCS_SWITCHES = [(f"xdut.xcol{column}.xmux.xm2", f"xdut.xcol{column}.xmux.xm1") for column in range(BITS)]
+# Switches that feed the wordline rail and each column's cell supply, as (switch, its rail,
+# the fed node), the VBOOST side first. The column's are inside it, so they need new names
+# once it is extracted.
+VWL_SWITCHES = (("xdut.xrail.xmpb", "vboost", "xdut.vwl"), ("xdut.xrail.xmpc", "vcc", "xdut.vwl"))
+VCS_SWITCHES = [((f"xdut.xcol{column}.xmux.xm2", "vboost", f"xdut.xcol{column}.vcs"),
+                 (f"xdut.xcol{column}.xmux.xm1", "vcc", f"xdut.xcol{column}.vcs")) for column in range(BITS)]
 
 
-def switch_current(path):
-    """Current that a kit PMOS switch passes from its source rail into its drain."""
+def switch_probe(path):
     return f"@m.{path}.msky130_fd_pr__pfet_01v8[id]"
+
+
+def switch_current(switch):
+    """Current that a kit PMOS switch passes from its rail into the node it feeds.
+
+    The kit's BSIM4 devices report [id] with the same sign in either direction of
+    conduction, so the direction is taken from the voltage across the switch.
+    """
+    path, rail, fed = switch
+    return f"({switch_probe(path)} * ((v({rail}) gt v({fed})) - (v({rail}) lt v({fed}))))"
 
 
 def block_current_lines(name, start, end):
@@ -399,7 +410,10 @@ def block_current_lines(name, start, end):
     }
     lines = []
     for part, terms in sums.items():
-        lines.append(wrap(f"let {name}_{part} = " + " + ".join(terms)))
+        # a few terms a line, since ngspice drops a long let without a word
+        lines.append(f"let {name}_{part} = 0")
+        for first in range(0, len(terms), 4):
+            lines.append(wrap(f"let {name}_{part} = {name}_{part} + " + " + ".join(terms[first:first + 4])))
         lines.append(f"meas tran {name}_i{part} avg {name}_{part} from={start:g}n to={end:g}n")
     lines += [
         f"let {name}_vwl_ua = 1e6 * ({name}_ivwl_vboost + {name}_ivwl_vcc)",
@@ -417,7 +431,7 @@ def held_lines(name, value):
              "meas tran vcc_level find v(vcc) at=10n",
              "let half = vcc_level / 2",
              f"let {name}_cells_held = 0"]
-    # one column a line, since ngspice drops a let of all 256 terms without a word
+    # one column a line, since ngspice drops a long let without a word
     for column in range(BITS):
         terms = [f"(v({cell_node(row, 'q', column)})[last] {compare} half)" for row in range(WORDS)]
         lines.append(wrap(f"let {name}_cells_held = {name}_cells_held + " + " + ".join(terms)))
@@ -428,8 +442,9 @@ LEAKAGE_PATTERNS = (("ones", 1), ("zeros", 0))
 
 
 def leakage_probes():
-    probes = [switch_current(path) for path in VWL_SWITCHES]
-    probes += [switch_current(path) for pair in VCS_SWITCHES for path in pair]
+    switches = list(VWL_SWITCHES) + [switch for pair in VCS_SWITCHES for switch in pair]
+    probes = ["vboost"] + [switch_probe(path) for path, _, _ in switches]
+    probes += sorted({fed for _, _, fed in switches})
     probes += [cell_node(row, "q", column) for row in range(WORDS) for column in range(BITS)]
     return RAIL_SAVES + tuple(probes)
 

@@ -54,18 +54,20 @@ def test_rows_never_written_need_a_fill():
 
 # retention split, on a stand-in macro with the same hierarchy
 
-# Switch stand-ins under the kit device's name, so that the probes read the same vectors.
+# Switch stand-ins under the kit device's name and of the kit's BSIM4 level, so that the
+# probes read the same vectors, with [id] unsigned as the kit's devices give it.
 TOY_DEVICES = [
-    ".model toyp pmos level=1 vto=-0.4 kp=5e-2",
+    ".model toyp pmos level=54 version=4.5",
     ".subckt sky130_fd_pr__pfet_01v8 d g s b",
     "msky130_fd_pr__pfet_01v8 d g s b toyp w=100u l=1u",
     ".ends",
 ]
 
 
-def toy_macro(stuck_cell=None, rest_ohms="13.5k/(1+ones)"):
-    """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA from VCC,
-    the rest of VBOOST 50 uA and the rest of VCC 1.35 V over rest_ohms. Cells hold ones."""
+def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)"):
+    """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA, the rest of
+    VBOOST 50 uA and the rest of VCC rest_ua. Both switches of every column are on, so
+    VBOOST feeds VCS and some of it flows back into VCC. Cells hold ones."""
     lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 1.5",
              "Rvboost vboost_src vboost 1", "Rclk clk 0 1k"]
     lines += [f"Rq{bit} q{bit} 0 1k" for bit in range(BITS)]
@@ -73,11 +75,11 @@ def toy_macro(stuck_cell=None, rest_ohms="13.5k/(1+ones)"):
     lines += [".subckt toyrail vwl vcc vboost",
               "xmpb vwl 0 vboost vboost sky130_fd_pr__pfet_01v8",
               "xmpc vwl vcc vcc vboost sky130_fd_pr__pfet_01v8",
-              "Rload vwl 0 15k",
+              "Iload vwl 0 100u",
               ".ends",
               ".subckt toymux vcs vcc vboost",
               "xm1 vcs 0 vcc vboost sky130_fd_pr__pfet_01v8",
-              "xm2 vcs vboost vboost vboost sky130_fd_pr__pfet_01v8",
+              "xm2 vcs 0 vboost vboost sky130_fd_pr__pfet_01v8",
               ".ends",
               ".subckt toycell vcc",
               "Bq q 0 v=ones*1.35",
@@ -86,14 +88,14 @@ def toy_macro(stuck_cell=None, rest_ohms="13.5k/(1+ones)"):
               "Vq q 0 0",
               ".ends"]
     for column in range(BITS):
-        lines += [f".subckt toycol{column} vcc vboost", "xmux vcs vcc vboost toymux", "Rcells vcs 0 135k"]
+        lines += [f".subckt toycol{column} vcc vboost", "xmux vcs vcc vboost toymux", "Icells vcs 0 10u"]
         for row in range(WORDS):
             kind = "toystuck" if (row, column) == stuck_cell else "toycell"
             lines.append(f"xcell{row} vcc {kind}")
         lines.append(".ends")
     lines += [".subckt toymacro vcc vboost", "xrail vwl vcc vboost toyrail"]
     lines += [f"xcol{column} vcc vboost toycol{column}" for column in range(BITS)]
-    lines += [f"Rrest vcc 0 {{{rest_ohms}}}", "Rboost vboost 0 30k", ".ends",
+    lines += [f"Irest vcc 0 {{({rest_ua})*1u}}", "Iboost vboost 0 50u", ".ends",
               ".param ones=1", "xdut vcc vboost toymacro"]
     return lines
 
@@ -111,8 +113,9 @@ def test_split_known_answer(tmp_path):
     assert figures["ones_vcs_ua"] == pytest.approx(160, rel=0.01)
     assert figures["ones_vboost_rest_ua"] == pytest.approx(50, rel=0.01)
     assert figures["ones_vcc_rest_ua"] == pytest.approx(200, rel=0.01)
-    assert figures["ones_vcc_ua"] == pytest.approx(360, rel=0.01)
-    assert figures["ones_vboost_ua"] == pytest.approx(150, rel=0.01)
+    assert figures["ones_ua"] == pytest.approx(510, rel=0.01)
+    # VBOOST feeds the cell supplies harder than VCC, so part of it returns into VCC
+    assert figures["ones_vboost_ua"] > 150 + 80
     # zeros, from the second transient: the rest of VCC is 100 uA
     assert figures["zeros_vcc_rest_ua"] == pytest.approx(100, rel=0.01)
     assert figures["zeros_ua"] == pytest.approx(410, rel=0.01)
@@ -121,11 +124,11 @@ def test_split_known_answer(tmp_path):
 
 
 def test_worse_pattern_is_kept_in_both_orders(tmp_path):
-    first_worse = run_leakage(tmp_path, toy_macro(rest_ohms="13.5k/(1+ones)"))
+    first_worse = run_leakage(tmp_path, toy_macro(rest_ua="100*(1+ones)"))
     assert first_worse["ones_ua"] > first_worse["zeros_ua"]
     assert first_worse["retention_ua"] == pytest.approx(first_worse["ones_ua"], rel=1e-6)
 
-    second_worse = run_leakage(tmp_path, toy_macro(rest_ohms="13.5k/(2-ones)"))
+    second_worse = run_leakage(tmp_path, toy_macro(rest_ua="100*(2-ones)"))
     assert second_worse["zeros_ua"] > second_worse["ones_ua"]
     assert second_worse["retention_ua"] == pytest.approx(second_worse["zeros_ua"], rel=1e-6)
 

@@ -21,12 +21,12 @@ C {lab_pin.sym} 420 30 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=SO}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VCC}
 T {keeper, long channel, weak against one stack at ss and -40 C yet holds 15 leaking cells at ff and 125 C} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.17 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VCC}
 C {lab_pin.sym} 820 30 0 0 {name=l10 lab=SO}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=RBL}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VCC}
-T {sense pull-up, wide to put the trip point high} 860 -20 0 0 0.2 0.2 {}
+T {sense pull-up, wide to put the trip point high, and 0.17 um long since it is off in retention (11 nA at ff, 125 C, against 116 nA at minimum length). At 0.18 um the read took 0.55 ns longer at ss_cold.} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l13 lab=SO}
 C {lab_pin.sym} 820 230 0 0 {name=l14 lab=VSS}
