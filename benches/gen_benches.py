@@ -199,7 +199,7 @@ def first_writes(cycles):
 
 def complement_presets(cycles, fill=None, macro=True):
     """Each written row starts from the complement of its first write, so that write flips
-    every cell; the rows never written hold fill."""
+    every cell, and the rows never written hold fill."""
     mask = (1 << BITS) - 1 if macro else 1
     written = first_writes(cycles)
     words = {row: (written[row] ^ mask) if row in written else fill for row in range(WORDS)}
@@ -400,7 +400,7 @@ def switch_current(switch):
 def block_current_lines(name, start, end):
     """Mean current into the wordline rail and the cell supplies, and the rest of each rail, in uA.
 
-    Needs the rail totals of current_lines under the same name.
+    Needs the rail totals of rail_current_lines under the same name.
     """
     sums = {
         "vwl_vboost": [switch_current(VWL_SWITCHES[0])],
@@ -452,9 +452,9 @@ def leakage_probes():
 def leakage_control(start, stop):
     """Each pattern's currents over start to stop (ns), and the worse total as retention_ua.
 
-    The patterns after the first are further transients of the same run: alterparam sets
-    the preset parameter ones, and reset loads the circuit again with the preset
-    re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
+    The patterns after the first are further transients of the same run, in which
+    alterparam sets the preset parameter ones and reset loads the circuit again with the
+    preset re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
     """
     cells = WORDS * BITS
     control = []

@@ -220,3 +220,244 @@ and ``vmin`` decks now start with the rails at their read levels and preset the
 two cells with ``.ic``, then read the complement and the measured word (50 ns,
 about 10 s). Writing is covered by the ``write`` and ``array`` benches, and a cell
 holds the same state whether it was written at 1.35 V or preset at the read supply.
+
+Unselected cells left at their symmetric point
+----------------------------------------------
+
+The ``read`` and ``vmin`` decks preset rows 0 and 1 of the critical column only.
+The other 14 cells came up at their symmetric point and resolved several
+nanoseconds into the measured read, drawing crowbar current from VCS. Every cell of
+the column is now preset in one ``.ic`` statement of ``benches/read_path.cir``. We
+ran both fills of rows 2 to 15 once (``read``, schematic, VCC 1.35 V) and kept the
+slower one, all ones, which turns every unselected read driver on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows 2 to 15
+     - Read delay at ff_hot (ns)
+     - Read delay at ss_cold (ns)
+   * - at their symmetric point (first circuit)
+     - 2.890
+     - 4.33
+   * - all ones (kept)
+     - 2.939
+     - 4.321
+   * - all zeros
+     - 2.938
+     - 4.321
+
+The generated decks (``array``, ``energy``, ``leakage``, ``write``,
+``write_after_write``) now preset every cell too. A row that a deck writes starts
+from the complement of its first write, so that write flips every cell, and a row
+that it never writes holds all ones. Their rails used to ramp from 0 V, which left
+the ``write`` deck's preset nothing to hold at the operating point, so every
+generated deck now starts with its rails up, as the ``read`` deck does. The cell
+node names come from one function of ``benches/gen_benches.py`` (``cell_node``),
+which is the line to change for the extracted column's flat names.
+
+Read energy depends on the stored word
+--------------------------------------
+
+With every cell preset, the ``energy`` row reads 4.39 pJ at tt (``energy``,
+schematic), against 3.70 pJ when the power-up state left the unwritten rows at 0.
+The worst window is still the read after a write, taken from the write's falling
+edge. When VCS rises by 150 mV for the read, every cell that holds 1 lifts its Q
+node with it, and Q carries the read driver's 0.42/4.5 gate. With 256 cells holding
+1 that is about 0.7 pJ more. All ones is the worst stored word, and the figure
+stays under 5 pJ.
+
+Retention leakage was not in the cells
+--------------------------------------
+
+The first circuit's 28.3 uA was booked to the cells. The ``leakage`` bench now
+presets every cell to all ones and then all zeros in one run, checks that all 256
+cells held the pattern, and splits the current of each rail into the wordline rail
+VWL, the cell supplies VCS and the rest of each rail, from the currents of the
+switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
+1.35 V, BOOST_OFF high, schematic) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Total (uA)
+     - VWL (uA)
+     - VCS (uA)
+     - rest of VBOOST (uA)
+     - rest of VCC (uA)
+   * - all ones
+     - 28.25
+     - 13.61
+     - 1.53
+     - 3.13
+     - 9.98
+   * - all zeros
+     - 28.25
+     - 13.61
+     - 1.53
+     - 3.13
+     - 9.98
+
+The cells drew 1.5 uA. The 32 wordline drivers drew the 13.6 uA of VWL and about
+5.7 uA more from VCC. In a one-off deck of one unselected driver at ff, 125 C and
+1.35 V (not kept), the driver drew 0.53 uA from VWL, 0.51 uA of it through its
+10 um output PMOS, and 0.18 uA from VCC through its 3 um input PMOS. Most of the
+rest of VCC was the 16 sense inverters and write drivers, and most of the rest of
+VBOOST the 17 split shifters (see the attempts below).
+
+Switch current read without its direction
+-----------------------------------------
+
+The first split read the cell supplies at 0.57 uA once the cells leaked only
+0.03 uA. The kit's BSIM4 devices give ``[id]`` the same sign whichever way the
+channel conducts, and in retention the VCC switch of each column carries the
+VBOOST switch's leakage back into VCC. The split now takes each switch's direction
+from the voltage across it, and ``tests/test_leakage_measures.py`` checks it on a
+stand-in with both switches of every column on.
+
+Pull-up length against the rising node
+--------------------------------------
+
+At ss_cold the write driver lifts WBL only to about VCC less a threshold, so the
+rising storage node climbs the rest of the way through the unboosted cell pull-up.
+We ran the ``write`` bench at ss_cold over 10 fixed-seed samples with the pull-up
+changed in a copy of the project (schematic), and printed the 90 % time of the
+rising node (``rise_90_ns``). The leakage is that of one cell in a one-off deck at
+ff, 125 C and 1.35 V (not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up
+     - Rising node at 90 % (ns)
+     - Cell leakage (nA)
+   * - pfet_01v8, L 0.15 um
+     - 1.84 to 2.07
+     - 6.0
+   * - pfet_01v8, L 0.18 um
+     - 2.06 to 2.33
+     - 1.3
+   * - pfet_01v8, L 0.25 um
+     - 2.94 to 3.56
+     - 0.15
+   * - pfet_01v8_hvt, L 0.15 um (kept)
+     - 3.16 to 3.75
+     - 0.1
+
+A long pull-up slows the rising node far less than feared, and every case stays
+well inside 10 ns. The high-threshold pull-up at minimum length leaks 13 times less
+than L 0.18 um, and the write at sf_cold, where the pass gate is slow and the
+pull-up fast, settles in 3.69 ns (``write``, no mismatch). The storage NMOS and the
+pass gates stay at minimum length, because at 0.42 um a longer channel leaks no less
+in the kit (0.044 nA at L 0.15 um, 0.055 nA at L 0.25 um, one-off deck).
+
+Retention leakage, three attempts
+---------------------------------
+
+Each attempt took the largest block left in the split, and was followed by
+``write`` (ss_cold, 10 samples), ``vmin`` (ss_cold, 5 samples) and ``read`` at the
+five corners. Every figure is from the schematic. Leakage is the worse of all ones
+and all zeros (``leakage``, ff_hot, VCC 1.35 V, CE low, BOOST_OFF high, clock
+stopped). The first row is the first circuit with every cell preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Leakage (uA)
+     - VWL, VCS, rest of VBOOST, rest of VCC (uA)
+   * - first circuit
+     -
+     - 28.25
+     - 13.61, 1.53, 3.13, 9.98
+   * - 1
+     - wordline drivers, bitcell pull-ups
+     - 7.83
+     - 0.18, 0.03, 3.13, 4.50
+   * - 2
+     - sense pull-up, write driver, predecoders
+     - 3.79
+     - 0.18, 0.03, 3.13, 0.45
+   * - 3
+     - split shifters
+     - 0.68
+     - 0.18, 0.03, 0.02, 0.45
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Read delay tt, ss_cold, ff_hot, sf_cold, fs_hot (ns)
+     - VMIN with boost, boost off (V)
+     - Gain (mV)
+     - Periphery share at boosted VMIN
+     - Write settle (ns)
+   * - first circuit
+     - 3.479, 4.321, 2.939, 3.333, 3.839
+     - 1.21 to 1.22, 1.31 to 1.33
+     - 100 to 110
+     - 26 %
+     - 1.84 to 2.07
+   * - 1
+     - 3.493, 4.348, 2.947, 3.357, 3.867
+     - 1.22 to 1.23, 1.32 to 1.33
+     - 100 to 110
+     - 25.8 % to 26.5 %
+     - 3.43 to 4.64
+   * - 2
+     - 3.892, 4.709, 3.305, 3.738, 4.320
+     - 1.24 to 1.26, 1.35 to 1.36
+     - 100 to 110
+     - 22.8 % to 23.8 %
+     - 3.40 to 4.65
+   * - 3
+     - 3.892, 4.709, 3.305, 3.738, 4.320
+     - 1.24 to 1.26, 1.35 to 1.36
+     - 100 to 110
+     - 22.8 % to 23.8 %
+     - 3.40 to 4.65
+
+The first circuit's VMINs and periphery share are those of its sign-off run, whose
+``vmin`` decks preset two cells only. It was not run again with every cell preset.
+Its write settling is the ``write`` run of the pull-up study above.
+
+Attempt 1 took the wordline drivers, which drew 19 uA of the 28.3 uA, and the
+bitcell. We weighed two ways of stopping the drivers' off PMOS from leaking. A
+wordline rail cut off from both supplies in retention removes the whole VWL
+current, but it changes the bias scheme: every wordline then floats with its rail,
+and VWL has to come back from near 0 V within the low phase before the first access
+after retention, through the rail switch and the 3.5 pF decoupling. It also leaves
+the drivers' input PMOS on VCC, which drew 5.7 uA, untouched. High-threshold PMOS
+keep the bias scheme and cut the driver's VWL current from 0.53 uA to about 10 nA
+(one-off deck), so we took them. The read wordline driver's output PMOS became a
+16 um pfet_01v8_hvt (from 10 um standard threshold) and its shifter release PMOS
+became high threshold too. Its input PMOS went to 0.18 um, since a high-threshold device
+there would be nearly off at the boosted VMIN. Together these moved the RWL rise at
+ss_cold from 0.49 ns to 0.54 ns (``row_path``). The write wordline drivers are not on
+the read path, so they became a cell of their own, ``write_wordline_driver``, with
+0.25 um PMOS and a standard-threshold select NMOS. Their rise at ss_cold grew from
+0.43 ns to 0.68 ns, and the write settles later (3.43 ns to 4.64 ns, against 10 ns).
+The wordline fall at ff_hot grew from 0.40 ns to 0.47 ns (``row_path``), which
+the write-after-write run checks against the delayed clock. The bitcell took its
+high-threshold pull-ups (see the pull-up study above).
+
+Attempt 2 took the rest of VCC. A one-off run of the ``leakage`` deck with a meter on
+each block's supply (not kept) put 1.84 uA in the 16 sense inverters, 1.84 uA in the
+16 write drivers and about 0.4 uA in the predecoders. The write driver's pull-ups and
+every predecoder PMOS went to 0.25 um, with the predecoder outputs widened from
+1.5 um to 2.5 um. The sense pull-up is on the read path. At 0.18 um it moved the
+trip point so far that the read at ss_cold took 0.55 ns longer, and a wider or
+longer device did not bring it back (a longer pull-down loads RBL), so it went to
+0.17 um (11 nA off, against 116 nA), for 0.36 ns. The unboosted VMIN now sits at
+1.35 V to 1.36 V at ss_cold, just above the nominal supply, as the plan allows for
+the boost-off screen.
+
+Attempt 3 took the 17 split shifters on VBOOST, 184 nA each. The shifter's load
+PMOS and the two PMOS of the NAND that drives the VCC switch are off in retention
+and went to 0.25 um, the NAND's at twice the width. The cell supply settles in
+2.65 ns instead of 2.55 ns at ss_cold (``column_write``). The row is met at
+0.68 uA, of which 0.45 uA is the rest of VCC (sense pull-ups, wordline driver
+input PMOS, control and latches) and 0.18 uA the wordline drivers on VWL, most of
+it the read drivers' low-threshold select NMOS.
