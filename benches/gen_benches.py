@@ -206,7 +206,7 @@ def first_writes(cycles):
 
 def complement_presets(cycles, fill=None, macro=True):
     """Each written row starts from the complement of its first write, so that write flips
-    every cell; the rows never written hold fill."""
+    every cell, and the rows never written hold fill."""
     mask = (1 << BITS) - 1 if macro else 1
     written = first_writes(cycles)
     words = {row: (written[row] ^ mask) if row in written else fill for row in range(WORDS)}
@@ -394,21 +394,32 @@ def energy_deck():
                 initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
 
 
-# Switches that feed the wordline rail and each column's cell supply, as (VBOOST side,
-# VCC side). The column's are inside it, so they need new names once it is extracted.
-VWL_SWITCHES = ("xdut.xrail.xmpb", "xdut.xrail.xmpc")
-VCS_SWITCHES = [(f"xdut.xcol{column}.xmux.xm2", f"xdut.xcol{column}.xmux.xm1") for column in range(BITS)]
+# Switches that feed the wordline rail and each column's cell supply, as (switch, its rail,
+# the fed node), the VBOOST side first. The column's are inside it, so they need new names
+# once it is extracted.
+VWL_SWITCHES = (("xdut.xrail.xmpb", "vboost", "xdut.vwl"), ("xdut.xrail.xmpc", "vcc", "xdut.vwl"))
+VCS_SWITCHES = [((f"xdut.xcol{column}.xmux.xm2", "vboost", f"xdut.xcol{column}.vcs"),
+                 (f"xdut.xcol{column}.xmux.xm1", "vcc", f"xdut.xcol{column}.vcs")) for column in range(BITS)]
 
 
-def switch_current(path):
-    """Current that a kit PMOS switch passes from its source rail into its drain."""
+def switch_probe(path):
     return f"@m.{path}.msky130_fd_pr__pfet_01v8[id]"
+
+
+def switch_current(switch):
+    """Current that a kit PMOS switch passes from its rail into the node it feeds.
+
+    The kit's BSIM4 devices report [id] with the same sign in either direction of
+    conduction, so the direction is taken from the voltage across the switch.
+    """
+    path, rail, fed = switch
+    return f"({switch_probe(path)} * ((v({rail}) gt v({fed})) - (v({rail}) lt v({fed}))))"
 
 
 def block_current_lines(name, start, end):
     """Mean current into the wordline rail and the cell supplies, and the rest of each rail, in uA.
 
-    Needs the rail totals of current_lines under the same name.
+    Needs the rail totals of rail_current_lines under the same name.
     """
     sums = {
         "vwl_vboost": [switch_current(VWL_SWITCHES[0])],
@@ -418,7 +429,10 @@ def block_current_lines(name, start, end):
     }
     lines = []
     for part, terms in sums.items():
-        lines.append(wrap(f"let {name}_{part} = " + " + ".join(terms)))
+        # a few terms a line, since ngspice drops a long let without a word
+        lines.append(f"let {name}_{part} = 0")
+        for first in range(0, len(terms), 4):
+            lines.append(wrap(f"let {name}_{part} = {name}_{part} + " + " + ".join(terms[first:first + 4])))
         lines.append(f"meas tran {name}_i{part} avg {name}_{part} from={start:g}n to={end:g}n")
     lines += [
         f"let {name}_vwl_ua = 1e6 * ({name}_ivwl_vboost + {name}_ivwl_vcc)",
@@ -436,7 +450,7 @@ def held_lines(name, value):
              "meas tran vcc_level find v(vcc) at=10n",
              "let half = vcc_level / 2",
              f"let {name}_cells_held = 0"]
-    # one column a line, since ngspice drops a let of all 256 terms without a word
+    # one column a line, since ngspice drops a long let without a word
     for column in range(BITS):
         terms = [f"(v({cell_node(row, 'q', column)})[last] {compare} half)" for row in range(WORDS)]
         lines.append(wrap(f"let {name}_cells_held = {name}_cells_held + " + " + ".join(terms)))
@@ -447,8 +461,9 @@ LEAKAGE_PATTERNS = (("ones", 1), ("zeros", 0))
 
 
 def leakage_probes():
-    probes = [switch_current(path) for path in VWL_SWITCHES]
-    probes += [switch_current(path) for pair in VCS_SWITCHES for path in pair]
+    switches = list(VWL_SWITCHES) + [switch for pair in VCS_SWITCHES for switch in pair]
+    probes = ["vboost"] + [switch_probe(path) for path, _, _ in switches]
+    probes += sorted({fed for _, _, fed in switches})
     probes += [cell_node(row, "q", column) for row in range(WORDS) for column in range(BITS)]
     return RAIL_SAVES + tuple(probes)
 
@@ -456,9 +471,9 @@ def leakage_probes():
 def leakage_control(start, stop):
     """Each pattern's currents over start to stop (ns), and the worse total as retention_ua.
 
-    The patterns after the first are further transients of the same run: alterparam sets
-    the preset parameter ones, and reset loads the circuit again with the preset
-    re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
+    The patterns after the first are further transients of the same run, in which
+    alterparam sets the preset parameter ones and reset loads the circuit again with the
+    preset re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
     """
     cells = WORDS * BITS
     control = []
