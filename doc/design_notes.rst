@@ -538,3 +538,46 @@ count the row as a schematic result, and the row failed although its figure was
 met. The bench now includes the latch's netlist itself, and the sign-off command
 notes the 27 kit devices of the bench that lie in no layout (the latch and the 15
 read access gates loading RWL0).
+
+Read too slow on the extracted bitline
+--------------------------------------
+
+With the column extracted, RBL carries 9.3 fF of wire instead of the 5 fF estimate,
+and the read at ss_cold took 5.31 ns (``read``, extracted column, wordline drivers
+of leakage attempt 1). The sense pull-up of leakage attempt 2 adds about 0.36 ns,
+which left under 0.3 ns of the 6 ns for mismatch. We shortened the read driver
+(gate Q) and measured each length on the schematic with the extracted wire of
+RBL, WBL, WBLB, VCS and SO lumped onto the column (``read`` and ``vmin``, ss_cold,
+no mismatch, all three leakage attempts in).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read driver L (um)
+     - Read delay at 1.35 V (ns)
+     - VMIN with boost, boost off (V)
+     - Gain (mV)
+     - Periphery share at boosted VMIN
+   * - 4.5
+     - 5.76
+     - not run
+     - not run
+     -
+   * - 4
+     - 5.39
+     - 1.31, 1.42
+     - 110
+     - 20.1 %
+   * - 3.5
+     - 4.99
+     - 1.28, 1.38
+     - 100
+     - 21.9 %
+   * - 3
+     - 4.59
+     - not run
+     - not run
+     -
+
+L = 3.5 um was kept. It keeps the 100 mV design target for the gain and leaves
+about 1 ns of the read limit at ss_cold. The access device stays at 0.42/1.

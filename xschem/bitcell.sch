@@ -54,9 +54,9 @@ C {lab_pin.sym} 1020 30 0 0 {name=l26 lab=RS}
 C {lab_pin.sym} 980 0 0 0 {name=l27 lab=RWL}
 C {lab_pin.sym} 1020 0 0 0 {name=l28 lab=VSS}
 T {read access, minimum width, L = 1 to keep the read wordline near 70 fF} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MR2 L=4.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MR2 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l29 lab=RS}
 C {lab_pin.sym} 1020 230 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l31 lab=Q}
 C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=VSS}
-T {read driver, L = 4.5 so the stack discharge sets the read time (about 3.4 ns at ss, -40 C)} 1060 180 0 0 0.2 0.2 {}
+T {read driver, L = 3.5 so the stack discharge sets the read time (about 4 ns at ss, -40 C on the extracted bitline) and the boost still gains 100 mV} 1060 180 0 0 0.2 0.2 {}
