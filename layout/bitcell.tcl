@@ -11,7 +11,7 @@ set pass_l 0.15
 set access_w 0.42
 set access_l 1
 set driver_w 0.42
-set driver_l 4.5
+set driver_l 3.5
 
 # The floorplan is fixed for channel lengths up to these, so that a size change
 # moves nothing but the devices themselves.
@@ -40,9 +40,14 @@ proc bitcell_draw {} {
     set driver_y [expr {$driver_bottom + $driver_w / 2.0}]
     set driver_top [expr {$driver_bottom + $driver_w}]
     set wwl_y [expr {$driver_top + 0.475}]
-    set core_bottom [expr {$wwl_y + 0.28}]
+    # A read access wider than the core sits on the core's top edge and reaches down
+    # towards the driver. Their gates overlap in x, so the two poly end caps must
+    # still be 0.21 um apart.
+    set core_bottom [tcl::mathfunc::max [expr {$wwl_y + 0.28}] \
+        [expr {$driver_top + 0.47 + $access_w - $pulldown_w}]]
     set core_y [expr {$core_bottom + $pulldown_w / 2.0}]
     set core_top [expr {$core_bottom + $pulldown_w}]
+    set access_y [expr {$core_top - $access_w / 2.0}]
     set cross_y [expr {$core_top + 0.275}]
     # the generator's n-well reaches 0.31 um below the pull-ups and must clear the
     # NMOS by 0.34 um; our own well starts at the same edge so that it has no notch
@@ -55,12 +60,20 @@ proc bitcell_draw {} {
     set rs_x 0.405
     set access_x [expr {$rs_x + $c2g + $access_l / 2.0}]
     set rbl_x [expr {$rs_x + $pitch + $access_l}]
-    set driver_rs_x [expr {$rs_x + 0.2}]
-    set driver_x [expr {$driver_rs_x + $c2g + $driver_l / 2.0}]
-    set driver_vss_x [expr {$driver_rs_x + $pitch + $driver_l}]
     set wbl_x [expr {$rbl_x + $pitch + 0.48}]
     set half_pitch [expr {3 * $pitch + $pass_l_max + $pulldown_l_max + 0.28}]
     set core_end [expr {$wbl_x + $half_pitch + 2 * $pitch + $pass_l_max + $pulldown_l_max + $c2g}]
+
+    # The read driver ends under the right inverter's gate at its longest, because
+    # that gate carries Q down onto the driver's poly and must never land on its
+    # diffusion.
+    set driver_end [expr {$wbl_x + $half_pitch + $pitch + $pass_l_max + $c2g + $pulldown_l_max}]
+    set driver_x [expr {$driver_end - $driver_l / 2.0}]
+    set driver_rs_x [expr {$driver_x - $driver_l / 2.0 - $c2g}]
+    set driver_vss_x [expr {$driver_end + $c2g}]
+    if {$driver_rs_x < $rs_x + 0.2 - 1e-6} {
+        error "bitcell: driver_l $driver_l is longer than the read stack's row allows"
+    }
     set width [expr {ceil(([tcl::mathfunc::max $core_end [expr {$driver_vss_x + $c2g}]] + 0.26) / 0.05 - 1e-6) * 0.05}]
 
     # Vertical lines. RBL is a narrow met2 line kept clear of every other wire: at
@@ -83,11 +96,11 @@ proc bitcell_draw {} {
     mos nfet_01v8 $driver_w $driver_l $driver_x $driver_y
 
     # read access (gate RWL) above the driver's RS contact
-    mos nfet_01v8 $access_w $access_l $access_x $core_y
-    rect li [expr {$rs_x - 0.085}] $driver_y [expr {$rs_x + 0.085}] $core_y
+    mos nfet_01v8 $access_w $access_l $access_x $access_y
+    rect li [expr {$rs_x - 0.085}] $driver_y [expr {$rs_x + 0.085}] $access_y
     rect li [expr {$rs_x - 0.085}] [expr {$driver_y - 0.085}] [expr {$driver_rs_x + 0.085}] [expr {$driver_top + 0.02}]
-    mcon $rbl_x $core_y y
-    via1 $rbl_x $core_y y
+    mcon $rbl_x $access_y y
+    via1 $rbl_x $access_y y
     rect m2 [expr {$rbl_x - 0.07}] 0 [expr {$rbl_x + 0.07}] $height
 
     rect poly [expr {$access_x - 0.135}] $core_top [expr {$access_x + 0.135}] $cross_y

@@ -10,6 +10,10 @@ proc periphery_draw {} {
     set vcs_x $bitcell(vcs_x)
     set wblb_x $bitcell(wblb_x)
 
+    # PMOS lengths, as in xschem/read_sense.sch and xschem/write_driver.sch
+    set sense_p_l 0.17
+    set write_p_l 0.25
+
     # met2 that starts in the periphery
     set so_x 1.3
     set d_x 2.35
@@ -27,8 +31,9 @@ proc periphery_draw {} {
     via2 $vboost_x $vboost_step_y
 
     # Everything on RBL sits right under the array, because RBL's load sets the read
-    # time. The keeper (gate SO, L = 4) spans the top of the VCC well.
-    set keeper_top -1.35
+    # time. The keeper (gate SO, L = 4) spans the top of the VCC well, just clear of
+    # the dummy poly below row 0, which grows with the read driver's width.
+    set keeper_top [tcl::mathfunc::min -1.35 [expr {-$bitcell(driver_poly_y1) - 0.385}]]
     set keeper_y [expr {$keeper_top - 0.21}]
     set keeper_bottom [expr {$keeper_top - 0.42}]
     set keeper_rbl_x 0.5
@@ -53,24 +58,32 @@ proc periphery_draw {} {
     set precharge_y [expr {$pmos_top - 0.5}]
     mos pfet_01v8 1 0.15 $precharge_gate_x $precharge_y
     set sense_vcc_x [expr {$precharge_vcc_x + 0.57}]
-    set sense_gate_x [expr {$sense_vcc_x + 0.22}]
-    set sense_so_x [expr {$sense_vcc_x + 0.44}]
-    mos pfet_01v8 2 0.15 $sense_gate_x $pmos_y
+    set sense_gate_x [expr {$sense_vcc_x + 0.145 + $sense_p_l / 2.0}]
+    set sense_so_x [expr {$sense_vcc_x + 0.29 + $sense_p_l}]
+    mos pfet_01v8 2 $sense_p_l $sense_gate_x $pmos_y
+
+    # The write PMOS grow outwards from the VCC contact that they share with the
+    # NMOS row's VSS contact, so DT and DB step out by the extra length.
     set dt_x 2.705
-    set db_gate_x [expr {$dt_x + 0.22}]
     set inv_vcc_x [expr {$dt_x + 0.44}]
-    set d_gate_x [expr {$dt_x + 0.66}]
     set db_x [expr {$dt_x + 0.88}]
-    mos pfet_01v8 2 0.15 $db_gate_x $pmos_y
-    mos pfet_01v8 2 0.15 $d_gate_x $pmos_y
+    set db_gate_x [expr {$dt_x + 0.22}]
+    set d_gate_x [expr {$dt_x + 0.66}]
+    set p_db_gate_x [expr {$inv_vcc_x - 0.145 - $write_p_l / 2.0}]
+    set p_d_gate_x [expr {$inv_vcc_x + 0.145 + $write_p_l / 2.0}]
+    set p_dt_x [expr {$inv_vcc_x - 0.29 - $write_p_l}]
+    set p_db_x [expr {$inv_vcc_x + 0.29 + $write_p_l}]
+    mos pfet_01v8 2 $write_p_l $p_db_gate_x $pmos_y
+    mos pfet_01v8 2 $write_p_l $p_d_gate_x $pmos_y
 
     # RBL: keeper drain down to the precharge drain in li, over to the sense gate
     set rbl_gate_y [expr {$pmos_top + 0.32}]
+    set sense_n_gate_x [expr {$sense_vcc_x + 0.22}]
     set rbl_contact_x $sense_vcc_x
     rect li [expr {$keeper_rbl_x - 0.085}] $precharge_y [expr {$keeper_rbl_x + 0.085}] $keeper_y
     rect li [expr {$keeper_rbl_x - 0.085}] [expr {$rbl_gate_y - 0.085}] [expr {$rbl_contact_x + 0.165}] [expr {$rbl_gate_y + 0.085}]
-    rect poly [expr {$sense_gate_x - 0.075}] $pmos_top [expr {$sense_gate_x + 0.075}] $rbl_gate_y
-    rect poly $rbl_contact_x [expr {$rbl_gate_y - 0.135}] $sense_gate_x [expr {$rbl_gate_y + 0.135}]
+    rect poly [expr {$sense_n_gate_x - 0.075}] $pmos_top [expr {$sense_n_gate_x + 0.075}] $rbl_gate_y
+    rect poly $rbl_contact_x [expr {$rbl_gate_y - 0.135}] $sense_n_gate_x [expr {$rbl_gate_y + 0.135}]
     polycontact $rbl_contact_x $rbl_gate_y x x
 
     # SO: keeper gate, down the sense drains, and out to its pin
@@ -94,7 +107,7 @@ proc periphery_draw {} {
 
     # VCC tap beside the write inverters
     set vcc_tap_y [expr {$pmos_top - 0.7}]
-    set vcc_tap_left [expr {$db_x + 0.145 + 0.27}]
+    set vcc_tap_left [expr {$p_db_x + 0.145 + 0.27}]
     set vcc_tap_right [expr {$width - 0.2}]
     rect nsd $vcc_tap_left [expr {$vcc_tap_y - 0.145}] $vcc_tap_right [expr {$vcc_tap_y + 0.145}]
     rect li $vcc_tap_left [expr {$vcc_tap_y - 0.085}] $vcc_tap_right [expr {$vcc_tap_y + 0.085}]
@@ -117,10 +130,10 @@ proc periphery_draw {} {
 
     # D above the write PMOS, stepped left past WBL to its pin
     set d_y $rbl_gate_y
-    rect poly [expr {$d_gate_x - 0.075}] $pmos_top [expr {$d_gate_x + 0.075}] $d_y
-    polycontact $d_gate_x $d_y y x
-    mcon $d_gate_x $d_y x
-    rect m1 [expr {$d_x - 0.18}] [expr {$d_y - 0.13}] [expr {$d_gate_x + 0.145}] [expr {$d_y + 0.13}]
+    rect poly [expr {$p_d_gate_x - $write_p_l / 2.0}] $pmos_top [expr {$p_d_gate_x + $write_p_l / 2.0}] $d_y
+    polycontact $p_d_gate_x $d_y y x
+    mcon $p_d_gate_x $d_y x
+    rect m1 [expr {$d_x - 0.18}] [expr {$d_y - 0.13}] [expr {$p_d_gate_x + 0.145}] [expr {$d_y + 0.13}]
     via1 $d_x $d_y
 
     # NMOS row: sense inverter (VSS, RBL, SO), write inverters (DT, DB, VSS, D, DB) and
@@ -129,7 +142,7 @@ proc periphery_draw {} {
     set nmos_y [expr {$nmos_top - 0.5}]
     set nmos_bottom [expr {$nmos_top - 1.0}]
     set sense_n_y [expr {$nmos_top - 0.21}]
-    mos nfet_01v8 0.42 0.15 $sense_gate_x $sense_n_y
+    mos nfet_01v8 0.42 0.15 $sense_n_gate_x $sense_n_y
     mos nfet_01v8 1 0.15 $db_gate_x $nmos_y
     mos nfet_01v8 1 0.15 $d_gate_x $nmos_y
     set wblb_pass_x [expr {$wblb_x - 0.22}]
@@ -140,12 +153,17 @@ proc periphery_draw {} {
     via1 $wblb_x $wblb_pass_y
     rect m2 [expr {$wblb_x - 0.1}] $wblb_pass_y [expr {$wblb_x + 0.1}] 0
 
-    # inverter gates through the gap between the rows, and their outputs
-    foreach x [list $sense_gate_x $db_gate_x $d_gate_x] {
+    # Inverter gates through the gap between the rows, and their outputs. Each NMOS
+    # gate runs up into its longer PMOS gate, whose edge on the shared source side it
+    # shares. DT and DB step across in li halfway up the gap.
+    set gap_y [expr {($nmos_top + $pmos_bottom) / 2.0}]
+    foreach x [list $sense_n_gate_x $db_gate_x $d_gate_x] {
         rect poly [expr {$x - 0.075}] $nmos_top [expr {$x + 0.075}] $pmos_bottom
     }
     rect li [expr {$sense_so_x - 0.085}] $sense_n_y [expr {$sense_so_x + 0.085}] $keeper_so_y
-    rect li [expr {$db_x - 0.085}] $nmos_y [expr {$db_x + 0.085}] $pmos_y
+    rect li [expr {$db_x - 0.085}] $nmos_y [expr {$db_x + 0.085}] $gap_y
+    rect li [expr {$db_x - 0.085}] [expr {$gap_y - 0.085}] [expr {$p_db_x + 0.085}] [expr {$gap_y + 0.085}]
+    rect li [expr {$p_db_x - 0.085}] $gap_y [expr {$p_db_x + 0.085}] $pmos_y
 
     # VSS of the NMOS row, from the array's VSS line
     set sense_vss_x $sense_vcc_x
@@ -170,7 +188,9 @@ proc periphery_draw {} {
     set wbl_pass_x [expr {$dt_x + 0.22}]
     set wbl_contact_x [expr {$dt_x + 0.44}]
     mos nfet_01v8 2 0.15 $wbl_pass_x $pass_y
-    rect li [expr {$dt_x - 0.085}] $pass_y [expr {$dt_x + 0.085}] $pmos_y
+    rect li [expr {$dt_x - 0.085}] $pass_y [expr {$dt_x + 0.085}] $gap_y
+    rect li [expr {$p_dt_x - 0.085}] [expr {$gap_y - 0.085}] [expr {$dt_x + 0.085}] [expr {$gap_y + 0.085}]
+    rect li [expr {$p_dt_x - 0.085}] $gap_y [expr {$p_dt_x + 0.085}] $pmos_y
     mcon $wbl_contact_x $pass_y y
     rect m1 [expr {$wbl_contact_x - 0.115}] [expr {$pass_y - 0.145}] [expr {$wbl_x + 0.18}] [expr {$pass_y + 0.145}]
     via1 $wbl_x $pass_y
