@@ -69,16 +69,16 @@ signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # The read stack four times wider must bisect at least 100 mV lower, which shows that
-# the discharge and not the periphery sets VMIN. Runs on a copy of the tree. Only the
-# schematic is widened, so both searches run on the schematic column.
+# the discharge and not the periphery sets VMIN. Runs on a copy of the tree whose
+# schematic and layout are both widened, and both searches run on the extracted column.
 WIDE := build/wide_stack
 vmin-wide-stack: netlists layout
 	rm -rf $(WIDE) && mkdir -p $(WIDE)
 	git ls-files | tar -cf - -T - | tar -xf - -C $(WIDE)
-	python3 benches/widen_stack.py $(WIDE)/xschem/bitcell.sch 4
+	python3 benches/widen_stack.py $(WIDE) 4
 	$(MAKE) -C $(WIDE) netlists layout
-	signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --schematic --out build/narrow_stack | tee build/narrow_stack.txt
-	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --schematic | tee ../wide_stack.txt
+	signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --out build/narrow_stack | tee build/narrow_stack.txt
+	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
 
 write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt
