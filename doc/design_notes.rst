@@ -581,3 +581,130 @@ no mismatch, all three leakage attempts in).
 
 L = 3.5 um was kept. It keeps the 100 mV design target for the gain and leaves
 about 1 ns of the read limit at ss_cold. The access device stays at 0.42/1.
+
+Column layout: sizes of the leakage attempts and the shorter read driver
+------------------------------------------------------------------------
+
+Leakage attempt 2 and the 3.5 um read driver left the drawn column behind its
+schematic. The read driver was still drawn 4.5 um long, the sense pull-up 0.15 um
+and the write driver's two pull-ups 0.15 um. They are now drawn as the schematic has
+them (0.42/3.5, 2/0.17 and 2/0.25).
+
+The read driver now ends where it ended before, under the right inverter's gate at
+its longest length, and its RS end moved 1 um right. Drawn from the old left end, the
+shorter gate would have stopped short of the poly that brings Q down, which would
+then have landed on the driver's source. The cell's width is set by the storage
+core, so the pitch stays 5.8 um by 3.495 um. The column is 5.8 um wide and 70.9 um
+tall from the periphery's bottom edge to the top of row 15. Its bounding box, with
+the n-well and the dummy poly beyond row 15, is 6.16 um by 71.87 um (442.72 um2,
+the ``column.area_um2`` figure of ``signoff run signoff/column.toml``).
+
+The longer PMOS grow away from the source that each inverter shares with its NMOS,
+so the gates stay in line on that side. DT and DB cross over in li halfway between
+the PMOS and NMOS rows.
+
+Wire capacitance of one column, summed over every capacitor on the net (to VSS and
+coupling), from ``signoff extract signoff/column.toml column``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Read driver 4.5 um, earlier sizes (fF)
+     - Now (fF)
+   * - RWL0
+     - 1.47
+     - 1.47
+   * - WWL0
+     - 1.92
+     - 1.92
+   * - PRE_N
+     - 1.21
+     - 1.22
+   * - WEN
+     - 2.32
+     - 2.32
+   * - RBL
+     - 9.33
+     - 9.33
+   * - WBL
+     - 19.91
+     - 19.92
+   * - WBLB
+     - 16.50
+     - 16.50
+   * - VCS
+     - 24.88
+     - 24.88
+   * - SO
+     - 3.32
+     - 3.31
+
+RWL0 did not change, so ``benches/column_mismatch.sp`` keeps 22 fF for the other
+15 columns. The read of a stored 1 at ss_cold takes 3.97 ns on the extracted column
+without mismatch (``signoff sim signoff/column.toml column_mismatch --corner ss_cold
+--samples 0``) and 3.87 ns to 4.10 ns over the 10 samples of ``signoff run
+signoff/column.toml -j 2``, against the 4.5 ns row.
+
+Column layout: RBL load from the longer sense gate
+--------------------------------------------------
+
+With the sense pull-up at 0.17 um, we first drew its gate stub up to the RBL contact
+and its gate through the gap to the NMOS at the full 0.17 um. RBL then carried
+9.344 fF of wire against 9.334 fF before (``signoff extract signoff/column.toml
+column``), because the wider poly sits closer to the VCC and SO contacts. The stub and
+the poly through the gap are now 0.15 um wide, as the NMOS gate is, and RBL is back
+at 9.334 fF. The moved read driver adds about 0.014 fF a cell of coupling from RBL
+to RS and takes about 0.016 fF a cell from RBL to Q.
+
+Column layout: read stack four times wider
+------------------------------------------
+
+``make vmin-wide-stack`` now widens the copy's layout too, with the read access and
+read driver at 1.68 um. At that width the copy first failed both decks and LVS
+(``signoff run signoff/column.toml --only drc,lvs`` in the copy):
+
+- The access device, which must reach down towards the driver, brought its poly end
+  cap within 0.2 um of the driver's (poly.2), and the two diffusions overlap in x.
+  The core row now starts high enough that the end caps are 0.21 um apart.
+- The dummy poly below row 0 follows the driver's width and ran into the keeper,
+  which shorted D, SO and VSS through the substrate in LVS and broke diff/tap.2 and
+  the contact rules licon.5, licon.8, licon.11 and licon.14. The periphery now starts 0.385 um below that dummy poly,
+  which leaves the drawn column where it was.
+
+The widened copy then passed DRC in both decks and LVS. Its cell is 5.73 um tall
+against 3.495 um, and its RBL carries 14.64 fF of wire against 9.33 fF (WBL 23.28 fF,
+WBLB 20.36 fF, VCS 30.59 fF, ``signoff extract signoff/column.toml column`` in the
+copy).
+
+Wide read stack bisects 90 mV lower
+-----------------------------------
+
+With both searches on the extracted column (``make vmin-wide-stack``, ``vmin`` at
+ss_cold without mismatch), the wide stack does not reach the 100 mV margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read stack
+     - VMIN with boost, boost off (V)
+     - Gain (mV)
+     - Periphery share at boosted VMIN
+     - Read at 1.35 V (ns)
+   * - 0.42 um, as designed
+     - 1.28, 1.38
+     - 100
+     - 21.8 %
+     - 4.98
+   * - 1.68 um, widened copy
+     - 1.19, 1.21
+     - 20
+     - 46 %
+     - 2.80
+
+The design's own figures match those of the lumped schematic run in the read
+driver table above. The boosted VMIN of the wide stack is 90 mV lower. The boost gains only 20 mV on the wide stack, which
+leaves the periphery setting its VMIN, while the design's own stack gains 100 mV. So
+the discharge still sets the design's VMIN, and the margin is 10 mV short of the
+100 mV check. Note that the widened copy pays for its taller cell with 5.3 fF more
+wire on RBL, which works against it. We did not tune the copy to recover the margin.
