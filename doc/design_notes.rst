@@ -382,8 +382,8 @@ stopped). The first row is the first circuit with every cell preset.
      - 0.18, 0.03, 3.13, 0.45
    * - 3
      - split shifters
-     - 0.68
-     - 0.18, 0.03, 0.02, 0.45
+     - 0.66
+     - 0.18, 0.03, 0.02, 0.44
 
 .. list-table::
    :header-rows: 1
@@ -413,13 +413,15 @@ stopped). The first row is the first circuit with every cell preset.
      - 22.8 % to 23.8 %
      - 3.40 to 4.65
    * - 3
-     - 3.892, 4.709, 3.305, 3.738, 4.320
+     - 3.892, 4.707, 3.305, 3.741, 4.320
      - 1.24 to 1.26, 1.35 to 1.36
      - 100 to 110
      - 22.8 % to 23.8 %
      - 3.40 to 4.65
 
-The first circuit's VMINs and periphery share are those of its sign-off run, whose
+Attempt 3 is the final circuit, with the rail decoupling of the crossing runs (see
+the last note). The first circuit's VMINs and periphery share are those of its
+sign-off run, whose
 ``vmin`` decks preset two cells only. It was not run again with every cell preset.
 Its write settling is the ``write`` run of the pull-up study above.
 
@@ -456,8 +458,20 @@ the boost-off screen.
 
 Attempt 3 took the 17 split shifters on VBOOST, 184 nA each. The shifter's load
 PMOS and the two PMOS of the NAND that drives the VCC switch are off in retention
-and went to 0.25 um, the NAND's at twice the width. The cell supply settles in
-2.65 ns instead of 2.55 ns at ss_cold (``column_write``). The row is met at
-0.68 uA, of which 0.45 uA is the rest of VCC (sense pull-ups, wordline driver
+and went to 0.25 um. We first doubled the NAND's width as well, which raised the read
+energy from 4.57 pJ to 4.69 pJ and slowed the cell supply (2.65 ns instead of 2.55 ns
+at ss_cold, ``column_write``), so it kept its 1 um and the supply settles in
+2.56 ns. The row is met at
+0.66 uA, of which 0.44 uA is the rest of VCC (sense pull-ups, wordline driver
 input PMOS, control and latches) and 0.18 uA the wordline drivers on VWL, most of
 it the read drivers' low-threshold select NMOS.
+
+Wordline rail droop at a passives crossing
+------------------------------------------
+
+The 16 um high-threshold RWL pull-up of attempt 1 raised the VWL droop of one read
+at ff_hot from 38 mV to 42 mV (``row_path``). In the crossing runs, with the wire
+estimates and the decoupling scaled by 0.7 and fast devices at 125 C and 1.8 V, it
+reached 50.9 mV, over the 50 mV that the rail switch is sized for. The decoupling
+went from W 80 um to 100 um (about 4.4 pF), which gives 36 mV at ff_hot and 44 mV at
+that crossing (``doc/crossings.rst``).

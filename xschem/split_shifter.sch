@@ -52,7 +52,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l27 lab=X}
 C {lab_pin.sym} 1120 0 0 0 {name=l28 lab=VBOOST}
 T {sized for a 20 fF gate load} 1160 -20 0 0 0.2 0.2 {}
 T {0.25 um long, off in retention on VBOOST} 760 -20 0 0 0.2 0.2 {}
-T {0.25 um long and twice as wide, both are off in retention on VBOOST} 1860 -20 0 0 0.2 0.2 {}
+T {0.25 um long, both are off in retention on VBOOST} 1860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=VBOOST}
 C {lab_pin.sym} 1420 30 0 0 {name=l30 lab=GBST}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 1120 370 0 0 {name=l37 lab=NB}
 C {lab_pin.sym} 1120 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1080 400 0 0 {name=l39 lab=GCC}
 C {lab_pin.sym} 1120 400 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M11 L=0.25 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M11 L=0.25 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l41 lab=VBOOST}
 C {lab_pin.sym} 1820 30 0 0 {name=l42 lab=GCC}
 C {lab_pin.sym} 1780 0 0 0 {name=l43 lab=XB}
 C {lab_pin.sym} 1820 0 0 0 {name=l44 lab=VBOOST}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M12 L=0.25 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M12 L=0.25 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l45 lab=VBOOST}
 C {lab_pin.sym} 2120 30 0 0 {name=l46 lab=GCC}
 C {lab_pin.sym} 2080 0 0 0 {name=l47 lab=GBST}
