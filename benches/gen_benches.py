@@ -398,8 +398,16 @@ def energy_deck():
 # the fed node), the VBOOST side first. The column's are inside it, so they need new names
 # once it is extracted.
 VWL_SWITCHES = (("xdut.xrail.xmpb", "vboost", "xdut.vwl"), ("xdut.xrail.xmpc", "vcc", "xdut.vwl"))
-VCS_SWITCHES = [((f"xdut.xcol{column}.xmux.xm2", "vboost", f"xdut.xcol{column}.vcs"),
-                 (f"xdut.xcol{column}.xmux.xm1", "vcc", f"xdut.xcol{column}.vcs")) for column in range(BITS)]
+# The cell supply switches of one drawn column, by their names in its flat extraction:
+# two 2 um fingers of each PMOS. Magic numbers the extracted devices, so a change of the
+# layout can rename them. The deck checks that every probe is a 2 um by 0.15 um PMOS and
+# voids the split if one is not.
+SUPPLY_SWITCH_FINGERS = {"vboost": ("x1", "x129"), "vcc": ("x18", "x45")}
+SUPPLY_SWITCH_W = 2e-6
+SUPPLY_SWITCH_L = 0.15e-6
+VCS_SWITCHES = {rail: [(f"xdut.xcol{column}.{finger}", rail, f"xdut.xcol{column}.vcs")
+                       for column in range(BITS) for finger in fingers]
+                for rail, fingers in SUPPLY_SWITCH_FINGERS.items()}
 
 
 def switch_probe(path):
@@ -424,8 +432,8 @@ def block_current_lines(name, start, end):
     sums = {
         "vwl_vboost": [switch_current(VWL_SWITCHES[0])],
         "vwl_vcc": [switch_current(VWL_SWITCHES[1])],
-        "vcs_vboost": [switch_current(boost) for boost, _ in VCS_SWITCHES],
-        "vcs_vcc": [switch_current(vcc) for _, vcc in VCS_SWITCHES],
+        "vcs_vboost": [switch_current(switch) for switch in VCS_SWITCHES["vboost"]],
+        "vcs_vcc": [switch_current(switch) for switch in VCS_SWITCHES["vcc"]],
     }
     lines = []
     for part, terms in sums.items():
@@ -440,6 +448,18 @@ def block_current_lines(name, start, end):
         f"let {name}_vboost_rest_ua = {name}_vboost_ua - 1e6 * ({name}_ivwl_vboost + {name}_ivcs_vboost)",
         f"let {name}_vcc_rest_ua = {name}_vcc_ua - 1e6 * ({name}_ivwl_vcc + {name}_ivcs_vcc)",
     ]
+    return lines
+
+
+def switch_shape_lines(name):
+    """Counts the cell supply probes that are 2 um by 0.15 um devices, as the switches are."""
+    lines = [f"let {name}_switches_found = 0"]
+    paths = [path for rail in ("vboost", "vcc") for path, _, _ in VCS_SWITCHES[rail]]
+    for first in range(0, len(paths), 4):
+        terms = [f"(abs(@m.{path}.msky130_fd_pr__pfet_01v8[w] - {SUPPLY_SWITCH_W:g}) lt {SUPPLY_SWITCH_W / 100:g})"
+                 f" * (abs(@m.{path}.msky130_fd_pr__pfet_01v8[l] - {SUPPLY_SWITCH_L:g}) lt {SUPPLY_SWITCH_L / 100:g})"
+                 for path in paths[first:first + 4]]
+        lines.append(wrap(f"let {name}_switches_found = {name}_switches_found + " + " + ".join(terms)))
     return lines
 
 
@@ -461,7 +481,7 @@ LEAKAGE_PATTERNS = (("ones", 1), ("zeros", 0))
 
 
 def leakage_probes():
-    switches = list(VWL_SWITCHES) + [switch for pair in VCS_SWITCHES for switch in pair]
+    switches = list(VWL_SWITCHES) + VCS_SWITCHES["vboost"] + VCS_SWITCHES["vcc"]
     probes = ["vboost"] + [switch_probe(path) for path, _, _ in switches]
     probes += sorted({fed for _, _, fed in switches})
     probes += [cell_node(row, "q", column) for row in range(WORDS) for column in range(BITS)]
@@ -476,6 +496,7 @@ def leakage_control(start, stop):
     preset re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
     """
     cells = WORDS * BITS
+    switches = len(VCS_SWITCHES["vboost"]) + len(VCS_SWITCHES["vcc"])
     control = []
     for index, (name, value) in enumerate(LEAKAGE_PATTERNS):
         if index:
@@ -486,8 +507,10 @@ def leakage_control(start, stop):
         control += rail_current_lines(name, start, stop)
         control += block_current_lines(name, start, stop)
         control += held_lines(name, value)
+        control += switch_shape_lines(name)
         control += [f'echo "{name}_cells_held = $&{name}_cells_held"']
-        control += guarded(stop, figures, [(f"{name}_cells_held eq {cells}", "pattern_not_held")])
+        control += guarded(stop, figures, [(f"{name}_cells_held eq {cells}", "pattern_not_held"),
+                                           (f"{name}_switches_found eq {switches}", "probe_not_supply_switch")])
         control += [f"set {name}_plot = $curplot"]
 
     # worse of the patterns, each from its own run's plot

@@ -18,18 +18,18 @@ def test_preset_holds_each_bit_through_its_low_node():
     words = {row: 0 for row in range(WORDS)}
     words[3] = 0x0005
     line = " ".join(gen_benches.preset_lines(words)).replace("\n+", "")
-    assert "v(xdut.xcol0.xcell3.qb)=0" in line
-    assert "v(xdut.xcol1.xcell3.q)=0" in line
-    assert "v(xdut.xcol2.xcell3.qb)=0" in line
-    assert "v(xdut.xcol15.xcell0.q)=0" in line
+    assert "v(xdut.xcol0.xcell3_qb)=0" in line
+    assert "v(xdut.xcol1.xcell3_q)=0" in line
+    assert "v(xdut.xcol2.xcell3_qb)=0" in line
+    assert "v(xdut.xcol15.xcell0_q)=0" in line
     assert line.count("=0") == WORDS * BITS
 
 
 def test_column_preset_uses_the_column_bench_names():
     words = {row: row % 2 for row in range(WORDS)}
     line = " ".join(gen_benches.preset_lines(words, macro=False))
-    assert "v(xcolumn.xcell0.q)=0" in line
-    assert "v(xcolumn.xcell1.qb)=0" in line
+    assert "v(xcolumn.xcell0_q)=0" in line
+    assert "v(xcolumn.xcell1_qb)=0" in line
     assert line.count("=0") == WORDS
 
 
@@ -42,9 +42,9 @@ def test_written_rows_start_from_the_complement_of_their_first_write():
     cycles = [gen_benches.write(2, 0x00F0), gen_benches.write(2, 0xFFFF), gen_benches.read(2)]
     line = " ".join(gen_benches.complement_presets(cycles, fill=0xFFFF))
     # row 2 starts at 0xFF0F, so bit 4 holds 0 and bit 0 holds 1; row 5 holds the fill
-    assert "v(xdut.xcol4.xcell2.q)=0" in line
-    assert "v(xdut.xcol0.xcell2.qb)=0" in line
-    assert "v(xdut.xcol4.xcell5.qb)=0" in line
+    assert "v(xdut.xcol4.xcell2_q)=0" in line
+    assert "v(xdut.xcol0.xcell2_qb)=0" in line
+    assert "v(xdut.xcol4.xcell5_qb)=0" in line
 
 
 def test_rows_never_written_need_a_fill():
@@ -58,16 +58,17 @@ def test_rows_never_written_need_a_fill():
 # probes read the same vectors, with [id] unsigned as the kit's devices give it.
 TOY_DEVICES = [
     ".model toyp pmos level=54 version=4.5",
-    ".subckt sky130_fd_pr__pfet_01v8 d g s b",
-    "msky130_fd_pr__pfet_01v8 d g s b toyp w=100u l=1u",
+    ".subckt sky130_fd_pr__pfet_01v8 d g s b w=100u l=1u",
+    "msky130_fd_pr__pfet_01v8 d g s b toyp w={w} l={l}",
     ".ends",
 ]
 
 
-def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)"):
+def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u"):
     """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA, the rest of
     VBOOST 50 uA and the rest of VCC rest_ua. Both switches of every column are on, so
-    VBOOST feeds VCS and some of it flows back into VCC. Cells hold ones."""
+    VBOOST feeds VCS and some of it flows back into VCC. Cells hold ones. Each column is
+    flat, with its switch fingers and storage nodes named as in the extracted column."""
     lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 1.5",
              "Rvboost vboost_src vboost 1", "Rclk clk 0 1k"]
     lines += [f"Rq{bit} q{bit} 0 1k" for bit in range(BITS)]
@@ -77,21 +78,17 @@ def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)"):
               "xmpc vwl vcc vcc vboost sky130_fd_pr__pfet_01v8",
               "Iload vwl 0 100u",
               ".ends",
-              ".subckt toymux vcs vcc vboost",
-              "xm1 vcs 0 vcc vboost sky130_fd_pr__pfet_01v8",
-              "xm2 vcs 0 vboost vboost sky130_fd_pr__pfet_01v8",
-              ".ends",
-              ".subckt toycell vcc",
-              "Bq q 0 v=ones*1.35",
-              ".ends",
-              ".subckt toystuck vcc",
-              "Vq q 0 0",
-              ".ends"]
+              ]
+    fingers = gen_benches.SUPPLY_SWITCH_FINGERS
     for column in range(BITS):
-        lines += [f".subckt toycol{column} vcc vboost", "xmux vcs vcc vboost toymux", "Icells vcs 0 10u"]
+        lines += [f".subckt toycol{column} vcc vboost", "Icells vcs 0 10u"]
+        lines += [f"{finger} vcs 0 vcc vboost sky130_fd_pr__pfet_01v8 w={finger_w} l=0.15u" for finger in fingers["vcc"]]
+        lines += [f"{finger} vcs 0 vboost vboost sky130_fd_pr__pfet_01v8 w=2u l=0.15u" for finger in fingers["vboost"]]
         for row in range(WORDS):
-            kind = "toystuck" if (row, column) == stuck_cell else "toycell"
-            lines.append(f"xcell{row} vcc {kind}")
+            if (row, column) == stuck_cell:
+                lines.append(f"Vq{row} xcell{row}_q 0 0")
+            else:
+                lines.append(f"Bq{row} xcell{row}_q 0 v=ones*1.35")
         lines.append(".ends")
     lines += [".subckt toymacro vcc vboost", "xrail vwl vcc vboost toyrail"]
     lines += [f"xcol{column} vcc vboost toycol{column}" for column in range(BITS)]
@@ -143,6 +140,13 @@ def test_a_cell_off_its_pattern_voids_the_figure(tmp_path):
     assert figures["retention_ua"] == "pattern_not_held"
 
 
+def test_a_probe_that_is_no_supply_switch_voids_the_split(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro(finger_w="4u"))
+    assert figures["ones_vcs_ua"] == "probe_not_supply_switch"
+    assert figures["zeros_vwl_ua"] == "probe_not_supply_switch"
+    assert isinstance(figures["retention_ua"], float)
+
+
 def test_window_beyond_the_run_voids_the_figure(tmp_path):
     control = gen_benches.saves(gen_benches.leakage_probes()) + ["run"]
     control += gen_benches.leakage_control(35, 45)
@@ -163,6 +167,8 @@ def test_guard_checks_print_the_word_of_the_check_that_failed(tmp_path):
 
 def test_leakage_deck_measures_every_switch_and_cell():
     text = gen_benches.leakage_deck()
-    assert len(re.findall(r"xmux\.xm[12]\.msky130_fd_pr__pfet_01v8\[id\]", text.split(".control")[1])) >= 2 * BITS
+    fingers = "|".join(finger for pair in gen_benches.SUPPLY_SWITCH_FINGERS.values() for finger in pair)
+    probes = set(re.findall(rf"xcol\d+\.(?:{fingers})\.msky130_fd_pr__pfet_01v8\[id\]", text.split(".control")[1]))
+    assert len(probes) == 4 * BITS
     assert text.count("alterparam ones=0") == 1
     assert ".param ones=1" in text

@@ -35,7 +35,10 @@ def test_dead_wordline_makes_vmin_exit_nonzero(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {library} ss\n.option seed=1 klu\n.temp -40\n.param vdd=1.35\n.param boost=0.15\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sorted((copy / "build/netlist").glob("*.spice"))))
+    # The column stands as its schematic here, in place of the extraction that signoff
+    # supplies; its presets are then ignored, which a dead wordline makes moot.
+    leaves = sorted((copy / "build/netlist").glob("*.spice"))
+    netlist.write_text("".join(path.read_text() for path in leaves + [copy / "spice/column.spice"]))
 
     work = tmp_path / "run"
     work.mkdir()
