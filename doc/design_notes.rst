@@ -265,14 +265,18 @@ The worst window is still the read after a write, taken from the write's falling
 edge. When VCS rises by 150 mV for the read, every cell that holds 1 lifts its Q
 node with it, and Q carries the read driver's 0.42/4.5 gate. With 256 cells holding
 1 that is about 0.7 pJ more. All ones is the worst stored word, and the figure
-stays under 5 pJ.
+stays under 5 pJ. After the three leakage attempts below it is 4.57 pJ (``energy``,
+tt, schematic).
 
 Retention leakage was not in the cells
 --------------------------------------
 
 The first circuit's 28.3 uA was booked to the cells. The ``leakage`` bench now
-presets every cell to all ones and then all zeros in one run, checks that all 256
-cells held the pattern, and splits the current of each rail into the wordline rail
+presets every cell to all ones and then all zeros in one run, as two transients with
+``alterparam`` and ``reset`` between them. It counts the cells that held each
+pattern (256 of 256 both times, which shows that ngspice re-evaluates the preset),
+prints its figures as a word if any cell did not, and splits the current of each
+rail into the wordline rail
 VWL, the cell supplies VCS and the rest of each rail, from the currents of the
 switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
 1.35 V, BOOST_OFF high, schematic) it gave:
