@@ -276,9 +276,8 @@ presets every cell to all ones and then all zeros in one run, as two transients 
 ``alterparam`` and ``reset`` between them. It counts the cells that held each
 pattern (256 of 256 both times, which shows that ngspice re-evaluates the preset),
 prints its figures as a word if any cell did not, and splits the current of each
-rail into the wordline rail
-VWL, the cell supplies VCS and the rest of each rail, from the currents of the
-switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
+rail into the wordline rail VWL, the cell supplies VCS and the rest of each rail,
+from the currents of the switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
 1.35 V, BOOST_OFF high, schematic) it gave:
 
 .. list-table::
@@ -349,8 +348,8 @@ ff, 125 C and 1.35 V (not kept).
      - 3.16 to 3.75
      - 0.1
 
-A long pull-up slows the rising node far less than feared, and every case stays
-well inside 10 ns. The high-threshold pull-up at minimum length leaks 13 times less
+A longer pull-up slows the rising node far less than the several times that the
+design review estimated (finding 15), and every case stays well inside 10 ns. The high-threshold pull-up at minimum length leaks 13 times less
 than L 0.18 um, and the write at sf_cold, where the pass gate is slow and the
 pull-up fast, settles in 3.69 ns (``write``, no mismatch). The storage NMOS and the
 pass gates stay at minimum length, because at 0.42 um a longer channel leaks no less
@@ -457,8 +456,9 @@ every predecoder PMOS went to 0.25 um, with the predecoder outputs widened from
 trip point so far that the read at ss_cold took 0.55 ns longer, and a wider or
 longer device did not bring it back (a longer pull-down loads RBL), so it went to
 0.17 um (11 nA off, against 116 nA), for 0.36 ns. The unboosted VMIN now sits at
-1.35 V to 1.36 V at ss_cold, just above the nominal supply, as the plan allows for
-the boost-off screen.
+1.35 V to 1.36 V at ss_cold, just above the lowest VCC. That is allowed, because the
+boost-off screen runs at a VCC chosen from the unboosted VMIN, and the gain holds at
+100 mV to 110 mV.
 
 Attempt 3 took the 17 split shifters on VBOOST, 184 nA each. The shifter's load
 PMOS and the two PMOS of the NAND that drives the VCC switch are off in retention

@@ -94,7 +94,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l17 lab=X}
 C {lab_pin.sym} 380 300 0 0 {name=l18 lab=XB}
 C {lab_pin.sym} 420 270 0 1 {name=l19 lab=VWL}
 C {lab_pin.sym} 420 300 0 1 {name=l20 lab=VWL}
-T {a third of MNS, so the select still wins at VCC 1.0 V, ss_cold} 460 340 0 0 0.2 0.2 {}
+T {a third of MNS, so the select wins against it} 460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPSB
 L=0.25
 W=0.42
