@@ -470,6 +470,13 @@ at ss_cold, ``column_write``), so it kept its 1 um and the supply settles in
 input PMOS, control and latches) and 0.18 uA the wordline drivers on VWL, most of
 it the read drivers' low-threshold select NMOS.
 
+The final circuit wrote and read back the checkerboard and its inverse, 512 of 512
+bits with never more than one wordline above VCC/2, at ss_cold, sf_cold and ff_hot at
+VCC 1.35 V and at ff_hot at 1.8 V (``array``, schematic, 11 to 14 minutes and 2.6 GB
+each). Its read energy is 4.57 pJ and its read delay over 10 fixed-seed samples at
+ss_cold is 4.60 ns to 4.83 ns (``read``). The arrays at tt and fs_hot were not run
+again.
+
 Wordline rail droop at a passives crossing
 ------------------------------------------
 
