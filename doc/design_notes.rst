@@ -265,16 +265,19 @@ The worst window is still the read after a write, taken from the write's falling
 edge. When VCS rises by 150 mV for the read, every cell that holds 1 lifts its Q
 node with it, and Q carries the read driver's 0.42/4.5 gate. With 256 cells holding
 1 that is about 0.7 pJ more. All ones is the worst stored word, and the figure
-stays under 5 pJ.
+stays under 5 pJ. After the three leakage attempts below it is 4.57 pJ (``energy``,
+tt, schematic).
 
 Retention leakage was not in the cells
 --------------------------------------
 
 The first circuit's 28.3 uA was booked to the cells. The ``leakage`` bench now
-presets every cell to all ones and then all zeros in one run, checks that all 256
-cells held the pattern, and splits the current of each rail into the wordline rail
-VWL, the cell supplies VCS and the rest of each rail, from the currents of the
-switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
+presets every cell to all ones and then all zeros in one run, as two transients with
+``alterparam`` and ``reset`` between them. It counts the cells that held each
+pattern (256 of 256 both times, which shows that ngspice re-evaluates the preset),
+prints its figures as a word if any cell did not, and splits the current of each
+rail into the wordline rail VWL, the cell supplies VCS and the rest of each rail,
+from the currents of the switches that feed VWL and VCS. On the first circuit (``leakage``, ff_hot, VCC
 1.35 V, BOOST_OFF high, schematic) it gave:
 
 .. list-table::
@@ -345,8 +348,8 @@ ff, 125 C and 1.35 V (not kept).
      - 3.16 to 3.75
      - 0.1
 
-A long pull-up slows the rising node far less than feared, and every case stays
-well inside 10 ns. The high-threshold pull-up at minimum length leaks 13 times less
+A longer pull-up slows the rising node far less than the several times that the
+design review estimated (finding 15), and every case stays well inside 10 ns. The high-threshold pull-up at minimum length leaks 13 times less
 than L 0.18 um, and the write at sf_cold, where the pass gate is slow and the
 pull-up fast, settles in 3.69 ns (``write``, no mismatch). The storage NMOS and the
 pass gates stay at minimum length, because at 0.42 um a longer channel leaks no less
@@ -453,8 +456,9 @@ every predecoder PMOS went to 0.25 um, with the predecoder outputs widened from
 trip point so far that the read at ss_cold took 0.55 ns longer, and a wider or
 longer device did not bring it back (a longer pull-down loads RBL), so it went to
 0.17 um (11 nA off, against 116 nA), for 0.36 ns. The unboosted VMIN now sits at
-1.35 V to 1.36 V at ss_cold, just above the nominal supply, as the plan allows for
-the boost-off screen.
+1.35 V to 1.36 V at ss_cold, just above the lowest VCC. That is allowed, because the
+boost-off screen runs at a VCC chosen from the unboosted VMIN, and the gain holds at
+100 mV to 110 mV.
 
 Attempt 3 took the 17 split shifters on VBOOST, 184 nA each. The shifter's load
 PMOS and the two PMOS of the NAND that drives the VCC switch are off in retention
@@ -465,6 +469,13 @@ at ss_cold, ``column_write``), so it kept its 1 um and the supply settles in
 0.66 uA, of which 0.44 uA is the rest of VCC (sense pull-ups, wordline driver
 input PMOS, control and latches) and 0.18 uA the wordline drivers on VWL, most of
 it the read drivers' low-threshold select NMOS.
+
+The final circuit wrote and read back the checkerboard and its inverse, 512 of 512
+bits with never more than one wordline above VCC/2, at ss_cold, sf_cold and ff_hot at
+VCC 1.35 V and at ff_hot at 1.8 V (``array``, schematic, 11 to 14 minutes and 2.6 GB
+each). Its read energy is 4.57 pJ and its read delay over 10 fixed-seed samples at
+ss_cold is 4.60 ns to 4.83 ns (``read``). The arrays at tt and fs_hot were not run
+again.
 
 Column layout: read bitline three times its estimated load
 ----------------------------------------------------------
