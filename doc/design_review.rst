@@ -32,9 +32,11 @@ are from the schematic.
      - ``vmin`` prints both VMINs, the stage that missed at each and the
        periphery share at the boosted VMIN; ``read`` prints periphery and
        discharge apart; ``make vmin-wide-stack`` reruns the search with a
-       read stack four times wider. Met: 100 mV to 110 mV over 5 samples, 26 %
-       periphery. The wide stack bisects 100 mV lower (1.12 V against 1.22 V
-       without mismatch), so the discharge sets VMIN.
+       read stack four times wider. Met on the extracted column: 100 mV to
+       110 mV over 5 samples, periphery about 22 % of the access. The wide
+       stack bisects only 90 mV lower (1.19 V against 1.28 V, extracted, no
+       mismatch), short of 100 mV, because its taller cell adds 5.3 fF to RBL.
+       Listed as a miss in ``signoff/pending``.
    * - 2
      - fatal
      - Writing 0x5555 to row 4 and then 0xAAAA to row 5: latches opening on
@@ -103,8 +105,8 @@ are from the schematic.
        the retention limit.
      - No low-threshold PMOS anywhere, low-threshold NMOS only in the read
        path.
-     - ``leakage`` prints the current of each rail at ff_hot (24.8 uA from VCC,
-       3.6 uA from VBOOST, set by the cells). The per-block split is open.
+     - ``leakage`` prints the current of each rail and block at ff_hot (see
+       finding 10).
    * - R1
      - serious
      - No bench used the 6 ns high phase or the 4 ns setup that the ports
@@ -121,4 +123,82 @@ are from the schematic.
        and fs_hot are defined at 1.8 V.
      - The array bench also runs at ff_hot and fs_hot at their own 1.8 V, with
        VBOOST at 1.95 V.
-     - Row ``checkerboard_high_supply``, met at ff_hot and fs_hot.
+     - Row ``checkerboard_high_supply`` (bench ``array_short``, rows 0, 1, 14
+       and 15 with both patterns), met at ff_hot and fs_hot.
+
+Second round
+------------
+
+The first circuit and the plan's new sections (column layout, retention leakage,
+run time, model) were read against the specification in one more pass. Findings 9
+and 10 came from runs of the project's benches, the others from reading the
+netlists and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - serious
+     - ``read`` and ``vmin`` preset two cells of the critical column. The other
+       14 started at their symmetric point and resolved several nanoseconds
+       into the measured read, loading VCS with crowbar current.
+     - Every bench presets every cell. The unselected cells of the critical
+       column hold 1, the slower of the two fills.
+     - ``read`` at ff_hot with rows 2 to 15 at 1 and at 0 (2.939 ns and
+       2.938 ns, schematic). Done.
+   * - 10
+     - serious
+     - The leakage bench measured the power-up state, and the 28.3 uA was booked
+       to the cells, while the 32 wordline drivers drew about 19 uA.
+     - ``leakage`` presets all ones and all zeros in one run, keeps the worse,
+       and splits each rail into the wordline rail, the cell supplies and the
+       rest.
+     - ``leakage`` at ff_hot. Done: 0.67 uA on the extracted column, of which
+       0.15 uA is VWL and 0.02 uA the cell supplies.
+   * - 11
+     - serious
+     - About 300 CPU-minutes of CI would take about 150 minutes on two cores.
+     - ``.ci/run`` sets the jobs from cores and free memory, the 1.8 V row
+       runs four words of its own, and simulator options change only with
+       the figures unchanged within 1 %.
+     - One timed CI run in a fresh clone on two cores (README). A 1 ns print
+       step saved 2 % on ``array`` and a 0.5 ns step moved ``write`` by 1.6 %,
+       so neither was taken.
+   * - 12
+     - serious
+     - Once the column has a layout, ``vmin`` would bisect a schematic column or
+       hold two definitions of it, and its presets would miss the flat names.
+     - Every bench takes the column from the sign-off netlist, ``vmin``
+       included, and presets use the flat names.
+     - ``vmin`` prints the same ``delay_1v35_ns`` as ``read.delay_ns`` at
+       ss_cold (5.3141 ns in both, extracted, before the read driver was
+       shortened). Done.
+   * - 13
+     - serious
+     - The self-test's bench on the model cannot read the model bench's
+       parameters, and two or three VCC points cannot give a 10 mV VMIN.
+     - The self-test's bench characterises its own parameters, and the model's
+       VMINs come from the ``vmin`` bisection.
+     - Open until the model exists.
+   * - 14
+     - serious
+     - Lengthening the RWL pull-up, which is on the read path, would push the
+       periphery share toward 40 % and the gain back toward 25 to 60 mV.
+     - The RWL driver's output PMOS became a 16 um high-threshold device, and
+       ``vmin`` and ``read`` were run at every step.
+     - The three leakage attempts in the design notes. Done: gain 100 mV to
+       110 mV and periphery share about 22 %.
+   * - 15
+     - serious
+     - A long-channel cell pull-up could slow the write's rising node several
+       times at ss_cold.
+     - The pull-up stays at minimum length as a high-threshold device.
+     - ``write`` at ss_cold over 10 samples for L = 0.15, 0.18 and 0.25 um and
+       the high-threshold device (design notes). Done: 3.2 ns to 4.4 ns on the
+       extracted column.

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VCS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=Q}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=QB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VBOOST}
-T {pull-up, minimum so the boosted pass gate overpowers it, high threshold against retention leakage (0.1 nA a cell at ff, 125 C, against 6 nA at standard threshold), and the rising node still reaches 90 % within 3.8 ns at ss_cold} 60 -20 0 0 0.2 0.2 {}
+T {pull-up, minimum so the boosted pass gate overpowers it, high threshold against retention leakage (0.1 nA a cell at ff, 125 C, against 6 nA at standard threshold), and the rising node still reaches 90 % within 5 ns at ss_cold} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=VSS}
