@@ -177,8 +177,8 @@ netlists and the plan.
      - Every bench takes the column from the sign-off netlist, ``vmin``
        included, and presets use the flat names.
      - ``vmin`` prints the same ``delay_1v35_ns`` as ``read.delay_ns`` at
-       ss_cold (5.3141 ns in both, extracted, before the read driver was
-       shortened). Done.
+       ss_cold, extracted and without mismatch (4.979 ns in both, from the
+       design's own search in ``make vmin-wide-stack`` and from ``read``). Done.
    * - 13
      - serious
      - The self-test's bench on the model cannot read the model bench's
