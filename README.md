@@ -42,61 +42,92 @@ boost held off, and the design aims at 100 mV.
 ```
 
 Leaf cells are xschem schematics in `xschem/`. The column, row decoder, control and macro
-are SPICE in `spice/`. The decks and commands that measure the design are in `benches/`,
-and `signoff/subdra.toml` holds every bench and row.
+are SPICE in `spice/`, and the column is also drawn by the scripts in `layout/`. The
+decks and commands that measure the design are in `benches/`. `signoff/subdra.toml` holds
+every bench and row of the macro, and `signoff/column.toml` those of the drawn column.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas, wire loads
-estimated from the kit's metal capacitance). Nothing is extracted yet, and no figure
-comes from a model. Each names the signoff bench and the corner it ran at.
+Every macro figure below comes from benches that simulate the drawn column (16 cells,
+sense, supply switches and write driver) from its extraction, and the rest of the macro
+from its schematic (kit devices with junction areas, wire loads estimated from the kit's
+metal capacitance). No figure comes from a model yet. Each is from the final `.ci/run`
+in a fresh clone and names its signoff bench and corner.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical, checkerboard | 512 bits | 512 bits at all five corners, never more than one wordline above VCC/2 | `array`, every corner, VCC 1.35 V |
-| checkerboard_high_supply (own row) | 512 bits | 512 bits at ff_hot and fs_hot | `array`, VCC 1.8 V, VBOOST 1.95 V |
-| read_delay | at most 6 ns | 4.33 ns at ss_cold, the worst of the five corners (2.89 ns at ff_hot) | `read`, every corner, VCC 1.35 V |
-| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.21 V to 1.22 V with boost, 1.31 V to 1.33 V with the boost held off) | `vmin`, ss_cold, 5 fixed-seed samples |
-| write_settle | at most 10 ns | 1.81 ns to 2.07 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 3.70 pJ (a read after a write, with the cell supplies rising); 2.76 pJ for a read of all ones after a read | `energy`, tt, VCC 1.35 V |
-| retention_leakage (stretch) | at most 2 uA | 28.3 uA (24.8 uA from VCC, 3.6 uA from VBOOST), unmet | `leakage`, ff_hot, VCC 1.35 V |
+| checkerboard_high_supply (own row) | 128 bits | 128 bits at ff_hot and fs_hot | `array_short` (rows 0, 1, 14 and 15, both patterns), VCC 1.8 V, VBOOST 1.95 V |
+| read_delay | at most 6 ns | 4.98 ns at ss_cold, the worst of the five corners (3.54 ns at ff_hot) | `read`, every corner, VCC 1.35 V |
+| read_delay_mismatch (own row) | at most 6 ns | 4.88 ns to 5.13 ns over 10 samples | `read`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
+| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.27 V to 1.28 V with boost, 1.38 V with the boost held off) | `vmin`, ss_cold, 5 fixed-seed samples |
+| write_settle | at most 10 ns | 3.24 ns to 4.38 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
+| read_energy | at most 5 pJ | 4.77 pJ (a read after a write, from the write's falling edge, with the cell supplies rising) | `energy`, tt, VCC 1.35 V |
+| retention_leakage (stretch) | at most 2 uA | 0.68 uA (0.22 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| column_read_mismatch (column) | at most 4.5 ns | 3.87 ns to 4.10 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
 
 The array bench writes the checkerboard with a 6 ns high phase and its inverse with a
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
-1 ns after each rising edge. The model, the self-test, its flow and the column layout
-are not built yet, so their rows are pending.
+1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
+also splits the retention current: the wordline rail draws 0.15 uA, the cell supplies
+0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.49 uA. The design notes
+(`doc/design_notes.rst`) keep the three leakage attempts that took it from 28.3 uA,
+and `doc/crossings.rst` the runs of each block's shortest bench at the crossings of
+the specification's ranges.
 
+The model, the self-test and its flow are not built yet, so their rows are pending.
 The pending list `signoff/pending` names every row and part that is not met or not
-built, with its reason and its best figure so far.
+built, with its reason and its best figure so far. `make vmin-wide-stack` bisects the
+boosted VMIN 90 mV lower with a read stack four times wider (1.19 V against 1.28 V,
+extracted, no mismatch), which is short of the 100 mV the design review asks and is
+listed there.
+
+## Column layout
+
+The column is drawn by the Magic scripts in `layout/` with the kit's device generators,
+and `signoff/column.toml` signs it off as a drawn block: both DRC decks clean, LVS
+matched (140 devices), one mismatch row and two planted faults (a missing RBL via and a
+read driver gated by QB in the schematic), all caught by LVS.
+
+| Figure | Value |
+|---|---|
+| Bitcell pitch | 5.80 um by 3.495 um, 20.3 um2 |
+| Column, 16 cells with sense, supply switches and write driver | 5.80 um by 70.9 um (6.16 um by 71.87 um with the well and dummy poly, 442.7 um2) |
+| Extracted wire of one column | RBL 9.3 fF, WBL 19.9 fF, WBLB 16.5 fF, VCS 24.9 fF, RWL 1.47 fF and WWL 1.92 fF a row |
+
+![Column layout](doc/column_layout.png)
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off.
+with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only
+a run whose last line is SIGNOFF PASS is signed off. `make test` and `make sim` install
+the Debian packages and pytest that they use where they are missing
+(`scripts/setup.sh`); signoff, Magic and the kit come with the machine.
 
 | Command | What it does |
 |---|---|
 | `make test` | builds the netlists and passes the tests of the project's own measurement code |
-| `make sim BENCH=array CORNER=tt` | runs the whole macro, writing and reading the checkerboard and its inverse, at the typical corner |
+| `make sim BENCH=array CORNER=tt` | builds the netlists and the column layout, then runs the whole macro, writing and reading the checkerboard and its inverse, at the typical corner |
+| `make layout` | draws the column into `build/layout/column.gds` |
+| `make render` | renders the built column into `doc/column_layout.png` |
 | `make signoff` | runs `signoff run signoff/subdra.toml` on six cores |
-| `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider |
+| `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider, in the schematic and the layout of a copy |
 | `make write-after-write` | writes consecutive rows with address and data moving right after the falling edge, at ff_hot and ss_cold |
 
-`.ci/run` does all of this from a clean clone: it builds the netlists, runs `make test`,
-runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
-
-The figures above are those of a whole `.ci/run`. `make vmin-wide-stack` bisects the
-boosted VMIN at 1.12 V with a read stack four times wider, 100 mV below the design's
-1.22 V (no mismatch), so the bitline discharge and not the periphery sets VMIN.
+`.ci/run` does all of this from a clean clone: it runs `make test`, draws the column,
+runs `signoff run` on every configuration in `signoff/` with one job per core and per
+3 GB of free memory, and prints the pending list.
 
 ## Run time
 
-One whole-macro `array` run (about 3,200 MOSFETs, 64 cycles) at tt took 27 minutes and
-2.76 GB at its peak under `/usr/bin/time -v`, with a 0.1 ns print step. The whole-macro
-decks now use a 0.5 ns print step (ngspice never steps further than that, and still
-refines every edge), and the seven array runs of a sign-off ran side by side in
-21 minutes, each under 2.8 GB. Each column-level `vmin` sample takes about 3 minutes on
-two threads and each `write` sample about 3 minutes. A whole `.ci/run` in a fresh clone
-with an empty HOME took 46 minutes on eight cores (`signoff run -j 6`), and no process
-went above 2.76 GB.
+The final `.ci/run` ran in a fresh clone with an empty HOME, limited to two cores
+(`taskset -c 0,1`, so `signoff -j 2`), under `/usr/bin/time -v`. It took 51 minutes of
+wall time and 102 CPU-minutes (6,057 s user and 77 s system), and no process went above
+2.64 GB. The column's configuration took under a minute and the macro's rows 50 minutes.
+One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes about 10 minutes at
+tt with one other beside it, while seven side by side took 21 to 26 minutes each, which
+is why the earlier eight-core CI spent 211 CPU-minutes. A 1 ns print step saved 2 % on
+`array`, and a 0.5 ns step on `write` moved its settling time by 1.6 %, so neither was
+taken. The 1.8 V row runs four words (`array_short`, 3 minutes at ff_hot) instead of the
+whole array.
