@@ -4,9 +4,10 @@ Subdra datasheet
 Subdra is a 16-word by 16-bit SRAM macro of 8T cells on two rails, in SKY130 with
 1.8 V devices. A read boosts the selected read wordline and every column's cell
 supply to VBOOST, 150 mV above the periphery rail VCC, which lowers the read VMIN.
-Every figure below is from the schematic (kit devices with junction areas and wire
-loads estimated from the kit's metal capacitance) and names the bench that made it.
-None is from an extracted layout or from a model yet.
+Every figure below is from the final sign-off run. Its benches simulate the drawn
+column (16 cells, sense, supply switches and write driver) from its extraction and the
+rest of the macro from its schematic (kit devices with junction areas and wire loads
+estimated from the kit's metal capacitance). None is from a model yet.
 
 Supplies and bias scheme
 ------------------------
@@ -108,16 +109,18 @@ Timing and function
      - Bench, corner
    * - Read delay, CLK to Q
      - 6 ns
-     - 4.33 ns at ss_cold (worst of five corners)
+     - 4.98 ns at ss_cold (worst of five corners), 4.88 ns to 5.13 ns over 10
+       fixed-seed samples there
      - ``read``, VCC 1.35 V
    * - Write, CLK to 90 % of the rail
      - 10 ns
-     - 1.81 ns to 2.07 ns over 10 samples, 6 ns and 10 ns high phases
+     - 3.24 ns to 4.38 ns over 10 samples, 6 ns and 10 ns high phases
      - ``write``, ss_cold, VCC 1.35 V
    * - Checkerboard and inverse, whole macro
      - 512 bits
-     - 512 bits at every corner
-     - ``array``, VCC 1.35 V, and 1.8 V at ff_hot and fs_hot
+     - 512 bits at every corner, and rows 0, 1, 14 and 15 at ff_hot and fs_hot
+       at 1.8 V
+     - ``array`` at VCC 1.35 V, ``array_short`` at 1.8 V
 
 VMIN
 ----
@@ -132,13 +135,16 @@ VCC + 150 mV in both searches, and the boost-off search asserts BOOST_OFF.
    * - Figure
      - Value over 5 fixed-seed samples
    * - VMIN with boost
-     - 1.21 V to 1.22 V
+     - 1.27 V to 1.28 V
    * - VMIN with the boost held off
-     - 1.31 V to 1.33 V
+     - 1.38 V
    * - Gain (limit at least 80 mV)
      - 100 mV to 110 mV
    * - Periphery share of the access at the boosted VMIN
-     - 25 % to 26 %
+     - 22 % to 23 %
+
+The unboosted VMIN lies above the lowest VCC of 1.35 V at ss and -40 C. The weak cell
+needs its boost there, and the boost-off screen runs at a VCC chosen from this figure.
 
 Energy and leakage
 ------------------
@@ -152,13 +158,28 @@ Energy and leakage
      - Bench, corner
    * - Read energy, both rails, one clock period
      - 5 pJ
-     - 3.70 pJ (read after a write); 2.76 pJ (all ones after a read); 2.36 pJ (all zeros)
+     - 4.77 pJ (read after a write, from its falling edge); 3.11 pJ (all ones after a
+       read); 2.03 pJ (all zeros after a read)
      - ``energy``, tt, VCC 1.35 V, 50 MHz
    * - Retention current, boost off, clock stopped (stretch)
      - 2 uA
-     - 28.3 uA (VCC 24.8 uA, VBOOST 3.6 uA), unmet
+     - 0.68 uA (VCC 0.22 uA, VBOOST 0.46 uA), met
      - ``leakage``, ff_hot, VCC 1.35 V
 
-The retention current is set by the 256 cells, whose devices are all minimum
-length. The periphery's off PMOS are 0.25 um long and the control with its 32
-latches draws about 0.11 uA there (``control`` bench, ff_hot at 1.35 V).
+The retention current is the worse of all ones and all zeros stored. Of it, the
+wordline rail draws 0.15 uA and the cell supplies 0.02 uA. Most of the rest is the
+off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
+in retention.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bitcell pitch
+     - 5.80 um by 3.495 um (20.3 um2)
+   * - Column (16 cells, sense, supply switches, write driver)
+     - 5.80 um by 70.9 um, 442.7 um2 with the well and dummy poly
