@@ -733,3 +733,25 @@ estimates and the decoupling scaled by 0.7 and fast devices at 125 C and 1.8 V, 
 reached 50.9 mV, over the 50 mV that the rail switch is sized for. The decoupling
 went from W 80 um to 100 um (about 4.4 pF), which gives 36 mV at ff_hot and 44 mV at
 that crossing (``doc/crossings.rst``).
+
+Planted bitcell fault invisible on the extracted column
+-------------------------------------------------------
+
+The planted fault ``read_driver_on_qb`` gates the read driver by QB in the bitcell's
+schematic and was aimed at ``read_delay``. Once every macro bench simulated the
+column from its extraction, the schematic no longer reached any simulation, so the
+fault could not move the read. It now sits in ``signoff/column.toml``, where LVS
+against the drawn column catches it. The macro's configuration took a fault in a
+block that stays schematic: the read enable driver PMOS entered 1.8 um long instead
+of 0.18 um, which took the read to 6.54 ns at tt and 8.70 ns at ss_cold (``read``,
+patched copy, extracted column).
+
+Cell supply probes renamed by the layout
+----------------------------------------
+
+The leakage split reads the currents of the cell supply switches. In the extracted
+column they are flat devices numbered by Magic (x1 and x129 from VBOOST, x18 and x45
+from VCC after the read driver change), and an edit of the layout renumbered them.
+The leakage deck now checks that every probed device is 2 um by 0.15 um, as only the
+switch fingers are, and prints a word in place of the split when one is not
+(``tests/test_leakage_measures.py``). The names must follow any layout change.
