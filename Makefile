@@ -52,6 +52,10 @@ PYTHON_EXE ?= python3
 render: build/layout/column.gds
 	$(PYTHON_EXE) layout/render.py $< doc/column_layout.png
 
+# recorded runs keep their log, and a failing signoff still fails the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 # whole-macro decks, from their cycle lists
 decks:
 	python3 benches/gen_benches.py
