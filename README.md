@@ -123,8 +123,8 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 
 The final `.ci/run` ran in a fresh clone with an empty HOME, limited to two cores
 (`taskset -c 0,1`, so `signoff -j 2`), under `/usr/bin/time -v`. It took 51 minutes of
-wall time and 102 CPU-minutes (6,057 s user and 77 s system), and no process went above
-2.64 GB. The column's configuration took under a minute and the macro's rows 50 minutes.
+wall time and 102 CPU-minutes (6,057 s user and 77 s system), inside the budget of
+200 CPU-minutes, and no process went above 2.64 GB. The column's configuration took under a minute and the macro's rows 50 minutes.
 One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes about 10 minutes at
 tt with one other beside it, while seven side by side took 21 to 26 minutes each, which
 is why the earlier eight-core CI spent 211 CPU-minutes. A 1 ns print step saved 2 % on
