@@ -1,0 +1,3 @@
+module no_figure_case;
+  initial $finish;
+endmodule

@@ -1,0 +1,3 @@
+module syntax_case;
+  initial $display("failures = 0")
+endmodule
