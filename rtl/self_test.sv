@@ -24,6 +24,7 @@ module self_test (
 
   // march state, falling edge
   logic       running;
+  logic       start_sample;
   logic       start_seen;
   logic       begin_march;
   logic [2:0] element;
@@ -63,24 +64,27 @@ module self_test (
   // sequencer
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      running     <= 1'b0;
-      start_seen  <= 1'b0;
-      begin_march <= 1'b0;
-      element     <= 3'd0;
-      second      <= 1'b0;
-      addr        <= 4'd0;
-      top         <= 4'd15;
+      running      <= 1'b0;
+      start_sample <= 1'b0;
+      start_seen   <= 1'b0;
+      begin_march  <= 1'b0;
+      element      <= 3'd0;
+      second       <= 1'b0;
+      addr         <= 4'd0;
+      top          <= 4'd15;
     end else begin
-      start_seen  <= start;
-      begin_march <= 1'b0;
+      // start reaches a single flop, which keeps its input path short
+      start_sample <= start;
+      start_seen   <= start_sample;
+      begin_march  <= 1'b0;
       if (!running) begin
-        if (start && !start_seen) begin
-          running     <= 1'b1;
-          begin_march <= 1'b1;
-          element     <= 3'd0;
-          second      <= 1'b0;
-          addr        <= 4'd0;
-          top         <= segment ? 4'd3 : 4'd15;
+        if (start_sample && !start_seen) begin
+          running      <= 1'b1;
+          begin_march  <= 1'b1;
+          element      <= 3'd0;
+          second       <= 1'b0;
+          addr         <= 4'd0;
+          top          <= segment ? 4'd3 : 4'd15;
         end
       end else if (march_end) begin
         running <= 1'b0;
