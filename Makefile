@@ -10,7 +10,7 @@ CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
 
-.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-after-write clean
+.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-after-write clean rtl-lint flow
 
 all: netlists
 
@@ -86,6 +86,15 @@ vmin-wide-stack: netlists layout
 
 write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt
+
+# self-test logic: lint in each tool that reads it, and the stock OpenROAD flow
+rtl-lint:
+	iverilog -g2012 -o /dev/null rtl/self_test.sv
+	verilator --lint-only -Wall rtl/self_test.sv
+	yosys -q -p 'read_slang rtl/self_test.sv; hierarchy -check -top self_test; synth -top self_test'
+
+flow:
+	python3 flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,5 @@
+# timing repair on the built tree
+set ::clock_tree_built 1
+source $::env(SELF_TEST_SDC)
+repair_timing_helper
+detailed_placement
