@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -73,17 +74,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("params", nargs="?", type=Path,
-                        help="folder holding subdra_params.svh (bist only)")
+                        help="folder holding subdra_params.svh, or such a header (bist only)")
     args = parser.parse_args(argv)
 
     bench = BENCHES[args.bench]
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "tb" / args.bench).resolve()
     includes = []
     if args.bench == "bist":
+        if args.params is not None and args.params.is_file():
+            # a header under another name is included from a copy
+            folder = work / "params"
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(args.params, folder / "subdra_params.svh")
+            args.params = folder
         if args.params is None or not (args.params / "subdra_params.svh").is_file():
-            parser.error("bist needs a folder that holds subdra_params.svh")
+            parser.error("bist needs subdra_params.svh or a folder that holds it")
         includes.append(args.params.resolve())
-
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "tb" / args.bench).resolve()
     try:
         value = simulate([ROOT / source for source in bench["sources"]], bench["figure"],
                          work, includes)

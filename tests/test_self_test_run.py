@@ -80,3 +80,20 @@ def test_bist_needs_its_parameter_folder(tmp_path):
     with pytest.raises(SystemExit) as stop:
         run_tb.main(["bist", str(tmp_path)])
     assert stop.value.code != 0
+
+
+def test_bist_header_under_another_name_is_copied(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    header = tmp_path / "other_name.svh"
+    header.write_text("localparam real VCC_0_V = 1.35;\n")
+    calls = []
+
+    def simulate(sources, figure, work, includes):
+        calls.append(includes)
+        (work / "icarus.log").write_text("failures = 0\n")
+        return 0
+
+    monkeypatch.setattr(run_tb, "simulate", simulate)
+    assert run_tb.main(["bist", str(header)]) == 0
+    copied = Path(calls[0][0]) / "subdra_params.svh"
+    assert copied.read_text() == header.read_text()
