@@ -11,7 +11,22 @@ sys.path.insert(0, str(ROOT / "flow"))
 import run_flow  # noqa: E402
 
 TYPICAL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-CROSSING = "      + ROUTED met2 ( 140 10200 ) ( 20100 10200 ) ;\n"
+CROSSING = "      + ROUTED met2 ( 140 10200 ) ( 170060 10200 ) ;\n"
+
+# Two buffers whose inputs each carry 150 um of met1 and no diode, about twice the side
+# area that the kit allows on their gates.
+BUFFERS = """COMPONENTS 2 ;
+    - u1 sky130_fd_sc_hd__buf_1 + PLACED ( 10120 10880 ) N ;
+    - u2 sky130_fd_sc_hd__buf_1 + PLACED ( 10120 21760 ) N ;
+END COMPONENTS
+"""
+ANTENNAS = """    - n1 ( u1 A ) + USE SIGNAL
+      + ROUTED li1 ( 10280 12050 ) L1M1_PR
+      NEW met1 ( 10280 12050 ) ( 160000 12050 ) ;
+    - n2 ( u2 A ) + USE SIGNAL
+      + ROUTED li1 ( 10280 22930 ) L1M1_PR
+      NEW met1 ( 10280 22930 ) ( 160000 22930 ) ;
+"""
 
 
 def build(folder, def_text):
@@ -47,6 +62,14 @@ def shorted(tmp_path):
     return build(tmp_path, text)
 
 
+@pytest.fixture
+def antennas(tmp_path):
+    text = (CASES / "flow_feedthrough.def").read_text()
+    text = text.replace("END PINS\n", "END PINS\n" + BUFFERS)
+    text = text.replace("NETS 3 ;", "NETS 5 ;").replace("END NETS", ANTENNAS + "END NETS")
+    return build(tmp_path, text)
+
+
 def test_port_delays_set_the_slack(clean):
     result = check(clean.parent, clean)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -63,6 +86,14 @@ def test_one_crossing_is_one_short(shorted):
     figures = run_flow.read_figures(result.stdout, run_flow.CHECK_FIGURES)
     assert figures["drc_violations"] == 1
     assert figures["setup_slack_ns"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_two_long_gate_wires_are_two_antennas(antennas):
+    result = check(antennas.parent, antennas)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = run_flow.read_figures(result.stdout, run_flow.CHECK_FIGURES)
+    assert figures["antenna_violations"] == 2
+    assert figures["drc_violations"] == 0
 
 
 def test_untimed_design_fails(clean):
