@@ -1,0 +1,317 @@
+// Real-number model of the Subdra 16 x 16 SRAM macro.
+//
+// Every access is captured on the rising clock edge. A read puts the stored word on Q
+// after clock to wordline + wordline to sense output + sense output to Q, each
+// interpolated in VCC from the characterised points of its boost mode, and a write
+// lands after clock to write wordline + write wordline to the last settled cell node.
+// An access that misses the high phase, runs below the VMIN of its mode or finds
+// VBOOST short of its characterised level fails deterministically.
+
+`timescale 1ns/1ps
+
+module subdra_model (
+  input  logic        clk, ce, we, boost_off,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  output logic [15:0] q,
+  input  real         vcc, vboost
+);
+
+  `include "subdra_params.svh"
+
+  // A read or write whose timing misses the high phase by less than this still passes,
+  // so that an access that ends exactly on the falling edge does not depend on the
+  // order of two events in the same time step.
+  localparam real TIE_NS = 0.0005;
+
+  // VBOOST may sit this far below its characterised level before boost-mode accesses fail
+  localparam real VBOOST_TOLERANCE_V = 0.010;
+
+  // storage, word k in bits 16k+15 down to 16k
+  logic [255:0] cells;
+
+  // energy booked on each rail, pJ
+  real read_energy_vcc_pj, read_energy_vboost_pj;
+  real write_energy_vcc_pj, write_energy_vboost_pj;
+  integer reads, writes;
+
+  // figures of the last access
+  real read_delay_ns, write_settle_ns;
+
+  // captured access
+  logic        reading, writing, boosted;
+  logic [3:0]  address;
+  logic [15:0] data;
+  real         edge_ns;
+  logic        access_ok;
+
+  // read delivery
+  integer      read_token, arrived_token;
+  logic [15:0] read_word;
+  logic        read_done;
+
+  logic boost_warned;
+
+  initial begin
+    cells = '0;
+    q = '0;
+    read_energy_vcc_pj = 0.0;
+    read_energy_vboost_pj = 0.0;
+    write_energy_vcc_pj = 0.0;
+    write_energy_vboost_pj = 0.0;
+    reads = 0;
+    writes = 0;
+    read_delay_ns = 0.0;
+    write_settle_ns = 0.0;
+    reading = 1'b0;
+    writing = 1'b0;
+    boosted = 1'b0;
+    read_token = 0;
+    arrived_token = 0;
+    read_done = 1'b1;
+    boost_warned = 1'b0;
+  end
+
+  // characterised points
+
+  function automatic real point_vcc(input integer point);
+    case (point)
+      0: point_vcc = VCC_0_V;
+      1: point_vcc = VCC_1_V;
+      default: point_vcc = VCC_2_V;
+    endcase
+  endfunction
+
+  // Piecewise-linear in VCC over the points that resolved, extrapolated from the end
+  // segments; a single resolved point gives a constant.
+  function automatic real interpolate(input real v, input integer ok0, ok1, ok2,
+                                      input real y0, y1, y2);
+    real xs[0:2];
+    real ys[0:2];
+    integer count, k, segment;
+    count = 0;
+    if (ok0 != 0) begin xs[count] = VCC_0_V; ys[count] = y0; count = count + 1; end
+    if (ok1 != 0) begin xs[count] = VCC_1_V; ys[count] = y1; count = count + 1; end
+    if (ok2 != 0) begin xs[count] = VCC_2_V; ys[count] = y2; count = count + 1; end
+    if (count == 0)
+      interpolate = 0.0;
+    else if (count == 1)
+      interpolate = ys[0];
+    else begin
+      segment = 0;
+      for (k = 1; k < count - 1; k = k + 1)
+        if (v > xs[k]) segment = k;
+      interpolate = ys[segment] + (ys[segment + 1] - ys[segment]) * (v - xs[segment])
+                    / (xs[segment + 1] - xs[segment]);
+    end
+  endfunction
+
+  function automatic integer reads_at(input logic boost, input integer point);
+    case (point)
+      0: reads_at = boost ? READS_BOOST_0 : READS_OFF_0;
+      1: reads_at = boost ? READS_BOOST_1 : READS_OFF_1;
+      default: reads_at = boost ? READS_BOOST_2 : READS_OFF_2;
+    endcase
+  endfunction
+
+  function automatic integer writes_at(input logic boost, input integer point);
+    case (point)
+      0: writes_at = boost ? WRITES_BOOST_0 : WRITES_OFF_0;
+      1: writes_at = boost ? WRITES_BOOST_1 : WRITES_OFF_1;
+      default: writes_at = boost ? WRITES_BOOST_2 : WRITES_OFF_2;
+    endcase
+  endfunction
+
+  // The highest point of a mode at which an access did not resolve; a VCC at or below
+  // it fails even above the bisected VMIN.
+  function automatic real dead_below(input logic boost, input logic for_write);
+    integer point, ok;
+    dead_below = 0.0;
+    for (point = 0; point < 3; point = point + 1) begin
+      ok = for_write ? writes_at(boost, point) : reads_at(boost, point);
+      if (ok == 0 && point_vcc(point) > dead_below) dead_below = point_vcc(point);
+    end
+  endfunction
+
+  // read delay and its three stages
+
+  function automatic real clock_to_wordline_ns(input logic boost, input real v);
+    if (boost)
+      clock_to_wordline_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+        CLOCK_TO_RWL_BOOST_0_NS, CLOCK_TO_RWL_BOOST_1_NS, CLOCK_TO_RWL_BOOST_2_NS);
+    else
+      clock_to_wordline_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+        CLOCK_TO_RWL_OFF_0_NS, CLOCK_TO_RWL_OFF_1_NS, CLOCK_TO_RWL_OFF_2_NS);
+  endfunction
+
+  function automatic real wordline_to_sense_ns(input logic boost, input real v);
+    if (boost)
+      wordline_to_sense_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+        RWL_TO_SO_BOOST_0_NS, RWL_TO_SO_BOOST_1_NS, RWL_TO_SO_BOOST_2_NS);
+    else
+      wordline_to_sense_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+        RWL_TO_SO_OFF_0_NS, RWL_TO_SO_OFF_1_NS, RWL_TO_SO_OFF_2_NS);
+  endfunction
+
+  function automatic real sense_to_q_ns(input logic boost, input real v);
+    if (boost)
+      sense_to_q_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+        SO_TO_Q_BOOST_0_NS, SO_TO_Q_BOOST_1_NS, SO_TO_Q_BOOST_2_NS);
+    else
+      sense_to_q_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+        SO_TO_Q_OFF_0_NS, SO_TO_Q_OFF_1_NS, SO_TO_Q_OFF_2_NS);
+  endfunction
+
+  function automatic real read_delay(input logic boost, input real v);
+    read_delay = clock_to_wordline_ns(boost, v) + wordline_to_sense_ns(boost, v)
+                 + sense_to_q_ns(boost, v);
+  endfunction
+
+  // write settle
+
+  function automatic real clock_to_write_wordline_ns(input logic boost, input real v);
+    if (boost)
+      clock_to_write_wordline_ns = interpolate(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
+        CLOCK_TO_WWL_BOOST_0_NS, CLOCK_TO_WWL_BOOST_1_NS, CLOCK_TO_WWL_BOOST_2_NS);
+    else
+      clock_to_write_wordline_ns = interpolate(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
+        CLOCK_TO_WWL_OFF_0_NS, CLOCK_TO_WWL_OFF_1_NS, CLOCK_TO_WWL_OFF_2_NS);
+  endfunction
+
+  function automatic real write_wordline_to_settled_ns(input logic boost, input real v);
+    if (boost)
+      write_wordline_to_settled_ns = interpolate(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
+        WWL_TO_SETTLED_BOOST_0_NS, WWL_TO_SETTLED_BOOST_1_NS, WWL_TO_SETTLED_BOOST_2_NS);
+    else
+      write_wordline_to_settled_ns = interpolate(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
+        WWL_TO_SETTLED_OFF_0_NS, WWL_TO_SETTLED_OFF_1_NS, WWL_TO_SETTLED_OFF_2_NS);
+  endfunction
+
+  function automatic real write_settle(input logic boost, input real v);
+    write_settle = clock_to_write_wordline_ns(boost, v) + write_wordline_to_settled_ns(boost, v);
+  endfunction
+
+  // charge per access from each rail, pC, so that charge times rail voltage is pJ
+
+  function automatic real read_charge_vcc_pc(input logic boost, input real v);
+    if (boost)
+      read_charge_vcc_pc = interpolate(v, 1, 1, 1,
+        READ_QVCC_BOOST_0_PC, READ_QVCC_BOOST_1_PC, READ_QVCC_BOOST_2_PC);
+    else
+      read_charge_vcc_pc = interpolate(v, 1, 1, 1,
+        READ_QVCC_OFF_0_PC, READ_QVCC_OFF_1_PC, READ_QVCC_OFF_2_PC);
+  endfunction
+
+  function automatic real read_charge_vboost_pc(input logic boost, input real v);
+    if (boost)
+      read_charge_vboost_pc = interpolate(v, 1, 1, 1,
+        READ_QVBOOST_BOOST_0_PC, READ_QVBOOST_BOOST_1_PC, READ_QVBOOST_BOOST_2_PC);
+    else
+      read_charge_vboost_pc = interpolate(v, 1, 1, 1,
+        READ_QVBOOST_OFF_0_PC, READ_QVBOOST_OFF_1_PC, READ_QVBOOST_OFF_2_PC);
+  endfunction
+
+  function automatic real write_charge_vcc_pc(input logic boost, input real v);
+    if (boost)
+      write_charge_vcc_pc = interpolate(v, 1, 1, 1,
+        WRITE_QVCC_BOOST_0_PC, WRITE_QVCC_BOOST_1_PC, WRITE_QVCC_BOOST_2_PC);
+    else
+      write_charge_vcc_pc = interpolate(v, 1, 1, 1,
+        WRITE_QVCC_OFF_0_PC, WRITE_QVCC_OFF_1_PC, WRITE_QVCC_OFF_2_PC);
+  endfunction
+
+  function automatic real write_charge_vboost_pc(input logic boost, input real v);
+    if (boost)
+      write_charge_vboost_pc = interpolate(v, 1, 1, 1,
+        WRITE_QVBOOST_BOOST_0_PC, WRITE_QVBOOST_BOOST_1_PC, WRITE_QVBOOST_BOOST_2_PC);
+    else
+      write_charge_vboost_pc = interpolate(v, 1, 1, 1,
+        WRITE_QVBOOST_OFF_0_PC, WRITE_QVBOOST_OFF_1_PC, WRITE_QVBOOST_OFF_2_PC);
+  endfunction
+
+  // supply checks
+
+  function automatic logic boost_rail_ok(input logic boost, input real v, input real vb);
+    real wanted;
+    wanted = v + BOOST_V;
+    if (wanted > VBOOST_LIMIT_V) wanted = VBOOST_LIMIT_V;
+    boost_rail_ok = !boost || vb >= wanted - VBOOST_TOLERANCE_V;
+  endfunction
+
+  function automatic real vmin(input logic boost);
+    vmin = boost ? VMIN_BOOST_V : VMIN_OFF_V;
+  endfunction
+
+  // access start
+
+  always @(posedge clk) begin
+    edge_ns = $realtime;
+    boosted = !boost_off;
+    address = a;
+    data = d;
+    reading = 1'b0;
+    writing = 1'b0;
+
+    // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used.
+    if (ce === 1'b1 && ^{we, boost_off, a} === 1'bx) begin
+      $display("subdra_model: unknown control or address at %0.3f ns", edge_ns);
+      if (we !== 1'b0) cells = 'x;
+      if (we !== 1'b1) q = 'x;
+    end else if (ce === 1'b1) begin
+      if (!boost_rail_ok(boosted, vcc, vboost) && !boost_warned) begin
+        $display("subdra_model: VBOOST %0.3f V is short of its characterised level at VCC %0.3f V, boost-mode accesses fail",
+                 vboost, vcc);
+        boost_warned = 1'b1;
+      end
+
+      if (we === 1'b1) begin
+        writing = 1'b1;
+        write_settle_ns = write_settle(boosted, vcc);
+        access_ok = boost_rail_ok(boosted, vcc, vboost) && vcc > dead_below(boosted, 1'b1);
+        write_energy_vcc_pj = write_energy_vcc_pj + write_charge_vcc_pc(boosted, vcc) * vcc;
+        write_energy_vboost_pj = write_energy_vboost_pj + write_charge_vboost_pc(boosted, vcc) * vboost;
+        writes = writes + 1;
+      end else begin
+        reading = 1'b1;
+        read_delay_ns = read_delay(boosted, vcc);
+        access_ok = boost_rail_ok(boosted, vcc, vboost) && vcc >= vmin(boosted)
+                    && vcc > dead_below(boosted, 1'b0);
+        read_word = access_ok ? cells[address * 16 +: 16] : ~cells[address * 16 +: 16];
+        read_done = 1'b0;
+        read_token = read_token + 1;
+        arrived_token <= #(read_delay_ns) read_token;
+        read_energy_vcc_pj = read_energy_vcc_pj + read_charge_vcc_pc(boosted, vcc) * vcc;
+        read_energy_vboost_pj = read_energy_vboost_pj + read_charge_vboost_pc(boosted, vcc) * vboost;
+        reads = reads + 1;
+      end
+    end else if (ce !== 1'b0) begin
+      $display("subdra_model: unknown chip enable at %0.3f ns", edge_ns);
+      q = 'x;
+    end
+  end
+
+  // read data reaching Q inside the high phase
+  always @(arrived_token)
+    if (arrived_token == read_token && !read_done) begin
+      q = read_word;
+      read_done = 1'b1;
+    end
+
+  // The output latch closes and the write wordline falls on the falling edge: a read
+  // that has not arrived leaves the complement of its word on Q, and a write that has
+  // not settled is lost.
+  always @(negedge clk) begin
+    if (reading && !read_done) begin
+      if ($realtime - edge_ns + TIE_NS >= read_delay_ns)
+        q = read_word;
+      else
+        q = ~cells[address * 16 +: 16];
+      read_done = 1'b1;
+    end
+    if (writing && access_ok && $realtime - edge_ns + TIE_NS >= write_settle_ns)
+      cells[address * 16 +: 16] = data;
+    reading = 1'b0;
+    writing = 1'b0;
+  end
+
+endmodule
