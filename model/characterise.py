@@ -1,0 +1,480 @@
+"""Characterises the macro's blocks at one corner and writes the model's parameter header."""
+
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import vmin  # noqa: E402
+
+MODEL = ROOT / "model"
+ROW_PATH = MODEL / "row_path.cir"
+COLUMN = MODEL / "column.cir"
+OUTPUT_STAGE = MODEL / "output_stage.cir"
+ROW_LEVELS = [ROOT / "spice" / "control.spice", ROOT / "benches" / "column_loads.cir"]
+
+POINTS_V = (1.35, 1.575, 1.8)
+COLUMNS = 16
+HEADER_NAME = "subdra_params.svh"
+VBOOST_LIMIT_V = 1.95
+WORKERS = 2
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# waveform data
+
+def read_table(text, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise CharacteriseError("the waveform file is empty")
+    heading, rows = lines[0], lines[1:]
+    if len(heading) != len(names) + 1:
+        raise CharacteriseError(f"the waveform file has {len(heading) - 1} signals, not {len(names)}")
+    if len(rows) < 2:
+        raise CharacteriseError("the waveform file holds fewer than two time points")
+    columns = [[] for _ in heading]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(heading):
+            raise CharacteriseError(f"line {number} of the waveform file has {len(row)} fields")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise CharacteriseError(f"line {number} of the waveform file is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"line {number} of the waveform file is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise CharacteriseError("the waveform file's time runs backwards")
+    return {"time": time, **dict(zip(names, columns[1:]))}
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise CharacteriseError(f"{at:.4g} s lies outside the run, {time[0]:.4g} s to {time[-1]:.4g} s")
+    for k in range(1, len(time)):
+        if time[k] >= at:
+            span = time[k] - time[k - 1]
+            if span == 0:
+                return values[k]
+            return values[k - 1] + (values[k] - values[k - 1]) * (at - time[k - 1]) / span
+    return values[-1]
+
+
+def crossing(time, values, level, rising, start, stop=None):
+    """First crossing of level in the given direction between start and stop, or None."""
+    for k in range(1, len(time)):
+        before, after = values[k - 1], values[k]
+        if rising and not before < level <= after:
+            continue
+        if not rising and not before > level >= after:
+            continue
+        when = time[k - 1] + (level - before) * (time[k] - time[k - 1]) / (after - before)
+        if when < start:
+            continue
+        if stop is not None and when > stop:
+            return None
+        return when
+    return None
+
+
+def charge(time, current, start, stop):
+    """Charge delivered by a source between start and stop, from its branch current."""
+    if stop <= start:
+        raise CharacteriseError("a charge window must end after it starts")
+    if start < time[0] or stop > time[-1]:
+        raise CharacteriseError(f"the charge window {start:.4g} s to {stop:.4g} s is beyond the run")
+    points = [(start, value_at(time, current, start))]
+    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
+    points.append((stop, value_at(time, current, stop)))
+    total = 0.0
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        total += 0.5 * (i0 + i1) * (t1 - t0)
+    return -total
+
+
+# one block run
+
+def kit_cells():
+    return vmin.kit_cells()
+
+
+def deck_text(title, body, header, netlist, levels, params, signals, data_file):
+    saves = " ".join(save for _, save in signals)
+    vectors = " ".join(vector for vector, _ in signals)
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit_cells()}",
+        *[f".include {level}" for level in levels],
+        *[f".param {name}={value:.6g}" for name, value in params.items()],
+        f".include {body}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saves}",
+        "run",
+        f"wrdata {data_file} {vectors}",
+        'echo "deck_done = 1"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_block(workdir, tag, title, body, header, netlist, levels, params, signals):
+    workdir = Path(workdir)
+    deck = workdir / f"{tag}.sp"
+    data = workdir / f"{tag}_data.txt"
+    if data.exists():
+        data.unlink()
+    deck.write_text(deck_text(title, body, header, netlist, levels, params, signals, data.name))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                         timeout=1800)
+    (workdir / f"{tag}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise CharacteriseError(f"ngspice failed on {deck.name}, exit {run.returncode}")
+    if "deck_done = 1" not in run.stdout:
+        raise CharacteriseError(f"{deck.name} did not finish")
+    if not data.is_file():
+        raise CharacteriseError(f"{deck.name} wrote no waveforms")
+    return read_table(data.read_text(), [save for _, save in signals])
+
+
+def tag_of(block, vcc, boost_off=None):
+    mode = "" if boost_off is None else ("_off" if boost_off else "_boost")
+    return f"model_{block}{mode}_{round(vcc * 1000):04d}mV"
+
+
+# blocks
+
+NS = 1e-9
+PERIOD = 20 * NS
+HIGH = 10 * NS
+
+# RBL slope where SO crosses VCC/2, taken over 0.2 ns and given to the output stage as
+# the time of a whole swing, kept between a 0.2 ns edge and the 20 ns that the output
+# deck's cycle can hold.
+SLOPE_STEP = 0.1 * NS
+RBL_FALL_MIN_NS = 0.2
+RBL_FALL_MAX_NS = 20.0
+
+
+@dataclass
+class RowFigures:
+    read_ns: float | None
+    write_ns: float | None
+    read_qvcc: float
+    read_qvboost: float
+    write_qvcc: float
+    write_qvboost: float
+
+
+@dataclass
+class ColumnFigures:
+    read_ns: float | None
+    rbl_fall_ns: float | None
+    write_ns: float | None
+    read_qvcc: float
+    read_qvboost: float
+    write_qvcc: float
+    write_qvboost: float
+
+
+@dataclass
+class OutputFigures:
+    delay_ns: float | None
+    read_qvcc: float
+
+
+def delay_ns(start, end):
+    if start is None or end is None:
+        return None
+    return (end - start) / NS
+
+
+def worst(*delays):
+    """Largest delay, or None when any of them did not resolve."""
+    if any(delay is None for delay in delays):
+        return None
+    return max(delays)
+
+
+def row_figures(wave):
+    time = wave["time"]
+    vcc = value_at(time, wave["vcc"], 28 * NS)
+
+    def clock_edge(start):
+        edge = crossing(time, wave["clk"], vcc / 2, True, start, start + 2 * NS)
+        if edge is None:
+            raise CharacteriseError(f"the row path's clock has no edge after {start / NS:g} ns")
+        return edge
+
+    read_edge = clock_edge(29 * NS)
+    vwl = value_at(time, wave["vwl"], 28 * NS)
+    rwl = crossing(time, wave["rwl0"], vwl / 2, True, read_edge, read_edge + HIGH)
+
+    write_delays = []
+    for start in (49 * NS, 69 * NS):
+        edge = clock_edge(start)
+        level = value_at(time, wave["vwl"], start - NS)
+        wwl = crossing(time, wave["wwl1"], level / 2, True, edge, edge + HIGH)
+        write_delays.append(delay_ns(edge, wwl))
+    write_edge = clock_edge(69 * NS)
+
+    return RowFigures(
+        read_ns=delay_ns(read_edge, rwl),
+        write_ns=worst(*write_delays),
+        read_qvcc=charge(time, wave["i_vcc"], read_edge, read_edge + PERIOD),
+        read_qvboost=charge(time, wave["i_vboost"], read_edge, read_edge + PERIOD),
+        write_qvcc=charge(time, wave["i_vcc"], write_edge, write_edge + PERIOD),
+        write_qvboost=charge(time, wave["i_vboost"], write_edge, write_edge + PERIOD),
+    )
+
+
+def column_figures(wave):
+    time = wave["time"]
+    vcc = value_at(time, wave["vcc"], 28 * NS)
+    vwl = value_at(time, wave["vwl"], 28 * NS)
+
+    # the held 0 of row 1 must keep SO low, and row 0's 1 must raise it while RWL is high
+    held = crossing(time, wave["so"], vcc / 2, True, 10 * NS, 30 * NS) is None
+    rwl_up = crossing(time, wave["rwl0"], vwl / 2, True, 30 * NS, 30 * NS + HIGH)
+    read_ns = None
+    if held and rwl_up is not None:
+        rwl_down = crossing(time, wave["rwl0"], vwl / 2, False, rwl_up)
+        sense = crossing(time, wave["so"], vcc / 2, True, rwl_up, rwl_down)
+        read_ns = delay_ns(rwl_up, sense)
+    rbl_fall_ns = None
+    if read_ns is not None:
+        slope = (value_at(time, wave["rbl"], sense + SLOPE_STEP) - value_at(time, wave["rbl"], sense - SLOPE_STEP)) \
+            / (2 * SLOPE_STEP)
+        if slope >= 0:
+            raise CharacteriseError("RBL is not falling where SO crosses VCC/2")
+        rbl_fall_ns = min(max(vcc / -slope / NS, RBL_FALL_MIN_NS), RBL_FALL_MAX_NS)
+
+    # row 1 written to 1 and back to 0, each settled before the next cycle
+    settles = []
+    for start, rising_node, falling_node in ((50 * NS, "q1", "qb1"), (70 * NS, "qb1", "q1")):
+        wwl_up = crossing(time, wave["wwl1"], vwl / 2, True, start, start + HIGH)
+        if wwl_up is None:
+            settles.append(None)
+            continue
+        risen = crossing(time, wave[rising_node], 0.9 * vcc, True, wwl_up, start + PERIOD)
+        fallen = crossing(time, wave[falling_node], 0.1 * vcc, False, wwl_up, start + PERIOD)
+        settles.append(worst(delay_ns(wwl_up, risen), delay_ns(wwl_up, fallen)))
+
+    read_window = (30 * NS, 30 * NS + PERIOD)
+    write_window = (70 * NS, 70 * NS + PERIOD)
+    return ColumnFigures(
+        read_ns=read_ns,
+        rbl_fall_ns=rbl_fall_ns,
+        write_ns=worst(*settles),
+        read_qvcc=charge(time, wave["i_vcc"], *read_window),
+        read_qvboost=charge(time, wave["i_vboost"], *read_window),
+        write_qvcc=charge(time, wave["i_vcc"], *write_window),
+        write_qvboost=charge(time, wave["i_vboost"], *write_window),
+    )
+
+
+def output_figures(wave):
+    time = wave["time"]
+    vcc = value_at(time, wave["vcc"], 28 * NS)
+    complement_ok = value_at(time, wave["q"], 29 * NS) < vcc / 2
+    sense = crossing(time, wave["so"], vcc / 2, True, 30 * NS, 30 * NS + HIGH)
+    output = None
+    if complement_ok and sense is not None:
+        output = crossing(time, wave["q"], vcc / 2, True, sense, 30 * NS + HIGH)
+    return OutputFigures(
+        delay_ns=delay_ns(sense, output),
+        read_qvcc=charge(time, wave["i_vcc"], 30 * NS, 30 * NS + PERIOD),
+    )
+
+
+ROW_SIGNALS = [("v(clk)", "clk"), ("v(rwl0)", "rwl0"), ("v(wwl1)", "wwl1"), ("v(vcc)", "vcc"),
+               ("v(vwl)", "vwl"), ("i(vvcc)", "vvcc#branch"), ("i(vvboost)", "vvboost#branch")]
+COLUMN_SIGNALS = [("v(rwl0)", "rwl0"), ("v(wwl1)", "wwl1"), ("v(so)", "so"), ("v(xcolumn.rbl)", "xcolumn.rbl"),
+                  ("v(vcc)", "vcc"),
+                  ("v(vwl)", "vwl"), ("v(xcolumn.xcell1_q)", "xcolumn.xcell1_q"),
+                  ("v(xcolumn.xcell1_qb)", "xcolumn.xcell1_qb"),
+                  ("i(vvcc)", "vvcc#branch"), ("i(vvboost)", "vvboost#branch")]
+OUTPUT_SIGNALS = [("v(so)", "so"), ("v(q)", "q"), ("v(vcc)", "vcc"), ("i(vvcc)", "vvcc#branch")]
+
+# names of the columns in each waveform file, in signal order
+ROW_NAMES = ["clk", "rwl0", "wwl1", "vcc", "vwl", "i_vcc", "i_vboost"]
+COLUMN_NAMES = ["rwl0", "wwl1", "so", "rbl", "vcc", "vwl", "q1", "qb1", "i_vcc", "i_vboost"]
+OUTPUT_NAMES = ["so", "q", "vcc", "i_vcc"]
+
+
+def renamed(wave, signals, names):
+    return {"time": wave["time"], **{name: wave[save] for (_, save), name in zip(signals, names)}}
+
+
+# The decks take boost from the corner's .param in the header, as read_path.cir does.
+
+def row_path(workdir, header, netlist, vcc, boost_off):
+    params = {"vread": vcc, "boost_off": 1 if boost_off else 0}
+    wave = run_block(workdir, tag_of("row", vcc, boost_off), "row path alone", ROW_PATH, header,
+                     netlist, ROW_LEVELS, params, ROW_SIGNALS)
+    return row_figures(renamed(wave, ROW_SIGNALS, ROW_NAMES))
+
+
+def column(workdir, header, netlist, vcc, boost_off):
+    params = {"vread": vcc, "boost_off": 1 if boost_off else 0}
+    wave = run_block(workdir, tag_of("column", vcc, boost_off), "extracted column alone", COLUMN,
+                     header, netlist, [], params, COLUMN_SIGNALS)
+    return column_figures(renamed(wave, COLUMN_SIGNALS, COLUMN_NAMES))
+
+
+def output_stage(workdir, header, netlist, vcc, boost_off, rbl_fall_ns):
+    params = {"vread": vcc, "rbl_fall": rbl_fall_ns * NS}
+    wave = run_block(workdir, tag_of("output", vcc, boost_off), "output latch alone", OUTPUT_STAGE,
+                     header, netlist, [], params, OUTPUT_SIGNALS)
+    return output_figures(renamed(wave, OUTPUT_SIGNALS, OUTPUT_NAMES))
+
+
+def column_and_output(workdir, header, netlist, vcc, boost_off):
+    """The column, then the output stage fed at the column's own RBL slope.
+
+    Where the column does not read, the output stage still runs at the slowest ramp so
+    that its charge is booked, and the point stays without a read.
+    """
+    col = column(workdir, header, netlist, vcc, boost_off)
+    fall_ns = RBL_FALL_MAX_NS if col.rbl_fall_ns is None else col.rbl_fall_ns
+    out = output_stage(workdir, header, netlist, vcc, boost_off, fall_ns)
+    return col, out
+
+
+# the whole characterisation
+
+@dataclass
+class ModePoint:
+    reads: bool
+    clock_to_rwl_ns: float
+    rwl_to_so_ns: float
+    so_to_q_ns: float
+    writes: bool
+    clock_to_wwl_ns: float
+    wwl_to_settled_ns: float
+    read_qvcc_pc: float
+    read_qvboost_pc: float
+    write_qvcc_pc: float
+    write_qvboost_pc: float
+
+
+def combine(row, col, out):
+    """One mode at one VCC point of the macro, from its three blocks."""
+    reads = None not in (row.read_ns, col.read_ns, out.delay_ns)
+    writes = None not in (row.write_ns, col.write_ns)
+    pico = 1e12
+    return ModePoint(
+        reads=reads,
+        clock_to_rwl_ns=row.read_ns if reads else 0.0,
+        rwl_to_so_ns=col.read_ns if reads else 0.0,
+        so_to_q_ns=out.delay_ns if reads else 0.0,
+        writes=writes,
+        clock_to_wwl_ns=row.write_ns if writes else 0.0,
+        wwl_to_settled_ns=col.write_ns if writes else 0.0,
+        read_qvcc_pc=pico * (row.read_qvcc + COLUMNS * (col.read_qvcc + out.read_qvcc)),
+        read_qvboost_pc=pico * (row.read_qvboost + COLUMNS * col.read_qvboost),
+        write_qvcc_pc=pico * (row.write_qvcc + COLUMNS * col.write_qvcc),
+        write_qvboost_pc=pico * (row.write_qvboost + COLUMNS * col.write_qvboost),
+    )
+
+
+@dataclass
+class Characterisation:
+    corner: str
+    boost_v: float
+    points_v: tuple
+    modes: dict  # (point index, boost_off) -> ModePoint
+    vmin_boost_v: float
+    vmin_off_v: float
+    searches: dict  # boost_off -> vmin.Search, whose results hold every read path run
+
+
+def characterise(workdir, header, netlist, corner, boost, points=POINTS_V, workers=WORKERS):
+    """Block runs at each point and mode, and both VMIN bisections, at most `workers` at once."""
+    searches = {boost_off: vmin.Search(workdir, header, netlist, boost_off) for boost_off in (False, True)}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = {boost_off: pool.submit(search.run) for boost_off, search in searches.items()}
+        rows, columns = {}, {}
+        for index, vcc in enumerate(points):
+            for boost_off in (False, True):
+                rows[index, boost_off] = pool.submit(row_path, workdir, header, netlist, vcc, boost_off)
+                columns[index, boost_off] = pool.submit(column_and_output, workdir, header, netlist, vcc,
+                                                        boost_off)
+
+        modes = {key: combine(rows[key].result(), *columns[key].result()) for key in rows}
+        vmin_boost, _ = found[False].result()
+        vmin_off, _ = found[True].result()
+
+    return Characterisation(corner=corner, boost_v=boost, points_v=tuple(points), modes=modes,
+                            vmin_boost_v=vmin_boost, vmin_off_v=vmin_off, searches=searches)
+
+
+# parameter header
+
+def header_text(result):
+    if len(result.points_v) != 3:
+        raise CharacteriseError("the model takes exactly three VCC points")
+    lines = [f"// Subdra model parameters at {result.corner}, from model/characterise.py", ""]
+    lines += [f"localparam real VCC_{index}_V = {vcc:.4f};" for index, vcc in enumerate(result.points_v)]
+    lines += [
+        f"localparam real BOOST_V = {result.boost_v:.4f};",
+        f"localparam real VBOOST_LIMIT_V = {VBOOST_LIMIT_V:.4f};",
+        f"localparam real VMIN_BOOST_V = {result.vmin_boost_v:.4f};",
+        f"localparam real VMIN_OFF_V = {result.vmin_off_v:.4f};",
+    ]
+    for boost_off, mode in ((False, "BOOST"), (True, "OFF")):
+        lines += ["", f"// {mode.lower()} mode"]
+        for index in range(len(result.points_v)):
+            point = result.modes[index, boost_off]
+            lines += [
+                f"localparam integer READS_{mode}_{index} = {int(point.reads)};",
+                f"localparam real CLOCK_TO_RWL_{mode}_{index}_NS = {point.clock_to_rwl_ns:.5f};",
+                f"localparam real RWL_TO_SO_{mode}_{index}_NS = {point.rwl_to_so_ns:.5f};",
+                f"localparam real SO_TO_Q_{mode}_{index}_NS = {point.so_to_q_ns:.5f};",
+                f"localparam integer WRITES_{mode}_{index} = {int(point.writes)};",
+                f"localparam real CLOCK_TO_WWL_{mode}_{index}_NS = {point.clock_to_wwl_ns:.5f};",
+                f"localparam real WWL_TO_SETTLED_{mode}_{index}_NS = {point.wwl_to_settled_ns:.5f};",
+                f"localparam real READ_QVCC_{mode}_{index}_PC = {point.read_qvcc_pc:.6f};",
+                f"localparam real READ_QVBOOST_{mode}_{index}_PC = {point.read_qvboost_pc:.6f};",
+                f"localparam real WRITE_QVCC_{mode}_{index}_PC = {point.write_qvcc_pc:.6f};",
+                f"localparam real WRITE_QVBOOST_{mode}_{index}_PC = {point.write_qvboost_pc:.6f};",
+            ]
+    return "\n".join(lines) + "\n"
+
+
+def write_header(result, folder):
+    path = Path(folder) / HEADER_NAME
+    path.write_text(header_text(result))
+    return path
+
+
+def from_environment():
+    """Characterises at the corner that signoff names, in its run folder; returns the result and header."""
+    workdir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (workdir and header and netlist and corner):
+        raise CharacteriseError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    try:
+        boost = float(os.environ["SIGNOFF_BOOST"])
+    except (KeyError, ValueError):
+        raise CharacteriseError("SIGNOFF_BOOST must give the corner's boost in volts") from None
+    result = characterise(workdir, header, netlist, corner, boost=boost)
+    return result, write_header(result, workdir)
