@@ -378,6 +378,10 @@ def combine(row, col, out):
     """One mode at one VCC point of the macro, from its three blocks."""
     reads = None not in (row.read_ns, col.read_ns, out.delay_ns)
     writes = None not in (row.write_ns, col.write_ns)
+    delays = [row.read_ns, col.read_ns, out.delay_ns] if reads else []
+    delays += [row.write_ns, col.write_ns] if writes else []
+    if any(delay <= 0 for delay in delays):
+        raise CharacteriseError("a block resolved with a delay that is not positive")
     pico = 1e12
     return ModePoint(
         reads=reads,

@@ -24,6 +24,9 @@ module subdra_model (
   // order of two events in the same time step.
   localparam real TIE_NS = 0.0005;
 
+  // delay of a stage whose extrapolated speed is not positive
+  localparam real NEVER_NS = 1.0e6;
+
   // VBOOST may sit this far below its characterised level before boost-mode accesses fail
   localparam real VBOOST_TOLERANCE_V = 0.010;
 
@@ -106,6 +109,18 @@ module subdra_model (
     end
   endfunction
 
+  // Delays are interpolated as their inverse, the speed, which is close to linear in VCC
+  // for every stage. Linear delays overshot the convex delay curve by 60 ps near the
+  // unboosted VMIN at ss_cold and put the model's VMIN 10 mV above the transistors'.
+  // A speed extrapolated to zero or below never arrives.
+  function automatic real interpolate_delay(input real v, input integer ok0, ok1, ok2,
+                                            input real y0, y1, y2);
+    real speed;
+    speed = interpolate(v, ok0, ok1, ok2, y0 > 0.0 ? 1.0 / y0 : 0.0, y1 > 0.0 ? 1.0 / y1 : 0.0,
+                        y2 > 0.0 ? 1.0 / y2 : 0.0);
+    interpolate_delay = speed > 0.0 ? 1.0 / speed : NEVER_NS;
+  endfunction
+
   function automatic integer reads_at(input logic boost, input integer point);
     case (point)
       0: reads_at = boost ? READS_BOOST_0 : READS_OFF_0;
@@ -137,28 +152,28 @@ module subdra_model (
 
   function automatic real clock_to_wordline_ns(input logic boost, input real v);
     if (boost)
-      clock_to_wordline_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+      clock_to_wordline_ns = interpolate_delay(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
         CLOCK_TO_RWL_BOOST_0_NS, CLOCK_TO_RWL_BOOST_1_NS, CLOCK_TO_RWL_BOOST_2_NS);
     else
-      clock_to_wordline_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+      clock_to_wordline_ns = interpolate_delay(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
         CLOCK_TO_RWL_OFF_0_NS, CLOCK_TO_RWL_OFF_1_NS, CLOCK_TO_RWL_OFF_2_NS);
   endfunction
 
   function automatic real wordline_to_sense_ns(input logic boost, input real v);
     if (boost)
-      wordline_to_sense_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+      wordline_to_sense_ns = interpolate_delay(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
         RWL_TO_SO_BOOST_0_NS, RWL_TO_SO_BOOST_1_NS, RWL_TO_SO_BOOST_2_NS);
     else
-      wordline_to_sense_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+      wordline_to_sense_ns = interpolate_delay(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
         RWL_TO_SO_OFF_0_NS, RWL_TO_SO_OFF_1_NS, RWL_TO_SO_OFF_2_NS);
   endfunction
 
   function automatic real sense_to_q_ns(input logic boost, input real v);
     if (boost)
-      sense_to_q_ns = interpolate(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
+      sense_to_q_ns = interpolate_delay(v, READS_BOOST_0, READS_BOOST_1, READS_BOOST_2,
         SO_TO_Q_BOOST_0_NS, SO_TO_Q_BOOST_1_NS, SO_TO_Q_BOOST_2_NS);
     else
-      sense_to_q_ns = interpolate(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
+      sense_to_q_ns = interpolate_delay(v, READS_OFF_0, READS_OFF_1, READS_OFF_2,
         SO_TO_Q_OFF_0_NS, SO_TO_Q_OFF_1_NS, SO_TO_Q_OFF_2_NS);
   endfunction
 
@@ -171,19 +186,19 @@ module subdra_model (
 
   function automatic real clock_to_write_wordline_ns(input logic boost, input real v);
     if (boost)
-      clock_to_write_wordline_ns = interpolate(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
+      clock_to_write_wordline_ns = interpolate_delay(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
         CLOCK_TO_WWL_BOOST_0_NS, CLOCK_TO_WWL_BOOST_1_NS, CLOCK_TO_WWL_BOOST_2_NS);
     else
-      clock_to_write_wordline_ns = interpolate(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
+      clock_to_write_wordline_ns = interpolate_delay(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
         CLOCK_TO_WWL_OFF_0_NS, CLOCK_TO_WWL_OFF_1_NS, CLOCK_TO_WWL_OFF_2_NS);
   endfunction
 
   function automatic real write_wordline_to_settled_ns(input logic boost, input real v);
     if (boost)
-      write_wordline_to_settled_ns = interpolate(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
+      write_wordline_to_settled_ns = interpolate_delay(v, WRITES_BOOST_0, WRITES_BOOST_1, WRITES_BOOST_2,
         WWL_TO_SETTLED_BOOST_0_NS, WWL_TO_SETTLED_BOOST_1_NS, WWL_TO_SETTLED_BOOST_2_NS);
     else
-      write_wordline_to_settled_ns = interpolate(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
+      write_wordline_to_settled_ns = interpolate_delay(v, WRITES_OFF_0, WRITES_OFF_1, WRITES_OFF_2,
         WWL_TO_SETTLED_OFF_0_NS, WWL_TO_SETTLED_OFF_1_NS, WWL_TO_SETTLED_OFF_2_NS);
   endfunction
 

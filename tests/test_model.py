@@ -95,8 +95,10 @@ def test_delay_is_the_sum_of_its_stages(probe):
 
 
 def test_delay_halfway_between_points(probe):
-    # halfway between 1.35 V (4.0 ns) and 1.575 V (2.8 ns)
-    assert float(probe["read_delay_ns"]) == pytest.approx(3.4, abs=1e-3)
+    # Each stage is interpolated in its speed: halfway between 1.35 V and 1.575 V the
+    # stages of 0.6/0.5, 3.0/2.0 and 0.4/0.3 ns give 0.5455, 2.4 and 0.3429 ns, where a
+    # linear interpolation would give 3.4 ns in all.
+    assert float(probe["read_delay_ns"]) == pytest.approx(3.2883, abs=1e-3)
     assert float(probe["read_delay_1v35_ns"]) == pytest.approx(4.0, abs=1e-3)
 
 
@@ -106,9 +108,9 @@ def test_point_without_a_read_never_reads(probe):
 
 
 def test_vmin_of_each_mode(probe):
-    # boost: the bisected 1.25 V; off: the extrapolated delay reaches 6 ns above 1.45 V
+    # boost: the bisected 1.25 V; off: the extrapolated delay is still above 6 ns at 1.545 V
     assert probe["model_vmin_boost_v"] == "1.250"
-    assert probe["model_vmin_off_v"] == "1.510"
+    assert probe["model_vmin_off_v"] == "1.550"
     assert probe["shmoo_boost_1200mv"] == "0"
     assert probe["shmoo_boost_1250mv"] == "1"
     assert probe["shmoo_off_1500mv"] == "0"
@@ -120,7 +122,7 @@ def test_energy_is_charge_times_rail(probe):
     assert float(probe["read_energy_vcc_pj"]) == pytest.approx(2.5 * 1.4625, abs=1e-3)
     assert float(probe["read_energy_vboost_pj"]) == pytest.approx(1.5 * 1.6125, abs=1e-3)
     assert float(probe["write_energy_vcc_pj"]) == pytest.approx(2.0 * 1.4625, abs=1e-3)
-    assert float(probe["write_settle_ns"]) == pytest.approx(0.45 + 2.5, abs=1e-3)
+    assert float(probe["write_settle_ns"]) == pytest.approx(2.8444, abs=1e-3)
 
 
 def test_missing_header_fails_to_compile(tmp_path):
