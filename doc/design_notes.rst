@@ -755,3 +755,36 @@ from VCC after the read driver change), and an edit of the layout renumbered the
 The leakage deck now checks that every probed device is 2 um by 0.15 um, as only the
 switch fingers are, and prints a word in place of the split when one is not
 (``tests/test_leakage_measures.py``). The names must follow any layout change.
+
+Model's output stage fed too sharp a sense output
+--------------------------------------------------
+
+The first output-stage deck of ``model/characterise.py`` drove SO from a kit
+inverter whose input had a 0.2 ns edge. SO then rose in 60 ps (20 % to 80 %), where
+the column's own sense inverter, driven by the slowly falling RBL, takes 0.78 ns. SO to
+Q came out at 0.17 ns against 0.32 ns in ``read_path.cir`` at tt and 1.35 V. The
+inverter's input now falls as slowly as RBL does at the sense trip in the column
+deck of the same point and mode, which gives 0.33 ns and a model read within 0.2 % of
+the transistors' at tt.
+
+Model's VMIN above the bisection at ss_cold
+-------------------------------------------
+
+With the stage delays interpolated linearly in VCC, the model read 60 ps too slow at
+1.38 V with the boost off at ss_cold, because the delay curve is convex between the
+characterised 1.35 V and 1.575 V. The model's VMIN came out at 1.39 V against 1.38 V
+from the bisection, 10 mV, which is exactly the limit of ``model_vmin_agreement``.
+The speed (inverse delay) of every stage is close to linear in VCC (0.240, 0.329 and
+0.413 per ns for the whole boosted read at tt), so the model now interpolates the
+speed, and both VMINs agree at ss_cold (``model`` bench, no mismatch). Below the
+characterised range the agreement is looser: 10 mV at tt (1.18 V against 1.17 V,
+boosted) and 30 mV at ff_hot (1.04 V against 1.01 V, boosted), where the model
+extrapolates the speed 340 mV below its lowest point. That is not fixed, and
+``model_vmin_agreement`` holds at ss_cold only.
+
+Model refused every access in Icarus
+------------------------------------
+
+Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is
+known, so the first model took every address as unknown and read X. The model tests
+the reduction XOR of the control inputs against X instead.
