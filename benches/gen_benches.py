@@ -651,6 +651,152 @@ def write_deck():
                 bits=1, outputs=1, initial=complement_presets(cycles, macro=False), step=0.25)
 
 
+# March C- self-test on the whole macro, the self-test's RTL co-simulated in Icarus
+
+SEGMENT_IMAGE = "$ROOT/build/cosim/segment_top.vvp"
+SEGMENT_EDGES = 45
+SEGMENT_HIGH = 6.0
+RESET_LOW = (2.0, 12.0)
+START_HIGH = (14.0, 34.0)
+BIST_DELAY_NS = 0.3
+SAMPLE_DELAY_NS = 0.1
+
+
+# The self-test's ports in the order of tb/segment_top.sv, since d_cosim connects them by
+# position, each with its width and the analog node it meets. Outputs to the macro's
+# pins go through the source impedance, and the others are the status that the deck reads.
+SELF_TEST_INPUTS = (("clk", 1, "clk"), ("rst_n", 1, "rst_n"), ("start", 1, "start"), ("segment", 1, "segment"),
+                    ("boost_off", 1, "boost_off_request"), ("mem_q", BITS, "q"))
+SELF_TEST_OUTPUTS = (("mem_ce", 1, "ce"), ("mem_we", 1, "we"), ("mem_addr", 4, "a"), ("mem_data", BITS, "d"),
+                     ("mem_boost_off", 1, "boost_off"), ("done", 1, "done"), ("fail", 1, "fail"),
+                     ("fail_addr", 4, "fail_addr"))
+MACRO_DRIVEN = ("mem_ce", "mem_we", "mem_addr", "mem_data", "mem_boost_off")
+
+
+def port_bits(ports, prefix=""):
+    """(digital node, analog node) of each bit, a vector's most significant bit first as
+    d_cosim maps it."""
+    bits = []
+    for name, width, node in ports:
+        if width == 1:
+            bits.append((f"{prefix}{name}", node))
+        else:
+            bits += [(f"{prefix}{name}{bit}", f"{node}{bit}") for bit in reversed(range(width))]
+    return bits
+
+
+def pulse_text(start, end, rests_high):
+    """A PWL that rests at one level and holds the other from start to end (ns)."""
+    rest, other = ("{vdd}", "0") if rests_high else ("0", "{vdd}")
+    return f"pwl(0 {rest} {start:g}n {rest} {start + EDGE:g}n {other} {end:g}n {other} {end + EDGE:g}n {rest})"
+
+
+def segment_circuit(edges):
+    """Bench sources, bridges and the self-test around the macro."""
+    inputs = port_bits(SELF_TEST_INPUTS, "bist_")
+    outputs = port_bits(SELF_TEST_OUTPUTS, "bist_")
+    driven = port_bits([port for port in SELF_TEST_OUTPUTS if port[0] in MACRO_DRIVEN], "bist_")
+    status = port_bits([port for port in SELF_TEST_OUTPUTS if port[0] not in MACRO_DRIVEN], "bist_")
+
+    def nodes(bits, index, suffix=""):
+        return "[" + " ".join(bit[index] + suffix for bit in bits) + "]"
+
+    lines = [
+        "* rails through their source resistance, already up at the operating point so that",
+        "* the preset cells hold",
+        "Vvcc vcc_src 0 {vdd}",
+        "Rvcc vcc_src vcc 1",
+        "Vvboost vboost_src 0 {min(vdd+boost, 1.95)}",
+        "Rvboost vboost_src vboost 1",
+        "",
+        "* clock through the source impedance into the macro, the self-test clocked from that pin",
+        wrap(f"Vclk clk_src 0 {clock_points([idle(SEGMENT_HIGH)] * edges)}"),
+        f"Rclk clk_src clk {SOURCE_OHMS}",
+        "",
+        "* Icarus sets every input to 0 before the always blocks wait, so reset is pulsed",
+        "* after time 0 to give the self-test's asynchronous reset its edge.",
+        f"Vrst_n rst_n 0 {pulse_text(*RESET_LOW, rests_high=True)}",
+        f"Vstart start 0 {pulse_text(*START_HIGH, rests_high=False)}",
+        "Vsegment segment 0 {vdd}",
+        "Vboost_off_request boost_off_request 0 0",
+        "",
+        "* the self-test",
+        f".model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={SAMPLE_DELAY_NS:g}n fall_delay={SAMPLE_DELAY_NS:g}n",
+        f".model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f"t_rise={EDGE:g}n t_fall={EDGE:g}n",
+        f'.model march d_cosim simulation="ivlng" sim_args=["{SEGMENT_IMAGE}"] delay={BIST_DELAY_NS:g}n',
+        wrap(f"abist_in {nodes(inputs, 1)} {nodes(inputs, 0)} to_logic"),
+        wrap(f"abist {nodes(inputs, 0)} {nodes(outputs, 0)} march"),
+        "",
+        "* self-test outputs through the source impedance into the macro, and its status",
+        wrap(f"abist_pins {nodes(driven, 0)} {nodes(driven, 1, '_drv')} to_pins"),
+    ]
+    lines += [f"R{pin} {pin}_drv {pin} {SOURCE_OHMS}" for _, pin in driven]
+    lines.append(wrap(f"abist_status {nodes(status, 0)} {nodes(status, 1)} to_pins"))
+    return lines
+
+
+def segment_control(start, end):
+    """passed, cycles and fail_addr of a self-test run that reaches end (ns).
+
+    cycles counts the rising clock edges after start (ns), through the one on which done
+    rises. passed is 1 when done is high and fail low at the end of the run.
+    """
+    lines = [
+        "meas tran vcc_level find v(vcc) at=10n",
+        "let half = vcc_level / 2",
+        "let last = length(time) - 1",
+        "let done_end = v(done)[last] gt half",
+        "let fail_end = v(fail)[last] gt half",
+        "let passed = done_end * (1 - fail_end)",
+        "",
+        "* rising edges, each found between two time points",
+        "let clk_high = v(clk) gt half",
+        f"let counted = (time[1,last] gt {start:g}e-9) * (v(done)[1,last] lt half)",
+        "let edges = clk_high[1,last] * (1 - clk_high[0,last - 1]) * counted",
+        "let cycles = floor(mean(edges) * length(edges) + 0.5)",
+        "",
+        "let fail_addr = 0",
+    ]
+    for bit in range(4):
+        lines.append(f"let fail_addr = fail_addr + {1 << bit} * (v(fail_addr{bit})[last] gt half)")
+    return lines + guarded(end, ["passed", "cycles", "fail_addr"])
+
+
+def segment_deck():
+    """March C- of the self-test over words 0 to 3, driving the whole macro at 50 MHz."""
+    end = edge_time(SEGMENT_EDGES - 1) + SEGMENT_HIGH
+    stop = end + 4.0
+    circuit = segment_circuit(SEGMENT_EDGES) + [""] + MACRO_LEVELS + [""] + macro_lines()
+    initial = preset_lines({row: UNWRITTEN_FILL for row in range(WORDS)})
+    status = ["done", "fail"] + [f"fail_addr{bit}" for bit in range(4)]
+    lines = [
+        "* Subdra segment bench: the self-test's March C- over words 0 to 3 on the whole macro",
+        "* Generated by benches/gen_benches.py; edit the generator, not this file.",
+        "",
+        *circuit,
+        "",
+        *initial,
+        "",
+        f".tran 0.5n {stop:g}n",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,",
+        "* which slows the run, so it is set back to the value of the other macro decks.",
+        "set xtrtol=7",
+        wrap("save " + " ".join(["clk", "vcc"] + status)),
+        "run",
+        "",
+        *segment_control(START_HIGH[0], end),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 DECKS = {
     "array.sp": array_deck,
     "array_short.sp": array_short_deck,
@@ -658,6 +804,7 @@ DECKS = {
     "leakage.sp": leakage_deck,
     "write_after_write.sp": write_after_write_deck,
     "write.sp": write_deck,
+    "segment.sp": segment_deck,
 }
 
 
