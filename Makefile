@@ -6,6 +6,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/segment_top.vvp
 CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
@@ -26,7 +27,13 @@ setup-layout:
 
 setup: setup-test setup-sim setup-layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(COSIM)
+
+# The self-test as compiled for the segment bench's co-simulation in ngspice. It has no
+# timescale of its own and takes the wrapper's, which the warning would report.
+$(COSIM): tb/segment_top.sv rtl/self_test.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s segment_top -o $@ $^
 
 # xschem refuses to start without a user folder, and runs started together
 # need the undo buffer in memory

@@ -109,7 +109,11 @@ def test_bridges_have_explicit_delays_and_drive_through_the_source():
 
 
 def test_self_test_finds_a_stuck_output(tmp_path):
-    """The compiled self-test against Q stuck at 0x5555: the first read of word 1 fails."""
+    """The compiled self-test against Q stuck at 0x5555: the first read of word 1 fails.
+
+    The march's 40 operations end on the 44th edge after start, two edges for the start
+    flops and two for the last read's launch and compare.
+    """
     if not IMAGE.exists():
         pytest.fail(f"{IMAGE.relative_to(ROOT)} is missing; make netlists builds it")
     edges = 44
@@ -121,4 +125,4 @@ def test_self_test_finds_a_stuck_output(tmp_path):
     figures = run_ngspice(tmp_path, netlist, gen_benches.segment_control(gen_benches.START_HIGH[0], end), stop)
     assert figures["passed"] == 0
     assert figures["fail_addr"] == 1, figures
-    assert figures["cycles"] == 43
+    assert figures["cycles"] == 44
