@@ -755,3 +755,31 @@ from VCC after the read driver change), and an edit of the layout renumbered the
 The leakage deck now checks that every probed device is 2 um by 0.15 um, as only the
 switch fingers are, and prints a word in place of the split when one is not
 (``tests/test_leakage_measures.py``). The names must follow any layout change.
+
+Self-test held in reset by the co-simulation
+--------------------------------------------
+
+The first bring-up of the ``segment`` bench's bridge, with the self-test under
+Icarus in ngspice's d_cosim, left every output of the self-test unknown. The Icarus
+shim sets each input of the top module to 0 at the start of simulation, before the
+always blocks wait on their edges. A ``rst_n`` that is low from time 0 therefore
+never gives the asynchronous reset its falling edge. The bench now holds ``rst_n``
+high at the operating point and pulses it low from 2 ns to 12 ns, well before the
+first clock edge at 20 ns.
+
+Segment bench slowed by the XSPICE time step
+--------------------------------------------
+
+The first whole run of ``segment`` at tt took 915 s of CPU time, twice the array
+bench's rate per cycle. Any XSPICE device in a circuit makes ngspice lower ``trtol``
+from 7 to 1 for the whole circuit, so the transistors were stepped much finer than in
+the other macro decks. The deck sets ``xtrtol`` back to 7, which gave the same
+figures (``passed`` 1) in 419 s.
+
+Segment figures read as a window beyond the run
+-----------------------------------------------
+
+In the measurement tests the figures came out as ``window_beyond_run`` although the
+run was complete. The guard compared the last time point with the ``.tran`` stop
+time, which the last point misses by rounding. The guard now sits at the last
+falling clock edge, 4 ns before the end of the run.
