@@ -770,8 +770,8 @@ first clock edge at 20 ns.
 Segment bench slowed by the XSPICE time step
 --------------------------------------------
 
-The first whole run of ``segment`` at tt took 915 s of CPU time, twice the array
-bench's rate per cycle. Any XSPICE device in a circuit makes ngspice lower ``trtol``
+The first whole run of ``segment`` at tt took 915 s of CPU time for 44 clock
+cycles. Any XSPICE device in a circuit makes ngspice lower ``trtol``
 from 7 to 1 for the whole circuit, so the transistors were stepped much finer than in
 the other macro decks. The deck sets ``xtrtol`` back to 7, which gave the same
 figures (``passed`` 1) in 419 s.
