@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "wordline_pullup_gate_on_rail.patch"
-COPIED = ["Makefile", "xschem", "spice", "benches", "tests/faults"]
+COPIED = ["Makefile", "xschem", "spice", "benches", "rtl", "tb", "tests/faults"]
 
 
 def require(tool):
