@@ -17,10 +17,10 @@ all: netlists
 
 # tools each command needs, installed where missing
 setup-test:
-	bash scripts/setup.sh make python3 pytest xschem ngspice patch
+	bash scripts/setup.sh make python3 pytest xschem ngspice iverilog openroad patch
 
 setup-sim:
-	bash scripts/setup.sh make python3 xschem ngspice magic signoff
+	bash scripts/setup.sh make python3 xschem ngspice iverilog magic signoff
 
 setup-layout:
 	bash scripts/setup.sh make magic netgen klayout

@@ -362,7 +362,8 @@ def array_short_deck():
     cycles = array_cycles(SHORT_ROWS)
     control = check_lines(cycles)
     return deck("Subdra short array bench: both checkerboards on four words of the whole macro",
-                cycles, control, garbage=True)
+                cycles, control, garbage=True,
+                initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
 
 
 def energy_cycles():

@@ -156,6 +156,7 @@ def main():
     model_ns = probe["read_delay_ns"]
     model_1v35_ns = probe["read_delay_1v35_ns"]
 
+    show("supply_v", corner_vdd, 2)
     show("read_delay_ns", model_ns)
     show("read_delay_1v35_ns", model_1v35_ns)
     show("transistor_delay_ns", transistor_ns)

@@ -816,3 +816,15 @@ In the measurement tests the figures came out as ``window_beyond_run`` although 
 run was complete. The guard compared the last time point with the ``.tran`` stop
 time, which the last point misses by rounding. The guard now sits at the last
 falling clock edge, 4 ns before the end of the run.
+
+Short array bench without presets
+---------------------------------
+
+``array_short`` was generated without the ``.ic`` line that every other whole-macro
+deck carries, so rows 2 to 13, which it never writes, started wherever the operating
+point left them. The rows it reads are written first, so its figure did not depend on
+it, but the unwritten cells could sit near their symmetric point and draw crowbar
+current from VCS during the run. The generator now presets the written rows to the
+complement of their first word and the others to 0xFFFF, as ``array`` does. Rerun at
+ff_hot and fs_hot (``signoff sim signoff/subdra.toml array_short --corner
+ff_hot,fs_hot``): 128 of 128 bits at both, as before.

@@ -12,6 +12,9 @@ package_for() {
     xschem) echo xschem ;;
     klayout) echo klayout ;;
     netgen) echo netgen-lvs ;;
+    iverilog) echo iverilog ;;
+    verilator) echo verilator ;;
+    yosys) echo yosys ;;
     time) echo time ;;
     *) echo "" ;;
   esac
@@ -53,7 +56,7 @@ for tool in "$@"; do
   fi
 done
 
-# signoff, Magic and the kit come with the machine, never from a registry
+# signoff, Magic, OpenROAD with its flow scripts and the kit come with the machine, never from a registry
 status=0
 for tool in $unpackaged; do
   echo "setup: $tool is not installed and has no package here"
