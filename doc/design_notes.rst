@@ -828,3 +828,14 @@ current from VCS during the run. The generator now presets the written rows to t
 complement of their first word and the others to 0xFFFF, as ``array`` does. Rerun at
 ff_hot and fs_hot (``signoff sim signoff/subdra.toml array_short --corner
 ff_hot,fs_hot``): 128 of 128 bits at both, as before.
+
+Segment test image not found from a path with capitals
+------------------------------------------------------
+
+``tests/test_segment.py`` runs the compiled self-test in a small XSPICE deck of its own.
+It named the Icarus image by its absolute path, and ngspice lowercases the ``.model``
+line, ``sim_args`` included. In a clone whose path held capitals the image was not
+found, and ngspice either ran with the self-test's outputs at their defaults (a
+wrong ``fail_addr``) or hung until the test's 300 s time-out. The test now links the
+image beside its deck and names it there. The ``segment`` bench is not affected,
+because signoff links the image into each run folder under a lowercase name.

@@ -119,7 +119,11 @@ def test_self_test_finds_a_stuck_output(tmp_path):
     edges = 44
     end = gen_benches.edge_time(edges - 1) + 6
     stop = end + 4
-    circuit = [line.replace("$ROOT", str(ROOT)) for line in gen_benches.segment_circuit(edges)]
+    # ngspice lowercases the .model line, so a path with capitals would name no file.
+    # The image is linked beside the deck and named relative to it.
+    (tmp_path / "segment_top.vvp").symlink_to(IMAGE)
+    circuit = [line.replace("$ROOT/build/cosim/", "") for line in gen_benches.segment_circuit(edges)]
+    assert any('sim_args=["segment_top.vvp"]' in line for line in circuit)
     stuck = [f"Vq{bit} q{bit} 0 {1.35 if bit % 2 == 0 else 0}" for bit in range(16)]
     netlist = [".param vdd=1.35 boost=0.15", *circuit, *stuck]
     figures = run_ngspice(tmp_path, netlist, gen_benches.segment_control(gen_benches.START_HIGH[0], end), stop)
