@@ -4,10 +4,33 @@ Subdra datasheet
 Subdra is a 16-word by 16-bit SRAM macro of 8T cells on two rails, in SKY130 with
 1.8 V devices. A read boosts the selected read wordline and every column's cell
 supply to VBOOST, 150 mV above the periphery rail VCC, which lowers the read VMIN.
-Every figure below is from the final sign-off run. Its benches simulate the drawn
-column (16 cells, sense, supply switches and write driver) from its extraction and the
-rest of the macro from its schematic (kit devices with junction areas and wire loads
-estimated from the kit's metal capacitance). None is from a model yet.
+Every figure below is from the final sign-off run (``.ci/run`` in a fresh clone) unless
+its row says otherwise, and each names its bench.
+
+Where the figures come from
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Simulated as
+   * - Column (16 cells, read_sense, supply_mux, write_driver)
+     - extracted layout (capacitance only), in every bench
+   * - Row decoder, control, split shifters, rail switch, output latches
+     - schematic, kit devices with junction areas and wire loads estimated from the
+       kit's metal capacitance
+   * - Self-test (March C-)
+     - RTL in Icarus, on the model and, for the four-word segment, on the transistor
+       macro through ngspice's ``d_cosim``
+   * - Shmoo and read delay against VCC
+     - real-number model, characterised at each corner from block benches of the
+       extracted column and the schematic periphery
+
+The macro holds no feedback amplifier and no self-biased block. The sense is a
+precharged bitline with an inverter, the wordline drivers are cross-coupled level
+shifters that are set by their inputs on every access, and every bias is a rail.
+No stability or start-up row therefore applies.
 
 Supplies and bias scheme
 ------------------------
@@ -97,6 +120,48 @@ Pins
 A, CE, WE, D and BOOST_OFF must be stable from 4 ns before to 1 ns after the rising
 clock edge. The ``array`` bench drives them with wrong values outside that window.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - Clock period
+     - 20 ns (50 MHz), one access a cycle
+   * - High phase
+     - 6 ns to 10 ns; the production self-test runs at 6 ns
+   * - Setup of A, CE, WE, D, BOOST_OFF to the rising edge
+     - 4 ns
+   * - Hold after the rising edge
+     - 1 ns
+   * - Q valid after the rising edge
+     - 6 ns at most, held until the next read cycle's rising edge
+
+Clock to Q at each corner, from the ``read`` bench (critical column with its row path,
+every bit toggling) and, at 1.8 V, from the transistor read path that the ``model``
+bench runs beside the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCC 1.35 V
+     - VCC 1.8 V
+   * - tt, 25 C
+     - 4.18 ns
+     -
+   * - ss_cold, -40 C
+     - 4.98 ns
+     -
+   * - sf_cold, -40 C
+     - 3.99 ns
+     -
+   * - ff_hot, 125 C
+     - 3.54 ns
+     - 2.50 ns
+   * - fs_hot, 125 C
+     - 4.59 ns
+     - 3.05 ns
+
 Timing and function
 -------------------
 
@@ -143,8 +208,51 @@ VCC + 150 mV in both searches, and the boost-off search asserts BOOST_OFF.
    * - Periphery share of the access at the boosted VMIN
      - 22 % to 23 %
 
+Each sample, from the ``vmin`` bench (extracted column, 10 mV bisection):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - With boost
+     - Boost off
+     - Gain
+     - Periphery share
+   * - 1
+     - 1.27 V
+     - 1.38 V
+     - 110 mV
+     - 22.1 %
+   * - 2
+     - 1.27 V
+     - 1.38 V
+     - 110 mV
+     - 22.7 %
+   * - 3
+     - 1.27 V
+     - 1.38 V
+     - 110 mV
+     - 22.0 %
+   * - 4
+     - 1.27 V
+     - 1.38 V
+     - 110 mV
+     - 22.3 %
+   * - 5
+     - 1.28 V
+     - 1.38 V
+     - 100 mV
+     - 22.0 %
+
+.. image:: vmin_samples.png
+
 The unboosted VMIN lies above the lowest VCC of 1.35 V at ss and -40 C. The weak cell
 needs its boost there, and the boost-off screen runs at a VCC chosen from this figure.
+The shmoo below is the model's at ss_cold, with a 6 ns high phase, in 50 mV steps. The
+bars mark the VMINs that the ``model`` bench bisected on transistors without mismatch
+(1.28 V and 1.38 V), so the first passing step lies 20 mV above each.
+
+.. image:: shmoo_ss_cold.png
 
 Energy and leakage
 ------------------
@@ -171,6 +279,134 @@ wordline rail draws 0.15 uA and the cell supplies 0.02 uA. Most of the rest is t
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
 
+Model
+-----
+
+The real-number SystemVerilog model in ``model/`` is characterised at each corner by
+the ``model`` bench, from runs of the row path, the extracted column and the output
+stage at 1.35 V, 1.575 V and 1.8 V in both boost modes. Its read delay is the sum of
+clock to wordline, wordline to sense output and sense output to Q. The bench compares
+it with the whole read path on transistors at the corner's own supply and at 1.35 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model at the corner supply
+     - Transistors
+     - Error (limit 15 %)
+     - VMIN, model (transistors), boost and off
+   * - tt
+     - 4.172 ns
+     - 4.177 ns
+     - 0.12 %
+     - 1.18 V (1.17 V), 1.29 V (1.29 V)
+   * - ss_cold
+     - 4.973 ns
+     - 4.979 ns
+     - 0.12 %
+     - 1.28 V (1.28 V), 1.38 V (1.38 V)
+   * - ff_hot
+     - 2.513 ns
+     - 2.500 ns
+     - 0.53 %
+     - 1.04 V (1.01 V), 1.17 V (1.17 V)
+   * - sf_cold
+     - 3.976 ns
+     - 3.989 ns
+     - 0.33 %
+     - 1.22 V (1.22 V), 1.29 V (1.29 V)
+   * - fs_hot
+     - 3.033 ns
+     - 3.049 ns
+     - 1.43 %
+     - 1.18 V (1.18 V), 1.36 V (1.36 V)
+
+At ff_hot and fs_hot the error is the larger of the two supplies (1.8 V and 1.35 V).
+The model's VMIN is the lowest VCC at which it reads correctly with a 6 ns high
+phase, in 10 mV steps. At ss_cold it equals the bisection on transistors, within the
+10 mV that the project's row ``model_vmin_agreement`` allows. At tt and ff_hot the
+boosted VMIN lies below the characterised range, where the model extrapolates, and it
+reads 10 mV and 30 mV high. A read below the VMIN of its mode or slower than the high
+phase returns the complement of the stored word, so an 8 ns read passes with a 10 ns
+high phase and fails with a 6 ns one (``tests/test_model.py``).
+
+.. image:: read_delay_vcc.png
+
+The model books read energy at a word that discharges every bitline and leaves out
+the recharge of the cell supplies after a write, so its 2.5 pJ per read at tt is a
+figure of the read alone. The locked energy row is judged on the whole macro by the
+``energy`` bench (4.77 pJ).
+
+Self-test
+---------
+
+``rtl/self_test.sv`` runs March C- with a checkerboard background: up (w0),
+up (r0 w1), up (r1 w0), down (r0 w1), down (r1 w0), up (r0), one operation a cycle.
+The background 0 is 0x5555 at even addresses and 0xAAAA at odd ones. It launches the
+macro's inputs on the falling edge and compares Q on the rising edge that ends the
+cycle, while the output latch still holds what it sensed by the end of the 6 ns high
+phase. A part whose read is slower than the high phase therefore fails the march.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - the macro's clock; asynchronous reset, active low
+   * - start
+     - in
+     - a rise, seen on a falling clock edge, starts a march
+   * - segment
+     - in
+     - 1 limits the march to words 0 to 3 (40 operations)
+   * - boost_off
+     - in
+     - passed to the macro's BOOST_OFF, the margin screen
+   * - mem_ce, mem_we, mem_addr[3:0], mem_data[15:0], mem_boost_off
+     - out
+     - the macro's inputs
+   * - mem_q[15:0]
+     - in
+     - the macro's Q
+   * - done, fail, fail_addr[3:0]
+     - out
+     - end of the march, any read mismatched, first failing address
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Bench
+   * - bist_bench
+     - 0 failures
+     - 0: the full march on the model passes, a cell held stuck by the testbench
+       is reported at its address, and every operation matches March C- written
+       out in the testbench
+     - ``bist``, model characterised at tt in the same run
+   * - bist_reset
+     - 0 unknown outputs
+     - 0
+     - ``reset``, Icarus
+   * - march_segment
+     - passed
+     - passed, 44 cycles, words 0 to 3 on the whole macro as transistors
+     - ``segment``, tt, VCC 1.35 V, ngspice with the self-test in Icarus
+       through ``d_cosim``
+   * - flow_violations
+     - 0
+     - 0 routing and antenna violations
+     - ``flow``, stock OpenROAD flow on sky130hd
+   * - flow_setup_slack, flow_hold_slack
+     - at least 0 ns
+     - 1.77 ns setup (ss_n40C_1v35), 0.14 ns hold (ff_n40C_1v95), 5 % derate
+     - ``flow``
+
 Layout
 ------
 
@@ -183,3 +419,5 @@ Layout
      - 5.80 um by 3.495 um (20.3 um2)
    * - Column (16 cells, sense, supply switches, write driver)
      - 5.80 um by 70.9 um, 442.7 um2 with the well and dummy poly
+
+.. image:: column_layout.png

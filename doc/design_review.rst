@@ -9,7 +9,8 @@ corner, without simulation. A second reading of the plan added two more cases (R
 and R2). Every finding below changed the plan, and each
 names the bench or test that covers it. "Open" means the covering run does not
 exist yet or has not passed, and the item stands in ``signoff/pending``. Results
-are from the schematic.
+come from benches that simulate the extracted column with the rest of the macro as
+schematic, unless they name the model.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +72,13 @@ are from the schematic.
      - serious
      - The macro holds about 3,200 MOSFETs and eight whole-macro runs side by
        side need more memory than the machine has.
-     - Faults aim at column benches, the segment runs 8 words in at most 80
-       cycles, the model takes its parameters from column benches, CI runs
-       signoff on six cores and benches save only measured nodes.
+     - Faults aim at column benches or short command benches, the segment
+       runs 4 words in 44 cycles, the model takes its parameters from block
+       benches of the column and the row path, ``.ci/run`` sets its jobs from
+       cores and free memory, and benches save only measured nodes.
      - One ``array`` run at tt under ``/usr/bin/time -v`` (27 min and 2.8 GB
-       with a 0.1 ns step) and one timed CI run in a fresh clone, recorded in
-       the README.
+       with a 0.1 ns step), one ``segment`` run (7.2 CPU-minutes, 2.64 GB) and
+       one timed CI run in a fresh clone, recorded in the README. Done.
    * - 6
      - serious
      - The bisection assumed a pass at 1.35 V, a read with no wordline could
@@ -97,8 +99,11 @@ are from the schematic.
      - The production march runs with a 6 ns high phase and the macro works
        with high phases from 6 ns to 10 ns.
      - ``write`` writes with 6 ns and 10 ns high phases; ``array`` runs its
-       first pattern at 6 ns and its inverse at 10 ns. Both met. The model check
-       of an 8 ns read is open until the model exists.
+       first pattern at 6 ns and its inverse at 10 ns. Both met. On the model,
+       ``tests/test_model.py`` gives an 8 ns read that passes with a 10 ns high
+       phase and returns corrupted data with a 6 ns one. The self-test launches
+       on the falling edge and compares Q at the end of the low phase, which the
+       output latch holds from the 6 ns falling edge. Done.
    * - 8
      - serious
      - Low-threshold PMOS in the read path leak about 20 uA at 125 C, ten times
@@ -167,9 +172,10 @@ netlists and the plan.
      - ``.ci/run`` sets the jobs from cores and free memory, the 1.8 V row
        runs four words of its own, and simulator options change only with
        the figures unchanged within 1 %.
-     - One timed CI run in a fresh clone on two cores (README). A 1 ns print
-       step saved 2 % on ``array`` and a 0.5 ns step moved ``write`` by 1.6 %,
-       so neither was taken.
+     - One timed CI run in a fresh clone on two cores (README), with the model
+       at five corners, the self-test's benches, the segment and six planted
+       faults. A 1 ns print step saved 2 % on ``array`` and a 0.5 ns step moved
+       ``write`` by 1.6 %, so neither was taken.
    * - 12
      - serious
      - Once the column has a layout, ``vmin`` would bisect a schematic column or
@@ -185,7 +191,12 @@ netlists and the plan.
        parameters, and two or three VCC points cannot give a 10 mV VMIN.
      - The self-test's bench characterises its own parameters, and the model's
        VMINs come from the ``vmin`` bisection.
-     - Open until the model exists.
+     - ``bist`` calls the model bench's routine at tt in its own run folder, and
+       no parameter file is committed (the CI clone holds none). ``model``
+       bisects both VMINs on transistors with ``vmin``'s code and prints the
+       model's own beside them. Done: equal at ss_cold (1.28 V and 1.38 V,
+       project row ``model_vmin_agreement``), 10 mV apart at tt and 30 mV at
+       ff_hot, where the model extrapolates below 1.35 V.
    * - 14
      - serious
      - Lengthening the RWL pull-up, which is on the read path, would push the

@@ -43,16 +43,19 @@ boost held off, and the design aims at 100 mV.
 
 Leaf cells are xschem schematics in `xschem/`. The column, row decoder, control and macro
 are SPICE in `spice/`, and the column is also drawn by the scripts in `layout/`. The
-decks and commands that measure the design are in `benches/`. `signoff/subdra.toml` holds
-every bench and row of the macro, and `signoff/column.toml` those of the drawn column.
+decks and commands that measure the design are in `benches/`. The real-number
+SystemVerilog model and its characterisation are in `model/`, the March C- self-test in
+`rtl/`, its testbenches in `tb/` and its OpenROAD flow in `flow/`. `signoff/subdra.toml`
+holds every bench and row of the macro, and `signoff/column.toml` those of the drawn
+column. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
 Every macro figure below comes from benches that simulate the drawn column (16 cells,
 sense, supply switches and write driver) from its extraction, and the rest of the macro
 from its schematic (kit devices with junction areas, wire loads estimated from the kit's
-metal capacitance). No figure comes from a model yet. Each is from the final `.ci/run`
-in a fresh clone and names its signoff bench and corner.
+metal capacitance), unless its row names the model or the self-test's logic. Each is
+from the final `.ci/run` in a fresh clone and names its signoff bench and corner.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -65,6 +68,13 @@ in a fresh clone and names its signoff bench and corner.
 | read_energy | at most 5 pJ | 4.77 pJ (a read after a write, from the write's falling edge, with the cell supplies rising) | `energy`, tt, VCC 1.35 V |
 | retention_leakage (stretch) | at most 2 uA | 0.68 uA (0.22 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
 | column_read_mismatch (column) | at most 4.5 ns | 3.87 ns to 4.10 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
+| model_read_delay | within 15 % | 0.12 % to 1.43 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
+| model_read_access (own row) | at most 6 ns | 4.97 ns, the model's read delay | `model`, ss_cold |
+| model_vmin_agreement (own row) | within 10 mV | 0 mV (1.28 V and 1.38 V, model and transistors alike) | `model`, ss_cold |
+| bist_bench | 0 failures | 0: full march on the model, a stuck cell found at its address, every operation as March C- | `bist`, model characterised at tt in the same run |
+| bist_reset | 0 unknown outputs | 0 | `reset`, Icarus |
+| march_segment | passed | passed, 4 words in 44 cycles on the whole macro as transistors | `segment`, tt, VCC 1.35 V, self-test in Icarus through ngspice's `d_cosim` |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0 violations, 1.77 ns setup (slow), 0.14 ns hold (fast), 5 % derate | `flow`, stock OpenROAD flow on sky130hd |
 
 The array bench writes the checkerboard with a 6 ns high phase and its inverse with a
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
@@ -75,9 +85,8 @@ also splits the retention current: the wordline rail draws 0.15 uA, the cell sup
 and `doc/crossings.rst` the runs of each block's shortest bench at the crossings of
 the specification's ranges.
 
-The model, the self-test and its flow are not built yet, so their rows are pending.
-The pending list `signoff/pending` names every row and part that is not met or not
-built, with its reason and its best figure so far. `make vmin-wide-stack` bisects the
+The pending list `signoff/pending` names every row and part that is not met, with its
+reason and its best figure. `make vmin-wide-stack` bisects the
 boosted VMIN 90 mV lower with a read stack four times wider (1.19 V against 1.28 V,
 extracted, no mismatch), which is short of the 100 mV the design review asks and is
 listed there.
@@ -100,10 +109,11 @@ read driver gated by QB in the schematic), all caught by LVS.
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only
+with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only
 a run whose last line is SIGNOFF PASS is signed off. `make test` and `make sim` install
 the Debian packages and pytest that they use where they are missing
-(`scripts/setup.sh`); signoff, Magic and the kit come with the machine.
+(`scripts/setup.sh`); signoff, Magic, OpenROAD and the kit come with the machine.
 
 | Command | What it does |
 |---|---|
@@ -114,8 +124,11 @@ the Debian packages and pytest that they use where they are missing
 | `make signoff` | runs `signoff run signoff/subdra.toml` on six cores |
 | `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider, in the schematic and the layout of a copy |
 | `make write-after-write` | writes consecutive rows with address and data moving right after the falling edge, at ff_hot and ss_cold |
+| `make rtl-lint` | reads the self-test in Icarus, Verilator and Yosys |
+| `make flow` | takes the self-test through the stock OpenROAD flow into `build/flow` and prints its violations and slack |
+| `python3 doc/plots.py build/signoff/subdra` | draws the datasheet's plots from the figures of a `signoff run` (needs matplotlib) |
 
-`.ci/run` does all of this from a clean clone: it runs `make test`, draws the column,
+`.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the column,
 runs `signoff run` on every configuration in `signoff/` with one job per core and per
 3 GB of free memory, and prints the pending list.
 
