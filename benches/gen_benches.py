@@ -127,15 +127,20 @@ def wrap(text, width=100):
     return "\n".join(lines)
 
 
+RAIL_LINES = [
+    "* rails through their source resistance, already up at the operating point so that",
+    "* the preset cells hold",
+    "Vvcc vcc_src 0 {vdd}",
+    "Rvcc vcc_src vcc 1",
+    "Vvboost vboost_src 0 {min(vdd+boost, 1.95)}",
+    "Rvboost vboost_src vboost 1",
+]
+
+
 def stimulus(cycles, launch=0.0, garbage=False, boost_off=0, bits=BITS):
     pins = ["CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(bits)]
     lines = [
-        "* rails through their source resistance, already up at the operating point so that",
-        "* the preset cells hold",
-        "Vvcc vcc_src 0 {vdd}",
-        "Rvcc vcc_src vcc 1",
-        "Vvboost vboost_src 0 {min(vdd+boost, 1.95)}",
-        "Rvboost vboost_src vboost 1",
+        *RAIL_LINES,
         "",
         "* inputs through the source impedance",
         wrap(f"Vclk clk_src 0 {clock_points(cycles)}"),
@@ -703,12 +708,7 @@ def segment_circuit(edges):
         return "[" + " ".join(bit[index] + suffix for bit in bits) + "]"
 
     lines = [
-        "* rails through their source resistance, already up at the operating point so that",
-        "* the preset cells hold",
-        "Vvcc vcc_src 0 {vdd}",
-        "Rvcc vcc_src vcc 1",
-        "Vvboost vboost_src 0 {min(vdd+boost, 1.95)}",
-        "Rvboost vboost_src vboost 1",
+        *RAIL_LINES,
         "",
         "* clock through the source impedance into the macro, the self-test clocked from that pin",
         wrap(f"Vclk clk_src 0 {clock_points([idle(SEGMENT_HIGH)] * edges)}"),
