@@ -246,6 +246,10 @@ Each sample, from the ``vmin`` bench (extracted column, 10 mV bisection):
 
 .. image:: vmin_samples.png
 
+The plots in this datasheet are drawn by ``doc/plots.py`` from the figures that the
+benches of the final ``.ci/run`` printed. This one is from ``vmin`` at ss_cold,
+extracted column, 5 fixed-seed samples.
+
 The unboosted VMIN lies above the lowest VCC of 1.35 V at ss and -40 C. The weak cell
 needs its boost there, and the boost-off screen runs at a VCC chosen from this figure.
 The shmoo below is the model's at ss_cold, with a 6 ns high phase, in 50 mV steps. The
@@ -253,6 +257,9 @@ bars mark the VMINs that the ``model`` bench bisected on transistors without mis
 (1.28 V and 1.38 V), so the first passing step lies 20 mV above each.
 
 .. image:: shmoo_ss_cold.png
+
+Shmoo from the ``model`` bench at ss_cold (model, characterised on the extracted
+column and the schematic periphery).
 
 Energy and leakage
 ------------------
@@ -332,6 +339,10 @@ phase returns the complement of the stored word, so an 8 ns read passes with a 1
 high phase and fails with a 6 ns one (``tests/test_model.py``).
 
 .. image:: read_delay_vcc.png
+
+Read delay from the ``model`` bench at each corner: the model at its three
+characterised supplies (lines), and the whole read path on transistors at 1.35 V and
+at the corner's own supply (crosses).
 
 The model books read energy at a word that discharges every bitline and leaves out
 the recharge of the cell supplies after a write, so its 2.5 pJ per read at tt is a
@@ -421,3 +432,5 @@ Layout
      - 5.80 um by 70.9 um, 442.7 um2 with the well and dummy poly
 
 .. image:: column_layout.png
+
+Column layout drawn by ``layout/column.tcl`` and rendered by ``make render``.

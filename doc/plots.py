@@ -12,6 +12,8 @@ MODES = ("boost", "off")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 DELAY = re.compile(r"^delay_(boost|off)_(\d+)mv_ns$")
 SHMOO = re.compile(r"^shmoo_(boost|off)_(\d+)mv$")
+# the word the model bench prints for a point where no read resolved
+NO_READ = "no_read"
 
 
 class FigureError(Exception):
@@ -21,7 +23,7 @@ class FigureError(Exception):
 # printed figures
 
 def read_figures(path):
-    """Every `name = number` line of one bench log; a garbled number raises."""
+    """Every `name = number` line of one bench log, None for no_read; a garbled number raises."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"no log at {path}")
@@ -31,6 +33,9 @@ def read_figures(path):
         if not match:
             continue
         name, text = match.groups()
+        if text == NO_READ:
+            figures[name] = None
+            continue
         try:
             figures[name] = float(text)
         except ValueError:
@@ -43,7 +48,7 @@ def curves(figures, pattern):
     found = {mode: [] for mode in MODES}
     for name, value in figures.items():
         match = pattern.match(name)
-        if match:
+        if match and value is not None:
             mode, millivolts = match.groups()
             found[mode].append((int(millivolts) / 1000, value))
     for mode in MODES:

@@ -13,7 +13,8 @@ def test_figures_of_a_log():
     figures = plots.read_figures(REPORT / "spec" / "model" / "ss_cold" / "command.log")
     assert figures["delay_boost_1350mv_ns"] == 5.0
     assert figures["vmin_off_v"] == 1.38
-    assert len(figures) == 10
+    assert len(figures) == 11
+    assert figures["delay_off_1575mv_ns"] is None
 
 
 def test_curves_split_by_mode_and_sorted_by_supply():

@@ -135,12 +135,18 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 ## Run time
 
 The final `.ci/run` ran in a fresh clone with an empty HOME, limited to two cores
-(`taskset -c 0,1`, so `signoff -j 2`), under `/usr/bin/time -v`. It took 51 minutes of
-wall time and 102 CPU-minutes (6,057 s user and 77 s system), inside the budget of
-200 CPU-minutes, and no process went above 2.64 GB. The column's configuration took under a minute and the macro's rows 50 minutes.
+(`taskset -c 0,1`, so `signoff -j 2`), under `/usr/bin/time -v`. It took 59 minutes of
+wall time and 117 CPU-minutes (6,880 s user and 147 s system), inside the budget of
+200 CPU-minutes, and no process went above 2.64 GB. Every row and all six planted
+faults passed there, and its one failure was a stale row in `signoff/pending` for the
+segment, which signoff requires to be removed once the row is met. After that row was
+removed, `.ci/run` ran again in a fresh clone on six cores (`signoff -j 6`) and is the
+run whose verdicts this README reports.
+
 One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes about 10 minutes at
-tt with one other beside it, while seven side by side took 21 to 26 minutes each, which
-is why the earlier eight-core CI spent 211 CPU-minutes. A 1 ns print step saved 2 % on
-`array`, and a 0.5 ns step on `write` moved its settling time by 1.6 %, so neither was
-taken. The 1.8 V row runs four words (`array_short`, 3 minutes at ff_hot) instead of the
-whole array.
+tt with one other beside it, while seven side by side took 21 to 26 minutes each. The
+`segment` run (the whole macro for 44 cycles with the self-test in Icarus) takes
+7.2 CPU-minutes and 2.64 GB, the `model` bench 1.8 to 2.5 CPU-minutes a corner, and the
+`flow` 2.8 CPU-minutes. A 1 ns print step saved 2 % on `array`, and a 0.5 ns step on
+`write` moved its settling time by 1.6 %, so neither was taken. The 1.8 V row runs four
+words (`array_short`, 3 minutes at ff_hot) instead of the whole array.
