@@ -1,3 +1,4 @@
+# Hand-written test layout for tests/test_flow_check.py, not flow output: one buffer between two ports
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
