@@ -140,8 +140,9 @@ wall time and 117 CPU-minutes (6,880 s user and 147 s system), inside the budget
 200 CPU-minutes, and no process went above 2.64 GB. Every row and all six planted
 faults passed there, and its one failure was a stale row in `signoff/pending` for the
 segment, which signoff requires to be removed once the row is met. After that row was
-removed, `.ci/run` ran again in a fresh clone on six cores (`signoff -j 6`) and is the
-run whose verdicts this README reports.
+removed, `.ci/run` ran again in a fresh clone on six cores (`signoff -j 6`): exit 0,
+26 minutes of wall time and 130 CPU-minutes (7,638 s user and 185 s system), 176 tests
+passed, and both configurations ended SIGNOFF PASS (column and subdra).
 
 One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes about 10 minutes at
 tt with one other beside it, while seven side by side took 21 to 26 minutes each. The
