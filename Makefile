@@ -13,7 +13,7 @@ JOBS ?= 6
 
 .PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-after-write clean rtl-lint flow
 
-all: netlists
+all: netlists layout
 
 # tools each command needs, installed where missing
 setup-test:

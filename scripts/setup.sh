@@ -49,10 +49,18 @@ fi
 
 for tool in "$@"; do
   if [ "$tool" = pytest ]; then
-    python3 -c "import pytest" 2>/dev/null || {
-      echo "setup: installing pytest"
-      python3 -m pip install --quiet --disable-pip-version-check pytest
-    }
+    python3 -c "import pytest" 2>/dev/null && continue
+    echo "setup: installing pytest"
+
+    # A distribution's own Python refuses pip outside a virtual environment
+    # ("externally-managed-environment"), so its packaged pytest is taken there.
+    if ! python3 -m pip install --quiet --disable-pip-version-check pytest; then
+      echo "setup: pip refused, installing python3-pytest"
+      sudo=""
+      [ "$(id -u)" -eq 0 ] || sudo="sudo"
+      $sudo apt-get update -qq
+      DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y -qq python3-pytest
+    fi
   fi
 done
 
