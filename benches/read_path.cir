@@ -83,8 +83,9 @@ XMload_wen_rows_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad
 
 * Stored word: row 0 holds 1 and row 1 holds 0. Rows 2 to 15 hold 1, which turns their
 * read drivers on and reads slower than holding 0 (design notes). Every cell is preset
-* through the node that holds 0, by the extracted column's flat names.
-.ic v(xcolumn.xcell0_qb)=0 v(xcolumn.xcell1_q)=0 v(xcolumn.xcell2_qb)=0 v(xcolumn.xcell3_qb)=0
+* through the node that holds 0, by the extracted column's flat names. The output latch
+* starts holding 1, so the complement read must pull Q down and shows how long Q holds.
+.ic v(xout.x)=0 v(xcolumn.xcell0_qb)=0 v(xcolumn.xcell1_q)=0 v(xcolumn.xcell2_qb)=0 v(xcolumn.xcell3_qb)=0
 + v(xcolumn.xcell4_qb)=0 v(xcolumn.xcell5_qb)=0 v(xcolumn.xcell6_qb)=0 v(xcolumn.xcell7_qb)=0
 + v(xcolumn.xcell8_qb)=0 v(xcolumn.xcell9_qb)=0 v(xcolumn.xcell10_qb)=0 v(xcolumn.xcell11_qb)=0
 + v(xcolumn.xcell12_qb)=0 v(xcolumn.xcell13_qb)=0 v(xcolumn.xcell14_qb)=0 v(xcolumn.xcell15_qb)=0
@@ -93,7 +94,7 @@ XMload_wen_rows_p vcc wen vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 ad
 
 .control
 set num_threads=1
-save clk rwl0 so q vcc vwl
+save clk rwl0 so q ren vcc vwl
 run
 
 * levels just before the measured read
@@ -103,7 +104,15 @@ let vcc_half = vcc_read / 2
 let vwl_half = vwl_read / 2
 
 meas tran t_clock find time when v(clk)=vcc_half rise=1 from=29n
-meas tran q_complement find v(q) at=16n
+
+* The complement is judged where the output latch closes, as REN falls. A failed measure
+* keeps its old value, so a latch that never closes leaves the complement unread.
+let t_latch_close = 0
+meas tran t_latch_close find time when v(ren)=vcc_half fall=1 from=19n to=29n
+let q_complement = vcc_read
+if t_latch_close > 0
+  meas tran q_complement find v(q) at=$&t_latch_close
+end
 meas tran q_final find v(q) at=49n
 let t_clock_ns = t_clock * 1e9
 let q_complement_ok = q_complement lt vcc_half
@@ -111,6 +120,15 @@ let q_final_ok = q_final gt vcc_half
 echo "t_clock_ns = $&t_clock_ns"
 echo "q_complement_ok = $&q_complement_ok"
 echo "q_final_ok = $&q_final_ok"
+
+* Q holds the word before only until the latch opens on the next read
+let t_q_released = 0
+meas tran t_clock_first find time when v(clk)=vcc_half rise=1 from=9n
+meas tran t_q_released find time when v(q)=vcc_half fall=1 from=9n to=20n
+if t_q_released > 0
+  let output_hold_ns = (t_q_released - t_clock_first) * 1e9
+  echo "output_hold_ns = $&output_hold_ns"
+end
 
 * stage times, each may find nothing
 meas tran t_wordline find time when v(rwl0)=vwl_half rise=1 from=29n

@@ -75,7 +75,7 @@ def read_result(text):
             continue
         name, value = match.groups()
         if name in values:
-            continue
+            raise ResultError(f"the simulation printed {name} twice")
         values[name] = float(value) if NUMBER.match(value) else None
 
     for name in REQUIRED:

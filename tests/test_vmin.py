@@ -83,6 +83,11 @@ def test_garbled_result_fails():
         vmin.read_result(GOOD.replace("q_final_ok = 1", "q_final_ok = 1.0.0"))
 
 
+def test_figure_printed_twice_fails():
+    with pytest.raises(vmin.ResultError):
+        vmin.read_result(GOOD + "t_sense_ns = 41.0\n")
+
+
 def test_flag_out_of_range_fails():
     with pytest.raises(vmin.ResultError, match="q_complement_ok"):
         vmin.read_result(GOOD.replace("q_complement_ok = 1", "q_complement_ok = 0.5"))
