@@ -839,3 +839,23 @@ found, and ngspice either ran with the self-test's outputs at their defaults (a
 wrong ``fail_addr``) or hung until the test's 300 s time-out. The test now links the
 image beside its deck and names it there. The ``segment`` bench is not affected,
 because signoff links the image into each run folder under a lowercase name.
+
+The kit's model check in the sign-off runs
+------------------------------------------
+
+The sign-off command writes ``set ng_nomodcheck`` into ngspice's start-up file and then
+appends our own ``[spice] init`` lines, so ``init = ["unset ng_nomodcheck"]`` switches
+the check back on. We tried it with a one-off deck through ``signoff sim`` at tt: a
+BSIM4 card of our own with a negative saturation velocity simulated silently without
+the line and voided its run with the line ("Vsat ... is not positive"). Both
+configurations now carry it, so every bench and command bench runs with the check.
+
+The form that the first note on this check called invalid (15 fingers of 0.42 um at
+L = 1 um) passed with the check on. The sign-off runs use ngspice's HSPICE
+compatibility mode, which picks the kit's bin by the width of one finger, and the form
+drew 382 uA at tt against 25.5 uA for one 0.42/1 finger, exactly fifteen times as
+much. Without that mode ngspice picks the bin by the total width, which gives the
+negative mobility that the first note saw. ``tests/test_device_forms.py`` was running
+in that mode, so it now runs in the compatibility mode too, and covers the model's
+block decks. A wrapped card with invalid parameters checks that it still finds a bad
+form, in either order.

@@ -1,8 +1,9 @@
 """Every kit MOSFET form used by the design and its benches passes the kit's own model check.
 
-ngspice skips the model check where ng_nomodcheck is set, as the sign-off command does,
-and then simulates a device whose bin has negative mobility without a word. This test
-runs each distinct (model, L, W, nf) once with the check on, at every process corner.
+Each distinct (model, L, W, nf) runs once with the check on, at every process corner, in
+the HSPICE compatibility mode that the sign-off runs use. That mode picks a bin by the
+width of one finger; without it ngspice picks it by the total width and refuses forms
+such as 15 fingers of 0.42 um that simulate correctly in the sign-off runs.
 """
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["build/netlist/*.spice", "spice/*.spice", "benches/*.sp", "benches/*.cir"]
+SOURCES = ["build/netlist/*.spice", "spice/*.spice", "benches/*.sp", "benches/*.cir", "model/*.cir"]
 DEVICE = re.compile(r"^x\S+\s.*?\bsky130_fd_pr__(\w+)\s+(.*)$", re.I)
 
 
@@ -40,17 +41,19 @@ def test_netlists_are_built():
     assert list(ROOT.glob("build/netlist/*.spice")), "run make netlists first"
 
 
-def failing_forms(tmp_path, library, process, forms):
+def failing_forms(tmp_path, library, process, forms, definitions=()):
     """Forms that fail the check. ngspice stops at the first one, so each is dropped and the rest rerun."""
     failing, remaining = [], list(forms)
     while remaining:
-        lines = ["* model check of every device form", f".lib {library} {process}", "Vgate gate 0 1.35"]
+        lines = ["* model check of every device form", f".lib {library} {process}", *definitions,
+                 "Vgate gate 0 1.35"]
         for index, (model, length, width, fingers) in enumerate(remaining):
             lines.append(f"XMform{index} 0 gate 0 0 sky130_fd_pr__{model} L={length} W={width} nf={fingers}"
                          " ad=0 as=0 pd=0 ps=0")
         lines += [".op", ".end", ""]
         deck = tmp_path / "forms.sp"
         deck.write_text("\n".join(lines))
+        (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
         run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
                              env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
         log = run.stdout + run.stderr
@@ -74,3 +77,20 @@ def test_every_device_form_passes_the_model_check(tmp_path, process):
     failing = failing_forms(tmp_path, library, process, sorted(forms))
     report = [f"{form} in {sorted(forms[form])}" for form in failing]
     assert not report, "forms with invalid model parameters:\n" + "\n".join(report)
+
+
+# A form wrapped around a card with a negative saturation velocity, which the check refuses
+BAD_FORM = [".subckt sky130_fd_pr__badform d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0",
+            ".model badn nmos level=54 version=4.5 vsat=-1e5",
+            "M1 d g s b badn l={l} w={w}",
+            ".ends"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_form_with_invalid_parameters_is_found(tmp_path, order):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    good = [("nfet_01v8", "1", "0.42", "1"), ("pfet_01v8", "0.15", "1.0", "1")]
+    bad = ("badform", "1", "1", "1")
+    forms = [good[0], bad, good[1]][::order]
+
+    assert failing_forms(tmp_path, library, "tt", forms, BAD_FORM) == [bad]
