@@ -72,302 +72,302 @@ the second table repeats them at 1.8 V.
      - ``row_path``
      - RWL rise 0.54 ns, WWL rise 0.68 ns, fall 1.09 ns, VWL droop 23.5 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner ss_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner ss_cold --schematic --samples 0``
    * - ss, -40 C, VCC 1.35 V (ss_cold)
      - ``control``
      - 0 logic errors, REN 0.33 ns, delayed clock 1.83 ns, VCS_BOOST 1.74 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner ss_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner ss_cold --schematic --samples 0``
    * - ss, -40 C, VCC 1.35 V (ss_cold)
      - ``column_read``
      - discharge 3.79 ns, RBL held at 1309 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner ss_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner ss_cold --schematic --samples 0``
    * - ss, -40 C, VCC 1.35 V (ss_cold)
      - ``column_write``
      - settle 2.17 ns, cell supply settles in 2.56 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner ss_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner ss_cold --schematic --samples 0``
    * - ss, -40 C, VCC 1.35 V (ss_cold)
      - ``read``
      - read delay 4.707 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner ss_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner ss_cold --schematic --samples 0``
    * - ss, -40 C, VCC 1.8 V
      - ``row_path``
      - RWL rise 0.22 ns, WWL rise 0.26 ns, fall 0.60 ns, VWL droop 34.1 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner ss_cold --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner ss_cold --at vdd=1.8 --schematic --samples 0``
    * - ss, -40 C, VCC 1.8 V
      - ``control``
      - 0 logic errors, REN 0.17 ns, delayed clock 0.70 ns, VCS_BOOST 0.67 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner ss_cold --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner ss_cold --at vdd=1.8 --schematic --samples 0``
    * - ss, -40 C, VCC 1.8 V
      - ``column_read``
      - discharge 2.01 ns, RBL held at 1764 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner ss_cold --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner ss_cold --at vdd=1.8 --schematic --samples 0``
    * - ss, -40 C, VCC 1.8 V
      - ``column_write``
      - settle 0.86 ns, cell supply settles in 1.50 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner ss_cold --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner ss_cold --at vdd=1.8 --schematic --samples 0``
    * - ss, -40 C, VCC 1.8 V
      - ``read``
      - read delay 2.420 ns at VCC 1.8 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner ss_cold --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner ss_cold --at vdd=1.8 --schematic --samples 0``
    * - ff, 125 C, VCC 1.35 V
      - ``row_path``
      - RWL rise 0.28 ns, WWL rise 0.35 ns, fall 0.63 ns, VWL droop 26.6 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - ff, 125 C, VCC 1.35 V
      - ``control``
      - 0 logic errors, REN 0.23 ns, delayed clock 1.04 ns, VCS_BOOST 0.91 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - ff, 125 C, VCC 1.35 V
      - ``column_read``
      - discharge 2.75 ns, RBL held at 1329 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - ff, 125 C, VCC 1.35 V
      - ``column_write``
      - settle 0.88 ns, cell supply settles in 1.67 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - ff, 125 C, VCC 1.35 V
      - ``read``
      - read delay 3.305 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``row_path``
      - RWL rise 0.18 ns, WWL rise 0.21 ns, fall 0.47 ns, VWL droop 36.4 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner ff_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner ff_hot --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``control``
      - 0 logic errors, REN 0.16 ns, delayed clock 0.63 ns, VCS_BOOST 0.56 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner ff_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner ff_hot --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``column_read``
      - discharge 2.12 ns, RBL held at 1783 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner ff_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner ff_hot --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``column_write``
      - settle 0.65 ns, cell supply settles in 1.25 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner ff_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner ff_hot --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``read``
      - read delay 3.305 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner ff_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner ff_hot --schematic --samples 0``
    * - sf, -40 C, VCC 1.35 V (sf_cold)
      - ``row_path``
      - RWL rise 0.45 ns, WWL rise 0.61 ns, fall 0.98 ns, VWL droop 23.3 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner sf_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner sf_cold --schematic --samples 0``
    * - sf, -40 C, VCC 1.35 V (sf_cold)
      - ``control``
      - 0 logic errors, REN 0.35 ns, delayed clock 1.81 ns, VCS_BOOST 1.81 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner sf_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner sf_cold --schematic --samples 0``
    * - sf, -40 C, VCC 1.35 V (sf_cold)
      - ``column_read``
      - discharge 2.96 ns, RBL held at 1320 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner sf_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner sf_cold --schematic --samples 0``
    * - sf, -40 C, VCC 1.35 V (sf_cold)
      - ``column_write``
      - settle 3.39 ns, cell supply settles in 2.62 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner sf_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner sf_cold --schematic --samples 0``
    * - sf, -40 C, VCC 1.35 V (sf_cold)
      - ``read``
      - read delay 3.741 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner sf_cold --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner sf_cold --schematic --samples 0``
    * - sf, 125 C, VCC 1.35 V
      - ``row_path``
      - RWL rise 0.33 ns, WWL rise 0.42 ns, fall 0.76 ns, VWL droop 26.6 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner sf_cold --at temp=125 --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner sf_cold --at temp=125 --schematic --samples 0``
    * - sf, 125 C, VCC 1.35 V
      - ``control``
      - 0 logic errors, REN 0.25 ns, delayed clock 1.22 ns, VCS_BOOST 1.08 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner sf_cold --at temp=125 --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner sf_cold --at temp=125 --schematic --samples 0``
    * - sf, 125 C, VCC 1.35 V
      - ``column_read``
      - discharge 3.31 ns, RBL held at 1326 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner sf_cold --at temp=125 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner sf_cold --at temp=125 --schematic --samples 0``
    * - sf, 125 C, VCC 1.35 V
      - ``column_write``
      - settle 1.33 ns, cell supply settles in 2.06 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner sf_cold --at temp=125 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner sf_cold --at temp=125 --schematic --samples 0``
    * - sf, 125 C, VCC 1.35 V
      - ``read``
      - read delay 3.950 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner sf_cold --at temp=125 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner sf_cold --at temp=125 --schematic --samples 0``
    * - fs, -40 C, VCC 1.8 V
      - ``row_path``
      - RWL rise 0.18 ns, WWL rise 0.23 ns, fall 0.49 ns, VWL droop 34.8 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner fs_hot --at temp=-40 --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner fs_hot --at temp=-40 --schematic --samples 0``
    * - fs, -40 C, VCC 1.8 V
      - ``control``
      - 0 logic errors, REN 0.16 ns, delayed clock 0.60 ns, VCS_BOOST 0.58 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner fs_hot --at temp=-40 --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner fs_hot --at temp=-40 --schematic --samples 0``
    * - fs, -40 C, VCC 1.8 V
      - ``column_read``
      - discharge 1.68 ns, RBL held at 1765 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner fs_hot --at temp=-40 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner fs_hot --at temp=-40 --schematic --samples 0``
    * - fs, -40 C, VCC 1.8 V
      - ``column_write``
      - settle 0.64 ns, cell supply settles in 1.24 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner fs_hot --at temp=-40 --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner fs_hot --at temp=-40 --schematic --samples 0``
    * - fs, -40 C, VCC 1.8 V
      - ``read``
      - read delay 3.825 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at temp=-40 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at temp=-40 --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``row_path``
      - RWL rise 0.20 ns, WWL rise 0.24 ns, fall 0.53 ns, VWL droop 37.0 mV, one wordline at a time
      - pass
-     - ``signoff sim signoff/subdra.toml row_path --corner fs_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml row_path --corner fs_hot --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``control``
      - 0 logic errors, REN 0.17 ns, delayed clock 0.74 ns, VCS_BOOST 0.62 ns
      - pass
-     - ``signoff sim signoff/subdra.toml control --corner fs_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml control --corner fs_hot --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``column_read``
      - discharge 2.55 ns, RBL held at 1777 mV
      - pass
-     - ``signoff sim signoff/subdra.toml column_read --corner fs_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml column_read --corner fs_hot --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``column_write``
      - settle 0.66 ns, cell supply settles in 1.31 ns
      - pass
-     - ``signoff sim signoff/subdra.toml column_write --corner fs_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml column_write --corner fs_hot --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``read``
      - read delay 4.320 ns at VCC 1.35 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner fs_hot --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner fs_hot --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.35 V
      - ``row_path``
      - RWL rise 0.28 ns, WWL rise 0.37 ns, fall 0.64 ns, VWL droop 23.0 mV, one wordline at a time
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml row_path --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml row_path --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.35 V
      - ``control``
      - 0 logic errors, REN 0.23 ns, delayed clock 1.05 ns, VCS_BOOST 0.95 ns
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml control --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml control --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.35 V
      - ``column_read``
      - discharge 2.97 ns, RBL held at 1331 mV
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_read --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_read --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.35 V
      - ``column_write``
      - settle 0.89 ns, cell supply settles in 1.68 ns
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_write --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_write --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.35 V
      - ``read``
      - read delay 3.547 ns at VCC 1.35 V
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.35 --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.35 --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.8 V
      - ``row_path``
      - RWL rise 0.18 ns, WWL rise 0.22 ns, fall 0.48 ns, VWL droop 31.3 mV, one wordline at a time
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml row_path --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml row_path --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.8 V
      - ``control``
      - 0 logic errors, REN 0.16 ns, delayed clock 0.64 ns, VCS_BOOST 0.58 ns
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml control --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml control --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.8 V
      - ``column_read``
      - discharge 2.28 ns, RBL held at 1784 mV
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_read --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_read --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.8 V
      - ``column_write``
      - settle 0.66 ns, cell supply settles in 1.25 ns
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_write --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml column_write --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x1.3, ff, 125 C, VCC 1.8 V
      - ``read``
      - read delay 3.547 ns at VCC 1.35 V
      - pass
-     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml read --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 1.3 build/x13; cd build/x13; signoff sim signoff/subdra.toml read --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x0.7, ss, -40 C, VCC 1.35 V
      - ``row_path``
      - RWL rise 0.52 ns, WWL rise 0.65 ns, fall 1.08 ns, VWL droop 28.0 mV, one wordline at a time
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml row_path --corner ss_cold --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml row_path --corner ss_cold --schematic --samples 0``
    * - wires and decoupling x0.7, ss, -40 C, VCC 1.35 V
      - ``control``
      - 0 logic errors, REN 0.32 ns, delayed clock 1.81 ns, VCS_BOOST 1.65 ns
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml control --corner ss_cold --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml control --corner ss_cold --schematic --samples 0``
    * - wires and decoupling x0.7, ss, -40 C, VCC 1.35 V
      - ``column_read``
      - discharge 3.50 ns, RBL held at 1305 mV
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_read --corner ss_cold --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_read --corner ss_cold --schematic --samples 0``
    * - wires and decoupling x0.7, ss, -40 C, VCC 1.35 V
      - ``column_write``
      - settle 2.14 ns, cell supply settles in 2.56 ns
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_write --corner ss_cold --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_write --corner ss_cold --schematic --samples 0``
    * - wires and decoupling x0.7, ss, -40 C, VCC 1.35 V
      - ``read``
      - read delay 4.387 ns at VCC 1.35 V
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml read --corner ss_cold --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml read --corner ss_cold --schematic --samples 0``
    * - wires and decoupling x0.7, ff, 125 C, VCC 1.8 V
      - ``row_path``
      - RWL rise 0.17 ns, WWL rise 0.21 ns, fall 0.46 ns, VWL droop 44.4 mV, one wordline at a time
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml row_path --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml row_path --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x0.7, ff, 125 C, VCC 1.8 V
      - ``control``
      - 0 logic errors, REN 0.16 ns, delayed clock 0.62 ns, VCS_BOOST 0.54 ns
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml control --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml control --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x0.7, ff, 125 C, VCC 1.8 V
      - ``column_read``
      - discharge 1.95 ns, RBL held at 1781 mV
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_read --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_read --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x0.7, ff, 125 C, VCC 1.8 V
      - ``column_write``
      - settle 0.64 ns, cell supply settles in 1.24 ns
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_write --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml column_write --corner ff_hot --schematic --samples 0``
    * - wires and decoupling x0.7, ff, 125 C, VCC 1.8 V
      - ``read``
      - read delay 3.060 ns at VCC 1.35 V
      - pass
-     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml read --corner ff_hot --samples 0``
+     - ``python3 benches/crossings.py 0.7 build/x07; cd build/x07; signoff sim signoff/subdra.toml read --corner ff_hot --schematic --samples 0``
 
 .. list-table::
    :header-rows: 1
@@ -381,17 +381,17 @@ the second table repeats them at 1.8 V.
      - ``read``
      - read delay 2.041 ns at VCC 1.8 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at temp=-40 --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at temp=-40 --at vdd=1.8 --schematic --samples 0``
    * - fs, 125 C, VCC 1.8 V (fs_hot)
      - ``read``
      - read delay 2.953 ns at VCC 1.8 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner fs_hot --at vdd=1.8 --schematic --samples 0``
    * - ff, 125 C, VCC 1.8 V (ff_hot)
      - ``read``
      - read delay 2.397 ns at VCC 1.8 V
      - pass
-     - ``signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.8 --samples 0``
+     - ``signoff sim signoff/subdra.toml read --corner ff_hot --at vdd=1.8 --schematic --samples 0``
 
 The write-after-write bench (whole macro, rows 4, 5 and 6 written with address and
 data moving right after each falling edge, then read back) checks that a write
