@@ -399,8 +399,8 @@ wordline has fallen before the next address and data reach the rows. It read bac
 of 48 bits with never more than one wordline high at ff, 125 C and VCC 1.35 V, at ss,
 -40 C and VCC 1.35 V, and at ss, -40 C and VCC 1.8 V, the slow crossing with the
 shortest delayed clock (``signoff sim signoff/subdra.toml write_after_write --corner
-ss_cold --at vdd=1.8``, and the same with ``--corner ff_hot --at vdd=1.35`` and
-``--corner ss_cold --at vdd=1.35``). These three runs were made before the final
+ss_cold --at vdd=1.8 --schematic``, and the same with ``--corner ff_hot --at vdd=1.35``
+and ``--corner ss_cold --at vdd=1.35``). These three runs were made before the final
 decoupling and split shifter sizes, which do not touch the wordline fall.
 
 Mended
