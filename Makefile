@@ -11,7 +11,7 @@ CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
 
-.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-after-write clean rtl-lint flow
+.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-vmin write-after-write clean rtl-lint flow
 
 all: netlists layout
 
@@ -90,6 +90,11 @@ vmin-wide-stack: netlists layout
 	$(MAKE) -C $(WIDE) netlists layout
 	signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --out build/narrow_stack | tee build/narrow_stack.txt
 	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
+
+# Write VMIN with the write wordline boosted and with BOOST_OFF, each write within a 6 ns
+# high phase, over five fixed-seed samples at ss_cold
+write-vmin: netlists layout
+	signoff sim $(CONFIG) write_vmin --corner ss_cold --samples 5 -j 2 | tee build/write_vmin.txt
 
 write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt

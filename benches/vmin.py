@@ -68,6 +68,11 @@ TIMES = ("t_wordline_ns", "t_sense_ns", "t_output_ns")
 
 def read_result(text):
     """Figures of one read deck run; a missing or garbled required figure raises."""
+    return deck_figures(text, REQUIRED, ("q_complement_ok", "q_final_ok"), TIMES)
+
+
+def deck_figures(text, required, flags, times):
+    """Figures of one deck run: every required one present, flags 0 or 1, times None when not found."""
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -78,15 +83,15 @@ def read_result(text):
             raise ResultError(f"the simulation printed {name} twice")
         values[name] = float(value) if NUMBER.match(value) else None
 
-    for name in REQUIRED:
+    for name in required:
         if values.get(name) is None:
             raise ResultError(f"the simulation gave no {name}")
     if values["deck_done"] != 1:
-        raise ResultError("the read deck did not finish")
-    for name in ("q_complement_ok", "q_final_ok"):
+        raise ResultError("the deck did not finish")
+    for name in flags:
         if values[name] not in (0, 1):
             raise ResultError(f"{name} is {values[name]}, not 0 or 1")
-    for name in TIMES:
+    for name in times:
         values.setdefault(name, None)
     return values
 
@@ -126,31 +131,33 @@ def kit_cells():
     return Path(pdk_root) / KIT_CELLS
 
 
-def deck_text(header, netlist, read_v, boost_off):
+def deck_text(header, netlist, read_v, boost_off, body=DECK_BODY, supply="vread"):
     return "\n".join([
-        "* critical column read at one supply",
+        "* critical column at one supply",
         f".include {header}",
         f".include {netlist}",
         f".include {kit_cells()}",
         *[f".include {level}" for level in LEVELS],
-        f".param vread={read_v:.4f}",
+        f".param {supply}={read_v:.4f}",
         f".param boost_off={1 if boost_off else 0}",
-        f".include {DECK_BODY}",
+        f".include {body}",
         ".end",
         "",
     ])
 
 
-def simulate(workdir, header, netlist, read_v, boost_off):
+def simulate(workdir, header, netlist, read_v, boost_off, body=DECK_BODY, supply="vread", parse=read_result):
     tag = f"{'off' if boost_off else 'boost'}_{round(read_v * 1000):04d}mV"
+    if body != DECK_BODY:
+        tag = f"{Path(body).stem}_{tag}"
     deck = Path(workdir) / f"{tag}.sp"
-    deck.write_text(deck_text(header, netlist, read_v, boost_off))
+    deck.write_text(deck_text(header, netlist, read_v, boost_off, body, supply))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
                          capture_output=True, text=True, timeout=1800)
     (Path(workdir) / f"{tag}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ResultError(f"ngspice failed on {deck.name}, exit {run.returncode}")
-    return read_result(run.stdout)
+    return parse(run.stdout)
 
 
 class Search:
