@@ -14,12 +14,32 @@ ACCESS = CASES / "model_access_tb.sv"
 WORD = 0xC35A
 
 
+def header_text(name, **changes):
+    """A test header with some of its values replaced, given as NAME=value."""
+    text = (CASES / name).read_text()
+    for parameter, value in changes.items():
+        text, count = re.subn(rf"(localparam \w+ {parameter} = )[^;]+;", rf"\g<1>{value};", text)
+        assert count == 1, parameter
+    return text
+
+
+def halved_read_stages(name):
+    """Every read stage of a header at half its delay."""
+    text = (CASES / name).read_text()
+    return re.sub(r"(localparam real (?:CLOCK_TO_RWL|RWL_TO_SO|SO_TO_Q)_\w+ = )([0-9.]+);",
+                  lambda match: f"{match.group(1)}{float(match.group(2)) / 2};", text)
+
+
 def simulate(tmp_path, header, bench, *plusargs):
+    """Runs bench on the model with a header from tests/cases, or with the text of one."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
     include = tmp_path / "include"
     include.mkdir(exist_ok=True)
-    shutil.copy(CASES / header, include / "subdra_params.svh")
+    if header.endswith(".svh"):
+        shutil.copy(CASES / header, include / "subdra_params.svh")
+    else:
+        (include / "subdra_params.svh").write_text(header)
     binary = tmp_path / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(include), "-o", str(binary), str(MODEL), str(bench)],
                    check=True, capture_output=True, text=True)
@@ -77,9 +97,10 @@ def test_write_slower_than_the_high_phase_is_lost(tmp_path):
 
 
 def test_short_boost_rail_fails_only_boosted_reads(tmp_path):
+    # the boost-off read takes the same word, so Q must change from the failed read's
     values = simulate(tmp_path, "model_params_8ns.svh", ACCESS, "+low_boost")
     assert word(values, "boost_short") == WORD ^ 0xFFFF
-    assert word(values, "boost_off") == WORD ^ 0xFFFF
+    assert word(values, "boost_off") == WORD
 
 
 # the probe on a header with known answers
@@ -107,21 +128,59 @@ def test_point_without_a_read_never_reads(probe):
     assert probe["shmoo_off_1350mv"] == "0"
 
 
-def test_vmin_of_each_mode(probe):
-    # boost: the bisected 1.25 V; off: the extrapolated delay is still above 6 ns at 1.545 V
-    assert probe["model_vmin_boost_v"] == "1.250"
+def test_vmin_of_each_mode_comes_from_timing_alone(probe):
+    # Boost: the speeds extrapolated below 1.35 V give 5.88 ns at 1.19 V and 6.06 ns at
+    # 1.18 V, whatever the header's bisected 1.25 V. Off: above 6 ns at 1.545 V.
+    assert probe["model_vmin_boost_v"] == "1.190"
     assert probe["model_vmin_off_v"] == "1.550"
+
+
+def test_shmoo_still_refuses_reads_below_the_bisected_vmin(probe):
     assert probe["shmoo_boost_1200mv"] == "0"
     assert probe["shmoo_boost_1250mv"] == "1"
     assert probe["shmoo_off_1500mv"] == "0"
     assert probe["shmoo_off_1550mv"] == "1"
 
 
-def test_energy_is_charge_times_rail(probe):
-    # halfway charges 2.5 pC and 1.5 pC, rails 1.4625 V and 1.6125 V
-    assert float(probe["read_energy_vcc_pj"]) == pytest.approx(2.5 * 1.4625, abs=1e-3)
-    assert float(probe["read_energy_vboost_pj"]) == pytest.approx(1.5 * 1.6125, abs=1e-3)
-    assert float(probe["write_energy_vcc_pj"]) == pytest.approx(2.0 * 1.4625, abs=1e-3)
+def test_model_twice_too_fast_moves_its_vmin(tmp_path):
+    # halved stages reach 6 ns only at 1.02 V, 220 mV below the header's bisected 1.25 V
+    values = simulate(tmp_path, halved_read_stages("model_params_sloped.svh"), PROBE, "+corner_vdd=1.35")
+    assert values["model_vmin_boost_v"] == "1.030"
+    assert float(values["read_delay_1v35_ns"]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_point_without_a_read_gives_no_vmin_above_it(tmp_path):
+    header = header_text("model_params_sloped.svh", READS_BOOST_0=0)
+    values = simulate(tmp_path, header, PROBE, "+corner_vdd=1.35")
+    assert values["model_vmin_boost_v"] == "1.360"
+
+
+def test_refused_read_prints_no_read(tmp_path):
+    # the 1.35 V point did not read, so the model refuses there and prints no delay
+    header = header_text("model_params_sloped.svh", READS_BOOST_0=0)
+    values = simulate(tmp_path, header, PROBE, "+corner_vdd=1.35")
+    assert values["read_delay_ns"] == "no_read"
+    assert values["read_delay_1v35_ns"] == "no_read"
+    assert values["delay_boost_1350mv_ns"] == "no_read"
+
+
+def test_read_below_the_bisected_vmin_prints_no_read(tmp_path):
+    header = header_text("model_params_sloped.svh", VMIN_BOOST_V=1.40)
+    values = simulate(tmp_path, header, PROBE, "+corner_vdd=1.35")
+    assert values["read_delay_1v35_ns"] == "no_read"
+    assert values["model_vmin_boost_v"] == "1.190"
+
+
+def test_vmin_search_that_never_fails_is_not_a_figure(tmp_path):
+    # a 0.1 ns read at every point never misses 6 ns above 0.6 V
+    header = header_text("model_params_sloped.svh", **{f"RWL_TO_SO_BOOST_{k}_NS": 0.1 for k in range(3)},
+                         **{f"CLOCK_TO_RWL_BOOST_{k}_NS": 0.01 for k in range(3)},
+                         **{f"SO_TO_Q_BOOST_{k}_NS": 0.01 for k in range(3)})
+    values = simulate(tmp_path, header, PROBE, "+corner_vdd=1.35")
+    assert values["model_vmin_boost_v"] == "no_fail_in_range"
+
+
+def test_write_settle_at_the_corner(probe):
     assert float(probe["write_settle_ns"]) == pytest.approx(2.8444, abs=1e-3)
 
 

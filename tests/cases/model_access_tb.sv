@@ -71,7 +71,7 @@ module model_access_tb;
       cycle(1'b1, 1'b0, 4'd3, '0, 10.0, 20.0);
       show("boost_short");
       boost_off = 1'b1;
-      cycle(1'b1, 1'b0, 4'd4, '0, 10.0, 20.0);
+      cycle(1'b1, 1'b0, 4'd3, '0, 10.0, 20.0);
       show("boost_off");
     end else if ($test$plusargs("timing")) begin
       cycle(1'b1, 1'b0, 4'd4, '0, 10.0, 20.0);
