@@ -12,12 +12,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import energy  # noqa: E402
 import vmin  # noqa: E402
 
 MODEL = ROOT / "model" / "subdra_model.sv"
 PROBE = ROOT / "model" / "probe_tb.sv"
 NOMINAL_V = 1.35
 NO_READ = "no_read"
+
+# The energy row is judged at tt only, so the whole-macro energy run is made there alone.
+ENERGY_CORNER = "tt"
+
+# energy bench figures that the model's must meet, the locked read_pj among them
+COMPARED_ENERGY = ("discharge_read", "hold_read", "read")
 
 PROBE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SHMOO_MV = range(1200, 1801, 50)
@@ -27,13 +34,17 @@ class ProbeError(Exception):
     pass
 
 
-def probe_names(points_v):
-    names = ["read_delay_ns", "read_delay_1v35_ns", "model_vmin_boost_v", "model_vmin_off_v",
-             "read_energy_vcc_pj", "read_energy_vboost_pj", "write_energy_vcc_pj",
-             "write_energy_vboost_pj", "write_settle_ns"]
+def energy_times(cycles):
+    """Boundaries (ns) at which the probe's replay prints the model's energy so far."""
+    return [10 * k for k in range(2 * cycles + 3)]
+
+
+def probe_names(points_v, energy_cycles=0):
+    names = ["read_delay_ns", "read_delay_1v35_ns", "model_vmin_boost_v", "model_vmin_off_v", "write_settle_ns"]
     for vcc in points_v:
         names += [f"delay_{mode}_{round(vcc * 1000)}mv_ns" for mode in ("boost", "off")]
     names += [f"shmoo_{mode}_{mv}mv" for mode in ("boost", "off") for mv in SHMOO_MV]
+    names += [f"energy_{time}ns_pj" for time in (energy_times(energy_cycles) if energy_cycles else [])]
     return names
 
 
@@ -41,7 +52,7 @@ def probe_names(points_v):
 MAY_NOT_READ = re.compile(r"^(read_delay_ns|read_delay_1v35_ns|model_vmin_\w+|delay_\w+)$")
 
 
-def read_probe(text, points_v):
+def read_probe(text, points_v, energy_cycles=0):
     """Figures of one probe run; a missing, repeated or garbled figure raises."""
     values = {}
     for line in text.splitlines():
@@ -56,7 +67,7 @@ def read_probe(text, points_v):
         raise ProbeError("the probe did not finish")
 
     figures = {}
-    for name in probe_names(points_v):
+    for name in probe_names(points_v, energy_cycles):
         if name not in values:
             raise ProbeError(f"the probe gave no {name}")
         value = values[name]
@@ -72,7 +83,8 @@ def read_probe(text, points_v):
     return figures
 
 
-def run_probe(workdir, corner_vdd, points_v):
+def run_probe(workdir, corner_vdd, points_v, replay=None):
+    """Figures of the probe on the header in workdir; replay is an energy characterisation."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ProbeError(f"{tool} is not installed")
@@ -81,12 +93,14 @@ def run_probe(workdir, corner_vdd, points_v):
                            capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
         raise ProbeError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(binary), f"+corner_vdd={corner_vdd}"], capture_output=True,
-                         text=True, timeout=300)
+    plusargs = [f"+corner_vdd={corner_vdd}"]
+    if replay is not None:
+        plusargs += energy.write_replay(replay, workdir)
+    run = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=300)
     (Path(workdir) / "probe.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ProbeError(f"vvp failed, exit {run.returncode}")
-    return read_probe(run.stdout, points_v)
+    return read_probe(run.stdout, points_v, 0 if replay is None else len(replay.cycles))
 
 
 # comparison
@@ -119,6 +133,28 @@ def read_path_run(result, workdir, header, netlist, vcc):
     return vmin.simulate(workdir, header, netlist, vcc, False)
 
 
+def vmin_agreement_mv(probe, result):
+    """Larger difference of the model's VMINs from the bisection's, or None when either is missing."""
+    differences = [None if model is None else round(abs(model - transistors) * 1000)
+                   for model, transistors in ((probe["model_vmin_boost_v"], result.vmin_boost_v),
+                                              (probe["model_vmin_off_v"], result.vmin_off_v))]
+    return larger(*differences)
+
+
+def energy_figures(characterisation, probe):
+    """The energy bench's windows, the model's over the same windows, and the larger error.
+
+    As in the energy bench, the read figure is the largest of its four windows.
+    """
+    times = energy_times(len(characterisation.cycles))
+    model = energy.model_windows({time: probe[f"energy_{time}ns_pj"] for time in times})
+    measured = dict(characterisation.bench_pj)
+    measured["read"] = max(measured.values())
+    model["read"] = max(model.values())
+    worst_pct = max(energy.error_pct(model[name], measured[name]) for name in COMPARED_ENERGY)
+    return measured, model, worst_pct
+
+
 def show(name, value, digits=4):
     if value is None:
         print(f"{name} = {NO_READ}")
@@ -141,13 +177,15 @@ def main():
         return 2
 
     try:
-        result, _ = characterise.from_environment()
-        probe = run_probe(workdir, corner_vdd, result.points_v)
+        result, _ = characterise.from_environment(energy=os.environ.get("SIGNOFF_CORNER") == ENERGY_CORNER)
+        probe = run_probe(workdir, corner_vdd, result.points_v, result.energy)
         at_corner = read_path_run(result, workdir, header, netlist, round(corner_vdd, 6))
         at_nominal = at_corner if abs(corner_vdd - NOMINAL_V) < 1e-9 else \
             read_path_run(result, workdir, header, netlist, NOMINAL_V)
-    except (characterise.CharacteriseError, vmin.BracketError, vmin.ResultError, ProbeError,
-            subprocess.TimeoutExpired) as error:
+        if result.energy is not None:
+            measured, model, energy_error = energy_figures(result.energy, probe)
+    except (characterise.CharacteriseError, energy.EnergyError, vmin.BracketError, vmin.ResultError,
+            ProbeError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -168,16 +206,18 @@ def main():
     show("vmin_off_v", result.vmin_off_v, 3)
     show("model_vmin_boost_v", probe["model_vmin_boost_v"], 3)
     show("model_vmin_off_v", probe["model_vmin_off_v"], 3)
-    differences = [None if model is None else round(abs(model - transistors) * 1000)
-                   for model, transistors in ((probe["model_vmin_boost_v"], result.vmin_boost_v),
-                                              (probe["model_vmin_off_v"], result.vmin_off_v))]
-    show("vmin_agreement_mv", larger(*differences))
+    show("vmin_agreement_mv", vmin_agreement_mv(probe, result))
+    show("write_settle_ns", probe["write_settle_ns"])
 
-    for name in ("read_energy_vcc_pj", "read_energy_vboost_pj", "write_energy_vcc_pj",
-                 "write_energy_vboost_pj", "write_settle_ns"):
-        show(name, probe[name])
-    show("read_energy_pj", probe["read_energy_vcc_pj"] + probe["read_energy_vboost_pj"])
-    show("write_energy_pj", probe["write_energy_vcc_pj"] + probe["write_energy_vboost_pj"])
+    if result.energy is not None:
+        for name in measured:
+            show(f"bench_{name}_pj", measured[name])
+            show(f"model_{name}_pj", model[name])
+        show("energy_error_pct", energy_error, 2)
+        show("energy_fit_residual_pj", result.energy.residual_pj)
+        for rail, parts in result.energy.parts.items():
+            for part, value in parts.items():
+                show(f"part_{part}_{rail}_pj", value, 5)
 
     for name in probe_names(result.points_v):
         if name.startswith("delay_"):

@@ -19,7 +19,6 @@ OUTPUT_STAGE = MODEL / "output_stage.cir"
 ROW_LEVELS = [ROOT / "spice" / "control.spice", ROOT / "benches" / "column_loads.cir"]
 
 POINTS_V = (1.35, 1.575, 1.8)
-COLUMNS = 16
 HEADER_NAME = "subdra_params.svh"
 VBOOST_LIMIT_V = 1.95
 WORKERS = 2
@@ -165,21 +164,23 @@ PERIOD = 20 * NS
 HIGH = 10 * NS
 
 # RBL slope where SO crosses VCC/2, taken over 0.2 ns and given to the output stage as
-# the time of a whole swing, kept between a 0.2 ns edge and the 20 ns that the output
-# deck's cycle can hold.
+# the time of a whole swing, kept between a 0.2 ns edge and the 16 ns that the output
+# deck's second cycle can hold.
 SLOPE_STEP = 0.1 * NS
 RBL_FALL_MIN_NS = 0.2
-RBL_FALL_MAX_NS = 20.0
+RBL_FALL_MAX_NS = 16.0
+
+# output deck: the first read's latch closes at 20.4 ns, the ramp passes VCC/2 at 33 ns,
+# and RBL returns high at 41.5 ns, after the second read's latch has closed
+RBL_FIRST_CLOSE_NS = 20.4
+RBL_TRIP_NS = 33.0
+RBL_RETURN_NS = 41.5
 
 
 @dataclass
 class RowFigures:
     read_ns: float | None
     write_ns: float | None
-    read_qvcc: float
-    read_qvboost: float
-    write_qvcc: float
-    write_qvboost: float
 
 
 @dataclass
@@ -187,16 +188,11 @@ class ColumnFigures:
     read_ns: float | None
     rbl_fall_ns: float | None
     write_ns: float | None
-    read_qvcc: float
-    read_qvboost: float
-    write_qvcc: float
-    write_qvboost: float
 
 
 @dataclass
 class OutputFigures:
     delay_ns: float | None
-    read_qvcc: float
 
 
 def delay_ns(start, end):
@@ -232,16 +228,8 @@ def row_figures(wave):
         level = value_at(time, wave["vwl"], start - NS)
         wwl = crossing(time, wave["wwl1"], level / 2, True, edge, edge + HIGH)
         write_delays.append(delay_ns(edge, wwl))
-    write_edge = clock_edge(69 * NS)
 
-    return RowFigures(
-        read_ns=delay_ns(read_edge, rwl),
-        write_ns=worst(*write_delays),
-        read_qvcc=charge(time, wave["i_vcc"], read_edge, read_edge + PERIOD),
-        read_qvboost=charge(time, wave["i_vboost"], read_edge, read_edge + PERIOD),
-        write_qvcc=charge(time, wave["i_vcc"], write_edge, write_edge + PERIOD),
-        write_qvboost=charge(time, wave["i_vboost"], write_edge, write_edge + PERIOD),
-    )
+    return RowFigures(read_ns=delay_ns(read_edge, rwl), write_ns=worst(*write_delays))
 
 
 def column_figures(wave):
@@ -263,7 +251,7 @@ def column_figures(wave):
             / (2 * SLOPE_STEP)
         if slope >= 0:
             raise CharacteriseError("RBL is not falling where SO crosses VCC/2")
-        rbl_fall_ns = min(max(vcc / -slope / NS, RBL_FALL_MIN_NS), RBL_FALL_MAX_NS)
+        rbl_fall_ns = vcc / -slope / NS
 
     # row 1 written to 1 and back to 0, each settled before the next cycle
     settles = []
@@ -276,17 +264,7 @@ def column_figures(wave):
         fallen = crossing(time, wave[falling_node], 0.1 * vcc, False, wwl_up, start + PERIOD)
         settles.append(worst(delay_ns(wwl_up, risen), delay_ns(wwl_up, fallen)))
 
-    read_window = (30 * NS, 30 * NS + PERIOD)
-    write_window = (70 * NS, 70 * NS + PERIOD)
-    return ColumnFigures(
-        read_ns=read_ns,
-        rbl_fall_ns=rbl_fall_ns,
-        write_ns=worst(*settles),
-        read_qvcc=charge(time, wave["i_vcc"], *read_window),
-        read_qvboost=charge(time, wave["i_vboost"], *read_window),
-        write_qvcc=charge(time, wave["i_vcc"], *write_window),
-        write_qvboost=charge(time, wave["i_vboost"], *write_window),
-    )
+    return ColumnFigures(read_ns=read_ns, rbl_fall_ns=rbl_fall_ns, write_ns=worst(*settles))
 
 
 def output_figures(wave):
@@ -297,25 +275,20 @@ def output_figures(wave):
     output = None
     if complement_ok and sense is not None:
         output = crossing(time, wave["q"], vcc / 2, True, sense, 30 * NS + HIGH)
-    return OutputFigures(
-        delay_ns=delay_ns(sense, output),
-        read_qvcc=charge(time, wave["i_vcc"], 30 * NS, 30 * NS + PERIOD),
-    )
+    return OutputFigures(delay_ns=delay_ns(sense, output))
 
 
 ROW_SIGNALS = [("v(clk)", "clk"), ("v(rwl0)", "rwl0"), ("v(wwl1)", "wwl1"), ("v(vcc)", "vcc"),
-               ("v(vwl)", "vwl"), ("i(vvcc)", "vvcc#branch"), ("i(vvboost)", "vvboost#branch")]
+               ("v(vwl)", "vwl")]
 COLUMN_SIGNALS = [("v(rwl0)", "rwl0"), ("v(wwl1)", "wwl1"), ("v(so)", "so"), ("v(xcolumn.rbl)", "xcolumn.rbl"),
-                  ("v(vcc)", "vcc"),
-                  ("v(vwl)", "vwl"), ("v(xcolumn.xcell1_q)", "xcolumn.xcell1_q"),
-                  ("v(xcolumn.xcell1_qb)", "xcolumn.xcell1_qb"),
-                  ("i(vvcc)", "vvcc#branch"), ("i(vvboost)", "vvboost#branch")]
-OUTPUT_SIGNALS = [("v(so)", "so"), ("v(q)", "q"), ("v(vcc)", "vcc"), ("i(vvcc)", "vvcc#branch")]
+                  ("v(vcc)", "vcc"), ("v(vwl)", "vwl"), ("v(xcolumn.xcell1_q)", "xcolumn.xcell1_q"),
+                  ("v(xcolumn.xcell1_qb)", "xcolumn.xcell1_qb")]
+OUTPUT_SIGNALS = [("v(so)", "so"), ("v(q)", "q"), ("v(vcc)", "vcc")]
 
 # names of the columns in each waveform file, in signal order
-ROW_NAMES = ["clk", "rwl0", "wwl1", "vcc", "vwl", "i_vcc", "i_vboost"]
-COLUMN_NAMES = ["rwl0", "wwl1", "so", "rbl", "vcc", "vwl", "q1", "qb1", "i_vcc", "i_vboost"]
-OUTPUT_NAMES = ["so", "q", "vcc", "i_vcc"]
+ROW_NAMES = ["clk", "rwl0", "wwl1", "vcc", "vwl"]
+COLUMN_NAMES = ["rwl0", "wwl1", "so", "rbl", "vcc", "vwl", "q1", "qb1"]
+OUTPUT_NAMES = ["so", "q", "vcc"]
 
 
 def renamed(wave, signals, names):
@@ -338,8 +311,22 @@ def column(workdir, header, netlist, vcc, boost_off):
     return column_figures(renamed(wave, COLUMN_SIGNALS, COLUMN_NAMES))
 
 
+def rbl_ramp_ns(fall_ns):
+    """Start and end of the output deck's RBL ramp for a whole swing of fall_ns.
+
+    The swing is clamped to its range first; the points must stay in time order, since
+    ngspice takes a PWL source whose times go backwards without a word.
+    """
+    fall_ns = min(max(fall_ns, RBL_FALL_MIN_NS), RBL_FALL_MAX_NS)
+    start, end = RBL_TRIP_NS - fall_ns / 2, RBL_TRIP_NS + fall_ns / 2
+    if not RBL_FIRST_CLOSE_NS < start < end < RBL_RETURN_NS:
+        raise CharacteriseError(f"the RBL ramp from {start:g} ns to {end:g} ns is out of order")
+    return start, end
+
+
 def output_stage(workdir, header, netlist, vcc, boost_off, rbl_fall_ns):
-    params = {"vread": vcc, "rbl_fall": rbl_fall_ns * NS}
+    start, end = rbl_ramp_ns(rbl_fall_ns)
+    params = {"vread": vcc, "rbl_start": start * NS, "rbl_end": end * NS, "rbl_return": RBL_RETURN_NS * NS}
     wave = run_block(workdir, tag_of("output", vcc, boost_off), "output latch alone", OUTPUT_STAGE,
                      header, netlist, [], params, OUTPUT_SIGNALS)
     return output_figures(renamed(wave, OUTPUT_SIGNALS, OUTPUT_NAMES))
@@ -348,13 +335,12 @@ def output_stage(workdir, header, netlist, vcc, boost_off, rbl_fall_ns):
 def column_and_output(workdir, header, netlist, vcc, boost_off):
     """The column, then the output stage fed at the column's own RBL slope.
 
-    Where the column does not read, the output stage still runs at the slowest ramp so
-    that its charge is booked, and the point stays without a read.
+    A point where the column does not read has no slope to give and stays without a read.
     """
     col = column(workdir, header, netlist, vcc, boost_off)
-    fall_ns = RBL_FALL_MAX_NS if col.rbl_fall_ns is None else col.rbl_fall_ns
-    out = output_stage(workdir, header, netlist, vcc, boost_off, fall_ns)
-    return col, out
+    if col.rbl_fall_ns is None:
+        return col, OutputFigures(delay_ns=None)
+    return col, output_stage(workdir, header, netlist, vcc, boost_off, col.rbl_fall_ns)
 
 
 # the whole characterisation
@@ -368,10 +354,6 @@ class ModePoint:
     writes: bool
     clock_to_wwl_ns: float
     wwl_to_settled_ns: float
-    read_qvcc_pc: float
-    read_qvboost_pc: float
-    write_qvcc_pc: float
-    write_qvboost_pc: float
 
 
 def combine(row, col, out):
@@ -382,7 +364,6 @@ def combine(row, col, out):
     delays += [row.write_ns, col.write_ns] if writes else []
     if any(delay <= 0 for delay in delays):
         raise CharacteriseError("a block resolved with a delay that is not positive")
-    pico = 1e12
     return ModePoint(
         reads=reads,
         clock_to_rwl_ns=row.read_ns if reads else 0.0,
@@ -391,10 +372,6 @@ def combine(row, col, out):
         writes=writes,
         clock_to_wwl_ns=row.write_ns if writes else 0.0,
         wwl_to_settled_ns=col.write_ns if writes else 0.0,
-        read_qvcc_pc=pico * (row.read_qvcc + COLUMNS * (col.read_qvcc + out.read_qvcc)),
-        read_qvboost_pc=pico * (row.read_qvboost + COLUMNS * col.read_qvboost),
-        write_qvcc_pc=pico * (row.write_qvcc + COLUMNS * col.write_qvcc),
-        write_qvboost_pc=pico * (row.write_qvboost + COLUMNS * col.write_qvboost),
     )
 
 
@@ -407,12 +384,22 @@ class Characterisation:
     vmin_boost_v: float
     vmin_off_v: float
     searches: dict  # boost_off -> vmin.Search, whose results hold every read path run
+    energy: object = None  # energy.EnergyCharacterisation, where it was asked for
 
 
-def characterise(workdir, header, netlist, corner, boost, points=POINTS_V, workers=WORKERS):
-    """Block runs at each point and mode, and both VMIN bisections, at most `workers` at once."""
+def characterise(workdir, header, netlist, corner, boost, points=POINTS_V, workers=WORKERS, energy_at=None):
+    """Block runs at each point and mode, and both VMIN bisections, at most `workers` at once.
+
+    With energy_at (VCC in volts), the whole-macro energy run goes first, since it is the
+    longest.
+    """
     searches = {boost_off: vmin.Search(workdir, header, netlist, boost_off) for boost_off in (False, True)}
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        energy_run = None
+        if energy_at is not None:
+            import energy
+            energy_run = pool.submit(energy.run, workdir, header, netlist, energy_at,
+                                     min(energy_at + boost, VBOOST_LIMIT_V))
         found = {boost_off: pool.submit(search.run) for boost_off, search in searches.items()}
         rows, columns = {}, {}
         for index, vcc in enumerate(points):
@@ -424,9 +411,11 @@ def characterise(workdir, header, netlist, corner, boost, points=POINTS_V, worke
         modes = {key: combine(rows[key].result(), *columns[key].result()) for key in rows}
         vmin_boost, _ = found[False].result()
         vmin_off, _ = found[True].result()
+        energy_result = None if energy_run is None else energy_run.result()
 
     return Characterisation(corner=corner, boost_v=boost, points_v=tuple(points), modes=modes,
-                            vmin_boost_v=vmin_boost, vmin_off_v=vmin_off, searches=searches)
+                            vmin_boost_v=vmin_boost, vmin_off_v=vmin_off, searches=searches,
+                            energy=energy_result)
 
 
 # parameter header
@@ -454,11 +443,10 @@ def header_text(result):
                 f"localparam integer WRITES_{mode}_{index} = {int(point.writes)};",
                 f"localparam real CLOCK_TO_WWL_{mode}_{index}_NS = {point.clock_to_wwl_ns:.5f};",
                 f"localparam real WWL_TO_SETTLED_{mode}_{index}_NS = {point.wwl_to_settled_ns:.5f};",
-                f"localparam real READ_QVCC_{mode}_{index}_PC = {point.read_qvcc_pc:.6f};",
-                f"localparam real READ_QVBOOST_{mode}_{index}_PC = {point.read_qvboost_pc:.6f};",
-                f"localparam real WRITE_QVCC_{mode}_{index}_PC = {point.write_qvcc_pc:.6f};",
-                f"localparam real WRITE_QVBOOST_{mode}_{index}_PC = {point.write_qvboost_pc:.6f};",
             ]
+    if result.energy is not None:
+        import energy
+        lines += energy.header_lines(result.energy)
     return "\n".join(lines) + "\n"
 
 
@@ -468,8 +456,11 @@ def write_header(result, folder):
     return path
 
 
-def from_environment():
-    """Characterises at the corner that signoff names, in its run folder; returns the result and header."""
+def from_environment(energy=False):
+    """Characterises at the corner that signoff names, in its run folder; returns the result and header.
+
+    With energy, the whole-macro energy run is made too, at the corner's supply.
+    """
     workdir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -480,5 +471,11 @@ def from_environment():
         boost = float(os.environ["SIGNOFF_BOOST"])
     except (KeyError, ValueError):
         raise CharacteriseError("SIGNOFF_BOOST must give the corner's boost in volts") from None
-    result = characterise(workdir, header, netlist, corner, boost=boost)
+    energy_at = None
+    if energy:
+        try:
+            energy_at = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise CharacteriseError("SIGNOFF_VDD must give the corner's supply in volts") from None
+    result = characterise(workdir, header, netlist, corner, boost=boost, energy_at=energy_at)
     return result, write_header(result, workdir)

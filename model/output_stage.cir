@@ -1,6 +1,6 @@
 * Output latch alone, SO from a kit inverter through a resistor
-* Needs .param vread and rbl_fall. Reads on edges at 10 and 30 ns: SO stays low in the
-* first and rises in the second. Only the latch is on vcc.
+* Needs .param vread, rbl_start, rbl_end and rbl_return. Reads on edges at 10 and 30 ns:
+* SO stays low in the first and rises in the second. Only the latch is on vcc.
 
 .param tr=0.2n
 
@@ -9,11 +9,10 @@ Rvcc vcc_src vcc 1
 Vvcc_drv vcc_drv_src 0 {vread}
 Rvcc_drv vcc_drv_src vcc_drv 1
 
-* The SO driver's input falls as slowly as the column's own RBL at its sense trip
-* (rbl_fall for the whole swing) and passes VCC/2 at 33 ns, so that SO rises about as
-* fast as in the column. A 0.2 ns edge gave SO a 60 ps rise against 0.8 ns in the
-* column and halved SO to Q at tt.
-Vrbl rbl_src 0 pwl(0 {vread} '33n-rbl_fall/2' {vread} '33n+rbl_fall/2' 0 41.5n 0 '41.5n+tr' {vread})
+* The SO driver's input falls from rbl_start to rbl_end, as slowly as the column's own
+* RBL at its sense trip, so that SO rises about as fast as in the column. A 0.2 ns edge
+* gave SO a 60 ps rise against 0.8 ns in the column and halved SO to Q at tt.
+Vrbl rbl_src 0 pwl(0 {vread} {rbl_start} {vread} {rbl_end} 0 {rbl_return} 0 'rbl_return+tr' {vread})
 Rrbl rbl_src rbl 100
 xso rbl 0 0 vcc_drv vcc_drv so sky130_fd_sc_hd__inv_2
 

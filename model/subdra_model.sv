@@ -33,10 +33,20 @@ module subdra_model (
   // storage, word k in bits 16k+15 down to 16k
   logic [255:0] cells;
 
-  // energy booked on each rail, pJ
-  real read_energy_vcc_pj, read_energy_vboost_pj;
-  real write_energy_vcc_pj, write_energy_vboost_pj;
   integer reads, writes;
+
+`ifdef SUBDRA_ENERGY
+  // energy booked on each rail so far, pJ
+  real energy_vcc_pj, energy_vboost_pj;
+  integer unbooked, discharging;
+  logic [15:0] stored_word;
+  logic [3:0] address_before, address_toggled;
+  logic [15:0] data_before, data_toggled;
+  logic supplies_boosted;
+
+  // the mode latches open on the delayed clock, about 1 ns after the falling edge
+  localparam real LATCH_OPEN_NS = 1.0;
+`endif
 
   // figures of the last access
   real read_delay_ns, write_settle_ns;
@@ -58,10 +68,15 @@ module subdra_model (
   initial begin
     cells = '0;
     q = '0;
-    read_energy_vcc_pj = 0.0;
-    read_energy_vboost_pj = 0.0;
-    write_energy_vcc_pj = 0.0;
-    write_energy_vboost_pj = 0.0;
+`ifdef SUBDRA_ENERGY
+    energy_vcc_pj = 0.0;
+    energy_vboost_pj = 0.0;
+    unbooked = 0;
+    discharging = 0;
+    supplies_boosted = 1'b0;
+    address_before = '0;
+    data_before = '0;
+`endif
     reads = 0;
     writes = 0;
     read_delay_ns = 0.0;
@@ -148,6 +163,12 @@ module subdra_model (
     end
   endfunction
 
+  // A read counts when VCC is above every characterised point that gave no read and its
+  // own delay fits the high phase.
+  function automatic logic timing_reads(input logic boost, input real v, input real high_ns);
+    timing_reads = v > dead_below(boost, 1'b0) && read_delay(boost, v) <= high_ns + TIE_NS;
+  endfunction
+
   // read delay and its three stages
 
   function automatic real clock_to_wordline_ns(input logic boost, input real v);
@@ -206,43 +227,29 @@ module subdra_model (
     write_settle = clock_to_write_wordline_ns(boost, v) + write_wordline_to_settled_ns(boost, v);
   endfunction
 
-  // charge per access from each rail, pC, so that charge times rail voltage is pJ
+`ifdef SUBDRA_ENERGY
+  // Energy is characterised at one supply and scaled with the square of each rail.
+  task automatic book(input real vcc_pj, input real vboost_pj);
+    energy_vcc_pj = energy_vcc_pj + vcc_pj * vcc * vcc / (ENERGY_VCC_V * ENERGY_VCC_V);
+    energy_vboost_pj = energy_vboost_pj + vboost_pj * vboost * vboost / (ENERGY_VBOOST_V * ENERGY_VBOOST_V);
+  endtask
 
-  function automatic real read_charge_vcc_pc(input logic boost, input real v);
-    if (boost)
-      read_charge_vcc_pc = interpolate(v, 1, 1, 1,
-        READ_QVCC_BOOST_0_PC, READ_QVCC_BOOST_1_PC, READ_QVCC_BOOST_2_PC);
-    else
-      read_charge_vcc_pc = interpolate(v, 1, 1, 1,
-        READ_QVCC_OFF_0_PC, READ_QVCC_OFF_1_PC, READ_QVCC_OFF_2_PC);
-  endfunction
-
-  function automatic real read_charge_vboost_pc(input logic boost, input real v);
-    if (boost)
-      read_charge_vboost_pc = interpolate(v, 1, 1, 1,
-        READ_QVBOOST_BOOST_0_PC, READ_QVBOOST_BOOST_1_PC, READ_QVBOOST_BOOST_2_PC);
-    else
-      read_charge_vboost_pc = interpolate(v, 1, 1, 1,
-        READ_QVBOOST_OFF_0_PC, READ_QVBOOST_OFF_1_PC, READ_QVBOOST_OFF_2_PC);
-  endfunction
-
-  function automatic real write_charge_vcc_pc(input logic boost, input real v);
-    if (boost)
-      write_charge_vcc_pc = interpolate(v, 1, 1, 1,
-        WRITE_QVCC_BOOST_0_PC, WRITE_QVCC_BOOST_1_PC, WRITE_QVCC_BOOST_2_PC);
-    else
-      write_charge_vcc_pc = interpolate(v, 1, 1, 1,
-        WRITE_QVCC_OFF_0_PC, WRITE_QVCC_OFF_1_PC, WRITE_QVCC_OFF_2_PC);
-  endfunction
-
-  function automatic real write_charge_vboost_pc(input logic boost, input real v);
-    if (boost)
-      write_charge_vboost_pc = interpolate(v, 1, 1, 1,
-        WRITE_QVBOOST_BOOST_0_PC, WRITE_QVBOOST_BOOST_1_PC, WRITE_QVBOOST_BOOST_2_PC);
-    else
-      write_charge_vboost_pc = interpolate(v, 1, 1, 1,
-        WRITE_QVBOOST_OFF_0_PC, WRITE_QVBOOST_OFF_1_PC, WRITE_QVBOOST_OFF_2_PC);
-  endfunction
+  // The cell supplies follow the mode latches, which are open while the clock is low:
+  // VBOOST for a coming boosted read, VCC otherwise. Each step moves every stored 1.
+  task automatic settle_supplies;
+    logic read_coming;
+    integer ones;
+    read_coming = ce === 1'b1 && we === 1'b0 && boost_off === 1'b0;
+    if (read_coming != supplies_boosted) begin
+      ones = $countones(cells);
+      if (read_coming)
+        book(LIFT_VCC_PJ + ones * LIFT_ONE_VCC_PJ, LIFT_VBOOST_PJ + ones * LIFT_ONE_VBOOST_PJ);
+      else
+        book(DROP_VCC_PJ + ones * DROP_ONE_VCC_PJ, DROP_VBOOST_PJ + ones * DROP_ONE_VBOOST_PJ);
+      supplies_boosted = read_coming;
+    end
+  endtask
+`endif
 
   // supply checks
 
@@ -283,9 +290,11 @@ module subdra_model (
         writing = 1'b1;
         write_settle_ns = write_settle(boosted, vcc);
         access_ok = boost_rail_ok(boosted, vcc, vboost) && vcc > dead_below(boosted, 1'b1);
-        write_energy_vcc_pj = write_energy_vcc_pj + write_charge_vcc_pc(boosted, vcc) * vcc;
-        write_energy_vboost_pj = write_energy_vboost_pj + write_charge_vboost_pc(boosted, vcc) * vboost;
         writes = writes + 1;
+`ifdef SUBDRA_ENERGY
+        if (boosted) book(WRITE_VCC_PJ, WRITE_VBOOST_PJ);
+        else unbooked = unbooked + 1;
+`endif
       end else begin
         reading = 1'b1;
         read_delay_ns = read_delay(boosted, vcc);
@@ -295,9 +304,16 @@ module subdra_model (
         read_done = 1'b0;
         read_token = read_token + 1;
         arrived_token <= #(read_delay_ns) read_token;
-        read_energy_vcc_pj = read_energy_vcc_pj + read_charge_vcc_pc(boosted, vcc) * vcc;
-        read_energy_vboost_pj = read_energy_vboost_pj + read_charge_vboost_pc(boosted, vcc) * vboost;
         reads = reads + 1;
+`ifdef SUBDRA_ENERGY
+        // Icarus 13 miscounts $countones of an expression, so each count takes a variable.
+        stored_word = cells[address * 16 +: 16];
+        discharging = $countones(stored_word);
+        if (boosted)
+          book(READ_VCC_PJ + discharging * DISCHARGE_BIT_VCC_PJ,
+               READ_VBOOST_PJ + discharging * DISCHARGE_BIT_VBOOST_PJ);
+        else unbooked = unbooked + 1;
+`endif
       end
     end else if (ce !== 1'b0) begin
       $display("subdra_model: unknown chip enable at %0.3f ns", edge_ns);
@@ -325,8 +341,35 @@ module subdra_model (
     end
     if (writing && access_ok && $realtime - edge_ns + TIE_NS >= write_settle_ns)
       cells[address * 16 +: 16] = data;
+`ifdef SUBDRA_ENERGY
+    if (reading && boosted)
+      book(RECHARGE_VCC_PJ + discharging * RECHARGE_BIT_VCC_PJ,
+           RECHARGE_VBOOST_PJ + discharging * RECHARGE_BIT_VBOOST_PJ);
+    if (writing && boosted)
+      book(WRITE_LOW_VCC_PJ, WRITE_LOW_VBOOST_PJ);
+`endif
     reading = 1'b0;
     writing = 1'b0;
   end
+
+`ifdef SUBDRA_ENERGY
+  // Every address or data pin that changes moves its latch, and the address moves the
+  // predecoders too.
+  always @(a or d) begin
+    address_toggled = a ^ address_before;
+    data_toggled = d ^ data_before;
+    book($countones(address_toggled) * ADDRESS_BIT_VCC_PJ + $countones(data_toggled) * DATA_BIT_VCC_PJ,
+         $countones(address_toggled) * ADDRESS_BIT_VBOOST_PJ + $countones(data_toggled) * DATA_BIT_VBOOST_PJ);
+    address_before = a;
+    data_before = d;
+  end
+
+  // Supplies settle after the written word has landed, so that the step moves its ones.
+  always @(negedge clk or ce or we or boost_off)
+    if (clk !== 1'b1) begin
+      #(LATCH_OPEN_NS);
+      if (clk !== 1'b1) settle_supplies;
+    end
+`endif
 
 endmodule

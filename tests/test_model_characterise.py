@@ -139,8 +139,6 @@ def test_row_path_known_answer():
     # RWL0 at 0.75 V at 30.6 ns, clock at 0.6 V at 30.1 ns
     assert figures.read_ns == pytest.approx(0.5, abs=1e-6)
     assert figures.write_ns == pytest.approx(0.7, abs=1e-6)
-    assert figures.read_qvcc == pytest.approx(1e-5 * 20 * NS, rel=1e-6)
-    assert figures.read_qvboost == pytest.approx(2e-5 * 20 * NS, rel=1e-6)
 
 
 def test_row_path_keeps_the_slower_write_in_both_orders():
@@ -187,7 +185,6 @@ def test_column_known_answer():
     # write 1: Q reaches 90 % 1.5 ns after WWL at 50.5 ns; write 0: QB rises in 0.9 ns,
     # Q falls to 10 % in 2.0 ns
     assert figures.write_ns == pytest.approx(2.0, abs=1e-3)
-    assert figures.read_qvcc == pytest.approx(1e-6 * 20 * NS, rel=1e-6)
 
 
 def test_column_keeps_the_slower_write_in_both_orders():
@@ -199,7 +196,6 @@ def test_column_without_a_sense_edge_is_no_read():
     figures = characterise.column_figures(column_wave(sense_at=None))
     assert figures.read_ns is None
     assert figures.rbl_fall_ns is None
-    assert figures.read_qvcc == pytest.approx(1e-6 * 20 * NS, rel=1e-6)
 
 
 def test_column_that_loses_the_held_zero_is_no_read():
@@ -212,24 +208,19 @@ def test_worst_in_both_orders_and_with_a_missing_delay():
     assert characterise.worst(2.0, None) is None
 
 
-def test_combine_sums_sixteen_columns():
-    row = characterise.RowFigures(0.5, 0.6, 1e-12, 2e-12, 3e-12, 4e-12)
-    col = characterise.ColumnFigures(read_ns=3.0, rbl_fall_ns=5.0, write_ns=1.5, read_qvcc=0.1e-12,
-                                     read_qvboost=0.2e-12, write_qvcc=0.3e-12, write_qvboost=0.4e-12)
-    out = characterise.OutputFigures(0.3, 0.05e-12)
-    point = characterise.combine(row, col, out)
+def test_combine_takes_each_stage_from_its_block():
+    row = characterise.RowFigures(0.5, 0.6)
+    col = characterise.ColumnFigures(read_ns=3.0, rbl_fall_ns=5.0, write_ns=1.5)
+    point = characterise.combine(row, col, characterise.OutputFigures(0.3))
     assert point.reads and point.writes
-    assert point.clock_to_rwl_ns + point.rwl_to_so_ns + point.so_to_q_ns == pytest.approx(3.8)
-    assert point.read_qvcc_pc == pytest.approx(1 + 16 * (0.1 + 0.05))
-    assert point.read_qvboost_pc == pytest.approx(2 + 16 * 0.2)
-    assert point.write_qvboost_pc == pytest.approx(4 + 16 * 0.4)
+    assert (point.clock_to_rwl_ns, point.rwl_to_so_ns, point.so_to_q_ns) == (0.5, 3.0, 0.3)
+    assert (point.clock_to_wwl_ns, point.wwl_to_settled_ns) == (0.6, 1.5)
 
 
 def test_combine_marks_a_block_that_did_not_read():
-    row = characterise.RowFigures(0.5, 0.6, 1e-12, 2e-12, 3e-12, 4e-12)
-    col = characterise.ColumnFigures(read_ns=None, rbl_fall_ns=None, write_ns=1.5, read_qvcc=0.1e-12,
-                                     read_qvboost=0.2e-12, write_qvcc=0.3e-12, write_qvboost=0.4e-12)
-    point = characterise.combine(row, col, characterise.OutputFigures(0.3, 0.05e-12))
+    row = characterise.RowFigures(0.5, 0.6)
+    col = characterise.ColumnFigures(read_ns=None, rbl_fall_ns=None, write_ns=1.5)
+    point = characterise.combine(row, col, characterise.OutputFigures(None))
     assert not point.reads and point.writes
     assert point.rwl_to_so_ns == 0.0
 
@@ -292,7 +283,7 @@ def test_characterisation_without_signoff_environment_fails(monkeypatch):
 def known_characterisation():
     def point(scale, reads=True):
         return characterise.ModePoint(reads, 0.5 * scale, 3.0 * scale if reads else 0.0, 0.3 * scale, True,
-                                      0.6 * scale, 2.0 * scale, 2.0, 0.5, 1.5, 0.25)
+                                      0.6 * scale, 2.0 * scale)
     modes = {}
     for index, scale in enumerate((1.0, 0.8, 0.6)):
         modes[index, False] = point(scale)
@@ -310,9 +301,9 @@ def test_generated_header_drives_the_model(tmp_path):
     assert figures["delay_boost_1800mv_ns"] == pytest.approx(3.8 * 0.6, abs=1e-3)
     assert figures["delay_off_1575mv_ns"] == pytest.approx(3.8 * 1.2, abs=1e-3)
     assert figures["delay_off_1350mv_ns"] is None
-    assert figures["model_vmin_boost_v"] == pytest.approx(1.22)
-    assert figures["model_vmin_off_v"] == pytest.approx(1.45)
-    assert figures["read_energy_vcc_pj"] == pytest.approx(2.0 * 1.35, abs=1e-3)
+    # from the timing alone, not the bisected 1.22 V and 1.45 V of the header
+    assert figures["model_vmin_boost_v"] == pytest.approx(1.02)
+    assert figures["model_vmin_off_v"] == pytest.approx(1.42)
 
 
 def test_header_needs_three_points():
@@ -324,8 +315,8 @@ def test_header_needs_three_points():
 
 # the bench's own figures
 
-def probe_text(**changes):
-    names = bench.probe_names((1.35, 1.575, 1.8))
+def probe_text(energy_cycles=0, **changes):
+    names = bench.probe_names((1.35, 1.575, 1.8), energy_cycles)
     values = {name: ("1" if name.startswith("shmoo_") else "2.5") for name in names}
     values.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None) + "\nprobe_done = 1\n"
@@ -341,12 +332,27 @@ def test_probe_is_read():
 @pytest.mark.parametrize("changes, message", [
     ({"read_delay_ns": None}, "no read_delay_ns"),
     ({"write_settle_ns": "2.5.1"}, "write_settle_ns"),
-    ({"read_energy_vcc_pj": "no_read"}, "read_energy_vcc_pj"),
     ({"shmoo_off_1300mv": "2"}, "not 0 or 1"),
 ])
 def test_garbled_probe_fails(changes, message):
     with pytest.raises(bench.ProbeError, match=message):
         bench.read_probe(probe_text(**changes), (1.35, 1.575, 1.8))
+
+
+def test_energy_replay_is_read():
+    figures = bench.read_probe(probe_text(2, energy_30ns_pj="1.25"), (1.35, 1.575, 1.8), 2)
+    assert [name for name in figures if name.startswith("energy_")] == \
+        [f"energy_{time}ns_pj" for time in (0, 10, 20, 30, 40, 50, 60)]
+    assert figures["energy_30ns_pj"] == 1.25
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"energy_60ns_pj": None}, "no energy_60ns_pj"),
+    ({"energy_20ns_pj": "no_read"}, "energy_20ns_pj"),
+])
+def test_garbled_energy_replay_fails(changes, message):
+    with pytest.raises(bench.ProbeError, match=message):
+        bench.read_probe(probe_text(2, **changes), (1.35, 1.575, 1.8), 2)
 
 
 def test_unfinished_or_repeated_probe_fails():
@@ -378,3 +384,40 @@ def test_missing_iverilog_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
     with pytest.raises(bench.ProbeError, match="not installed"):
         bench.run_probe(tmp_path, 1.35, (1.35, 1.575, 1.8))
+
+
+# the output deck's RBL ramp
+
+@pytest.mark.parametrize("fall_ns", [0.05, 0.2, 6.0, 16.0, 20.0, 200.0])
+def test_rbl_ramp_stays_in_time_order(fall_ns):
+    start, end = characterise.rbl_ramp_ns(fall_ns)
+    assert characterise.RBL_FIRST_CLOSE_NS < start < characterise.RBL_TRIP_NS < end < characterise.RBL_RETURN_NS
+
+
+def test_rbl_ramp_known_answer_and_clamp():
+    assert characterise.rbl_ramp_ns(6.0) == pytest.approx((30.0, 36.0))
+    assert characterise.rbl_ramp_ns(20.0) == pytest.approx((25.0, 41.0))
+    assert characterise.rbl_ramp_ns(0.01) == pytest.approx((32.9, 33.1))
+
+
+def test_output_deck_gets_its_ramp_in_order(monkeypatch, tmp_path):
+    # a 20 ns swing once put the ramp's end at 43 ns, after RBL's return at 41.5 ns
+    seen = {}
+
+    def run_block(workdir, tag, title, body, header, netlist, levels, params, signals):
+        seen.update(params)
+        raise characterise.CharacteriseError("stop")
+
+    monkeypatch.setattr(characterise, "run_block", run_block)
+    with pytest.raises(characterise.CharacteriseError, match="stop"):
+        characterise.output_stage(tmp_path, "header", "netlist", 1.35, False, 20.0)
+    assert seen["rbl_start"] < seen["rbl_end"] < seen["rbl_return"]
+    assert seen["rbl_end"] == pytest.approx(41 * NS)
+
+
+def test_column_that_does_not_read_runs_no_output_stage(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "column",
+                        lambda *_: characterise.ColumnFigures(read_ns=None, rbl_fall_ns=None, write_ns=1.5))
+    monkeypatch.setattr(characterise, "output_stage", lambda *_: pytest.fail("output stage run"))
+    col, out = characterise.column_and_output(tmp_path, "header", "netlist", 1.35, True)
+    assert out.delay_ns is None and col.write_ns == 1.5
