@@ -839,3 +839,90 @@ found, and ngspice either ran with the self-test's outputs at their defaults (a
 wrong ``fail_addr``) or hung until the test's 300 s time-out. The test now links the
 image beside its deck and names it there. The ``segment`` bench is not affected,
 because signoff links the image into each run folder under a lowercase name.
+
+Model's VMIN copied from the bisection
+--------------------------------------
+
+The ``model`` bench found the model's VMIN by reading through the model, and the model
+refuses every read below the bisected VMINs that its header holds. The search could
+never go below those figures, so ``model_vmin_agreement`` read 0 mV by construction.
+With every read stage of ``tests/cases/model_params_sloped.svh`` halved, a model twice
+too fast, the probe still printed the header's own 1.25 V and 1.45 V (Icarus, test
+header). The probe now searches on the model's timing alone: a read counts at a VCC
+when the model's own delay fits a 6 ns high phase, in 10 mV steps down from 1.8 V, as
+the bisection counts a transistor read. The halved header now gives 1.03 V and fails
+the row. With the extracted column and no mismatch (``model``), the model gives 1.28 V
+and 1.38 V at ss_cold, the bisection's figures, so the row holds at 0 mV. At tt it
+gives 1.18 V against 1.17 V boosted (10 mV), and at ff_hot 1.04 V against 1.01 V
+boosted and 1.15 V against 1.17 V with the boost held off (30 mV). These VMINs lie
+below 1.35 V, where the model extrapolates its stage speeds, and the row is held at
+ss_cold only, where read VMIN is specified.
+
+Model's read delay printed for a refused read
+---------------------------------------------
+
+Where the model refused a read, the probe printed the model's sum of stages in place
+of a delay, so ``model.read_delay_ns`` could pass for a read that never reached Q.
+With ``READS_BOOST_0 = 0`` in the sloped test header it printed 4.27 ns beside
+``delay_boost_1350mv_ns = no_read`` (Icarus, test header). Every read that fails now
+prints ``no_read``, which fails the rows that read it.
+
+Output deck's RBL ramp out of order
+-----------------------------------
+
+The output-stage deck of ``model/characterise.py`` ramped its SO driver's input over
+the column's own RBL fall time, centred on 33 ns, and returned it high at 41.5 ns. At
+the 20 ns limit of that fall time, its PWL points ran 23, 43 and 41.5 ns. ngspice only
+warns about a PWL source whose times go backwards and runs it anyway. The fall time is
+now clamped to 16 ns (25 ns to 41 ns), the points are checked in order before the run,
+and a column that gave no read runs no output stage at all, since it has no slope to
+give.
+
+Boost-off test read the word that Q held
+----------------------------------------
+
+``test_short_boost_rail_fails_only_boosted_reads`` read row 3 with VBOOST short, which
+leaves the complement of row 3 on Q, and then read row 4, which holds that
+complement, with the boost held off. The second read would have passed with the
+model refusing it. It now reads row 3 again and expects the word itself.
+
+Icarus miscounts ``$countones`` of an expression
+-------------------------------------------------
+
+Icarus 13 gave 27 for ``$countones(cells[address * 16 +: 16])`` with 16 ones in the
+word and one in the next, and wrong counts for ``$countones(d ^ data_before)``, so the
+model's energy came out high in ``tests/test_model_energy.py``. Each count now takes a
+variable of its own.
+
+Model's read energy left out the cell supplies
+----------------------------------------------
+
+The model booked a read as the charge of its blocks run alone (row path, column and
+output stage at one VCC point), which leaves out the step of the cell supplies to
+VBOOST before a read that follows a write (design review, finding 23). The energy is
+now taken at tt from one whole-macro run that holds the energy bench's cycles first,
+exactly as ``benches/energy.sp`` runs them, and then ten cycles on words with 4 and 12
+discharging bits. Each half cycle of those ten is one equation in the model's parts,
+which are their least-squares fit, and the model is compared with the bench's own
+windows in the same run through a replay of the bench's cycles.
+
+A first fit with a fixed part and a part per discharging bit for each read, a part for
+each write, and a fixed part and a part per stored 1 for each step of the cell
+supplies, missed the all-hold read by 14.8 % and ``read_pj`` by 10.0 % (``model``, tt,
+extracted column). On VCC it put -7.2 pJ into the fixed part of the step up and 33 fJ
+into each stored 1, against 4 fJ in the fit below. The windows also hold the input pins moving on the falling edge: the
+all-hold read's window ends with the write's 16 data bits and 2 address bits moving,
+and the read after a write starts with 16 data bits moving back. At tt an address pin
+costs 64 fJ and a data pin 28 fJ, about 0.5 pJ in each of those windows. The model
+now books a part per address and data pin that changes, and the characterisation
+moves the address by one and by three bits between its reads so that the two stand
+apart. The energy bench's cycles in the model's run give 3.12 pJ (all discharge),
+2.06 pJ (all hold) and 4.79 pJ (``read_pj``, a read after a write from the write's
+falling edge), and the model 3.13 pJ, 2.14 pJ and 4.84 pJ, 3.7 % at most
+(``model``, tt, extracted column). The energy bench itself gave 3.11 pJ, 2.03 pJ
+and 4.77 pJ in its own run. The step up of the cell supplies costs the model 2.0 pJ
+of the 4.84 pJ.
+
+The whole-macro run makes the ``model`` bench take 7.6 CPU-minutes at tt instead of
+about 2 (``/usr/bin/time``, 459 s user and system), and it runs at tt only. The
+``bist`` bench judges no energy, so it characterises the model without the run.

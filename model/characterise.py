@@ -314,8 +314,8 @@ def column(workdir, header, netlist, vcc, boost_off):
 def rbl_ramp_ns(fall_ns):
     """Start and end of the output deck's RBL ramp for a whole swing of fall_ns.
 
-    The swing is clamped to its range first; the points must stay in time order, since
-    ngspice takes a PWL source whose times go backwards without a word.
+    The swing is clamped to its range first. The points must stay in time order, since
+    ngspice only warns about a PWL source whose times go backwards and runs it anyway.
     """
     fall_ns = min(max(fall_ns, RBL_FALL_MIN_NS), RBL_FALL_MAX_NS)
     start, end = RBL_TRIP_NS - fall_ns / 2, RBL_TRIP_NS + fall_ns / 2
