@@ -5,7 +5,9 @@
 // interpolated in VCC from the characterised points of its boost mode, and a write
 // lands after clock to write wordline + write wordline to the last settled cell node.
 // An access that misses the high phase, runs below the VMIN of its mode or finds
-// VBOOST short of its characterised level fails deterministically.
+// VBOOST short of its characterised level fails deterministically. With energy
+// parameters in its header, it books each boosted access's energy when the macro
+// draws it (model/README.rst).
 
 `timescale 1ns/1ps
 
