@@ -14,9 +14,10 @@ import vmin  # noqa: E402
 
 
 def main():
-    # The model's parameters are made here and never read from another bench's run.
+    # The model's parameters are made here and never read from another bench's run. The
+    # march judges no energy, so the whole-macro energy run is left out.
     try:
-        _, header = characterise.from_environment()
+        _, header = characterise.from_environment(energy=False)
     except (characterise.CharacteriseError, vmin.BracketError, vmin.ResultError,
             subprocess.TimeoutExpired) as error:
         print(f"bist: {error}", file=sys.stderr)
