@@ -923,6 +923,7 @@ falling edge), and the model 3.13 pJ, 2.14 pJ and 4.84 pJ, 3.7 % at most
 and 4.77 pJ in its own run. The step up of the cell supplies costs the model 2.0 pJ
 of the 4.84 pJ.
 
-The whole-macro run makes the ``model`` bench take 7.6 CPU-minutes at tt instead of
-about 2 (``/usr/bin/time``, 459 s user and system), and it runs at tt only. The
+The whole-macro run makes the ``model`` bench take 7.6 to 8.0 CPU-minutes at tt (459 s
+and 479 s of user and system time in two runs under ``/usr/bin/time``), against 1.7 to
+1.9 at ss_cold and ff_hot, and it runs at tt only. The
 ``bist`` bench judges no energy, so it characterises the model without the run.
