@@ -421,3 +421,37 @@ def test_column_that_does_not_read_runs_no_output_stage(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "output_stage", lambda *_: pytest.fail("output stage run"))
     col, out = characterise.column_and_output(tmp_path, "header", "netlist", 1.35, True)
     assert out.delay_ns is None and col.write_ns == 1.5
+
+
+# VMIN agreement
+
+def bisected(boost_v, off_v):
+    return SimpleNamespace(vmin_boost_v=boost_v, vmin_off_v=off_v)
+
+
+def test_vmin_agreement_takes_the_larger_difference_in_both_orders():
+    probe = {"model_vmin_boost_v": 1.25, "model_vmin_off_v": 1.41}
+    assert bench.vmin_agreement_mv(probe, bisected(1.28, 1.38)) == 30
+    probe = {"model_vmin_boost_v": 1.31, "model_vmin_off_v": 1.37}
+    assert bench.vmin_agreement_mv(probe, bisected(1.28, 1.38)) == 30
+    probe = {"model_vmin_boost_v": 1.28, "model_vmin_off_v": 1.38}
+    assert bench.vmin_agreement_mv(probe, bisected(1.28, 1.38)) == 0
+
+
+def test_vmin_agreement_without_a_model_vmin_is_none():
+    probe = {"model_vmin_boost_v": None, "model_vmin_off_v": 1.38}
+    assert bench.vmin_agreement_mv(probe, bisected(1.28, 1.38)) is None
+
+
+def test_model_twice_too_fast_fails_the_agreement(tmp_path):
+    # the generated header's read stages halved: its timing reads down to 0.74 V,
+    # far below the bisected 1.22 V that the header still holds
+    result = known_characterisation()
+    for point in result.modes.values():
+        point.clock_to_rwl_ns /= 2
+        point.rwl_to_so_ns /= 2
+        point.so_to_q_ns /= 2
+    characterise.write_header(result, tmp_path)
+    figures = bench.run_probe(tmp_path, 1.35, (1.35, 1.575, 1.8))
+    assert figures["model_vmin_boost_v"] == pytest.approx(0.74)
+    assert bench.vmin_agreement_mv(figures, result) > 10
