@@ -31,14 +31,15 @@ proc periphery_draw {} {
     via2 $vboost_x $vboost_step_y
 
     # Everything on RBL sits right under the array, because RBL's load sets the read
-    # time. The keeper (gate SO, L = 4) spans the top of the VCC well, just clear of
+    # time. The keeper (gate SO) spans the top of the VCC well, just clear of
     # the dummy poly below row 0, which grows with the read driver's width.
     set keeper_top [tcl::mathfunc::min -1.35 [expr {-$bitcell(driver_poly_y1) - 0.385}]]
     set keeper_y [expr {$keeper_top - 0.21}]
     set keeper_bottom [expr {$keeper_top - 0.42}]
+    set keeper_l 2
     set keeper_rbl_x 0.5
-    set keeper_vcc_x [expr {$keeper_rbl_x + 0.29 + 4.0}]
-    mos pfet_01v8 0.42 4 [expr {$keeper_rbl_x + 0.145 + 2.0}] $keeper_y
+    set keeper_vcc_x [expr {$keeper_rbl_x + 0.29 + $keeper_l}]
+    mos pfet_01v8_hvt 0.42 $keeper_l [expr {$keeper_rbl_x + 0.145 + $keeper_l / 2.0}] $keeper_y
     mcon $keeper_rbl_x $keeper_y x
     rect m1 [expr {$keeper_rbl_x - 0.145}] [expr {$keeper_y - 0.13}] [expr {$rbl_x + 0.18}] [expr {$keeper_y + 0.13}]
     via1 $rbl_x $keeper_y

@@ -15,12 +15,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PRE_N}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VCC}
 T {precharge, restores a fully discharged RBL well inside the low phase} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VCC}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=SO}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VCC}
-T {keeper, long channel, weak against one stack at ss and -40 C yet holds 15 leaking cells at ff and 125 C} 460 -20 0 0 0.2 0.2 {}
+T {keeper, high threshold and short, since its channel loads RBL; still holds 15 leaking cells at ff and 125 C} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.17 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VCC}
 C {lab_pin.sym} 820 30 0 0 {name=l10 lab=SO}
