@@ -31,15 +31,26 @@ proc periphery_draw {} {
     via2 $vboost_x $vboost_step_y
 
     # Everything on RBL sits right under the array, because RBL's load sets the read
-    # time. The keeper (gate SO) spans the top of the VCC well, just clear of
-    # the dummy poly below row 0, which grows with the read driver's width.
+    # time. The keeper spans the top of the VCC well, just clear of the dummy poly
+    # below row 0, which grows with the read driver's width. Its long device (RBL
+    # side) takes its gate from that dummy poly, which is tied to VSS, and the short
+    # device at the VCC end is the only gate that SO drives.
+    set keeper_kind pfet_01v8_hvt
+    set keeper_long_l 1.8
     set keeper_top [tcl::mathfunc::min -1.35 [expr {-$bitcell(driver_poly_y1) - 0.385}]]
     set keeper_y [expr {$keeper_top - 0.21}]
     set keeper_bottom [expr {$keeper_top - 0.42}]
-    set keeper_l 2
     set keeper_rbl_x 0.5
-    set keeper_vcc_x [expr {$keeper_rbl_x + 0.29 + $keeper_l}]
-    mos pfet_01v8_hvt 0.42 $keeper_l [expr {$keeper_rbl_x + 0.145 + $keeper_l / 2.0}] $keeper_y
+    set keeper_mid_x [expr {$keeper_rbl_x + 0.29 + $keeper_long_l}]
+    set keeper_so_x [expr {$keeper_mid_x + 0.22}]
+    set keeper_vcc_x [expr {$keeper_mid_x + 0.44}]
+    set keeper_long_x1 [expr {$keeper_mid_x - 0.145}]
+    if {$keeper_long_x1 < $bitcell(driver_x0) + 0.15} {
+        error "periphery: the keeper's long gate does not reach the dummy poly"
+    }
+    mos $keeper_kind 0.42 $keeper_long_l [expr {$keeper_long_x1 - $keeper_long_l / 2.0}] $keeper_y
+    mos $keeper_kind 0.42 0.15 $keeper_so_x $keeper_y
+    rect poly $bitcell(driver_x0) $keeper_top $keeper_long_x1 [expr {-$bitcell(driver_poly_y1)}]
     mcon $keeper_rbl_x $keeper_y x
     rect m1 [expr {$keeper_rbl_x - 0.145}] [expr {$keeper_y - 0.13}] [expr {$rbl_x + 0.18}] [expr {$keeper_y + 0.13}]
     via1 $rbl_x $keeper_y
@@ -88,9 +99,8 @@ proc periphery_draw {} {
     polycontact $rbl_contact_x $rbl_gate_y x x
 
     # SO: keeper gate, down the sense drains, and out to its pin
-    set keeper_so_x 2.2
     set keeper_so_y [expr {$keeper_bottom - 0.32}]
-    rect poly [expr {$keeper_so_x - 0.135}] $keeper_so_y [expr {$keeper_so_x + 0.135}] $keeper_bottom
+    rect poly [expr {$keeper_so_x - 0.075}] $keeper_so_y [expr {$keeper_so_x + 0.075}] $keeper_bottom
     polycontact $keeper_so_x $keeper_so_y y x
     rect li [expr {$sense_so_x - 0.085}] [expr {$keeper_so_y - 0.085}] $keeper_so_x [expr {$keeper_so_y + 0.085}]
     set so_via_y [expr {$pmos_top - 1.2}]
