@@ -408,7 +408,7 @@ VWL_SWITCHES = (("xdut.xrail.xmpb", "vboost", "xdut.vwl"), ("xdut.xrail.xmpc", "
 # two 2 um fingers of each PMOS. Magic numbers the extracted devices, so a change of the
 # layout can rename them. The deck checks that every probe is a 2 um by 0.15 um PMOS and
 # voids the split if one is not.
-SUPPLY_SWITCH_FINGERS = {"vboost": ("x1", "x129"), "vcc": ("x18", "x45")}
+SUPPLY_SWITCH_FINGERS = {"vboost": ("x1", "x130"), "vcc": ("x19", "x46")}
 SUPPLY_SWITCH_W = 2e-6
 SUPPLY_SWITCH_L = 0.15e-6
 VCS_SWITCHES = {rail: [(f"xdut.xcol{column}.{finger}", rail, f"xdut.xcol{column}.vcs")
