@@ -429,7 +429,12 @@ Layout
    * - Bitcell pitch
      - 5.80 um by 3.495 um (20.3 um2)
    * - Column (16 cells, sense, supply switches, write driver)
-     - 5.80 um by 70.9 um, 442.7 um2 with the well and dummy poly
+     - 5.80 um by 70.9 um, 442.7 um2 with the well and dummy poly (``signoff run
+       signoff/column.toml``)
+   * - Extracted wire of one column
+     - RBL 9.34 fF, WBL 19.95 fF, WBLB 16.50 fF, VCS 24.90 fF, SO 2.54 fF, and
+       1.47 fF of RWL and 1.92 fF of WWL a row (``signoff extract signoff/column.toml
+       column``)
 
 .. image:: column_layout.png
 

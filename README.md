@@ -67,7 +67,7 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 | write_settle | at most 10 ns | 3.24 ns to 4.38 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
 | read_energy | at most 5 pJ | 4.77 pJ (a read after a write, from the write's falling edge, with the cell supplies rising) | `energy`, tt, VCC 1.35 V |
 | retention_leakage (stretch) | at most 2 uA | 0.68 uA (0.22 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
-| column_read_mismatch (column) | at most 4.5 ns | 3.87 ns to 4.10 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
+| column_read_mismatch (column) | at most 4.5 ns | 3.33 ns to 3.51 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V, from `signoff run signoff/column.toml -j 2` with the two-device keeper |
 | model_read_delay | within 15 % | 0.12 % to 1.43 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
 | model_read_access (own row) | at most 6 ns | 4.97 ns, the model's read delay | `model`, ss_cold |
 | model_vmin_agreement (own row) | within 10 mV | 0 mV (1.28 V and 1.38 V, model and transistors alike) | `model`, ss_cold |
@@ -95,14 +95,14 @@ listed there.
 
 The column is drawn by the Magic scripts in `layout/` with the kit's device generators,
 and `signoff/column.toml` signs it off as a drawn block: both DRC decks clean, LVS
-matched (140 devices), one mismatch row and two planted faults (a missing RBL via and a
+matched (141 devices), one mismatch row and two planted faults (a missing RBL via and a
 read driver gated by QB in the schematic), all caught by LVS.
 
 | Figure | Value |
 |---|---|
-| Bitcell pitch | 5.80 um by 3.495 um, 20.3 um2 |
-| Column, 16 cells with sense, supply switches and write driver | 5.80 um by 70.9 um (6.16 um by 71.87 um with the well and dummy poly, 442.7 um2) |
-| Extracted wire of one column | RBL 9.3 fF, WBL 19.9 fF, WBLB 16.5 fF, VCS 24.9 fF, RWL 1.47 fF and WWL 1.92 fF a row |
+| Bitcell pitch | 5.80 um by 3.495 um, 20.3 um2 (`layout/bitcell.tcl`) |
+| Column, 16 cells with sense, supply switches and write driver | 5.80 um by 70.9 um (6.16 um by 71.87 um with the well and dummy poly, 442.7 um2, `column.area_um2` of `signoff run signoff/column.toml`) |
+| Extracted wire of one column | RBL 9.34 fF, WBL 19.95 fF, WBLB 16.50 fF, VCS 24.90 fF, SO 2.54 fF, RWL 1.47 fF and WWL 1.92 fF a row (`signoff extract signoff/column.toml column`) |
 
 ![Column layout](doc/column_layout.png)
 
