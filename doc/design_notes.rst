@@ -839,3 +839,178 @@ found, and ngspice either ran with the self-test's outputs at their defaults (a
 wrong ``fail_addr``) or hung until the test's 300 s time-out. The test now links the
 image beside its deck and names it there. The ``segment`` bench is not affected,
 because signoff links the image into each run folder under a lowercase name.
+
+Hot read slowed by the keeper
+-----------------------------
+
+With the locked read row at both ends of the temperature range, the read at ss,
+125 C and VCC 1.35 V took 5.45 ns (discharge 4.53 ns) against 4.98 ns at -40 C
+(``signoff sim signoff/subdra.toml read --corner ss_cold``, extracted column, the
+rest schematic). The read stack loses current with mobility when hot, while the
+keeper (0.42/4, gate SO) gains it. In a one-off DC deck that was not kept, with RBL
+held at 0.6 VCC, the keeper gave 0.79 uA against 4.77 uA from the boosted stack at
+ss, 125 C (17 %), and 0.50 uA against 7.68 uA at -40 C (6.5 %).
+
+A longer, weaker keeper was our first try, and it made the read slower at both
+temperatures. The keeper is in its linear region until the sense inverter trips, so
+its whole channel loads RBL, and at 4 um that channel is comparable to RBL's 9.3 fF of
+wire. What the keeper has to hold is small: one unselected cell holding 1 leaks
+27 pA onto a precharged RBL at ff, 125 C and 1.8 V (same one-off deck), about 0.4 nA
+for 15 cells. We therefore went for less channel rather than less current, first with
+a high-threshold device, then with the keeper split in two: a high-threshold 0.42/1.8
+device on the RBL side with its gate on VSS, in series with a high-threshold 0.42/0.15
+switch gated by SO at the VCC end. The long device takes its gate from the dummy poly
+below row 0, which is already tied to VSS, so the keeper stays in its row and the
+column keeps its size.
+
+Each step was drawn and simulated on the extracted column. The 7.6 um keeper ran
+past the column's edge and was drawn for this run only. Read delays are nominal
+(``read --corner ss_cold``, both temperatures), the VMIN search is ``vmin --corner
+ss_cold --samples 0``, and the RBL level is the lowest RBL while a 0 is read through
+a 10 ns high phase with the other 15 cells holding 1 (``column_read --corner
+ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper
+     - Read at -40 C (ns)
+     - Read at 125 C (ns)
+     - VMIN with boost, boost off (V)
+     - Gain (mV)
+     - Periphery share at boosted VMIN
+     - RBL held at ff_hot (mV)
+   * - 0.42/4, gate SO (before)
+     - 4.98
+     - 5.45
+     - 1.28, 1.38
+     - 100
+     - 21.8 %
+     - 1786.5
+   * - 0.42/7.6, gate SO
+     - 5.52
+     - 6.09
+     - not run
+     - not run
+     -
+     - 1789.2
+   * - 0.42/3, gate SO
+     - 4.89
+     - 5.34
+     - not run
+     - not run
+     -
+     - 1784.9
+   * - 0.42/2.5, gate SO
+     - 4.86
+     - 5.31
+     - not run
+     - not run
+     -
+     - 1783.7
+   * - 0.42/2 high threshold, gate SO
+     - 4.62
+     - 5.08
+     - 1.25, 1.35
+     - 100
+     - 23.6 %
+     - 1782.6
+   * - 0.42/1.5 high threshold, gate SO
+     - 4.61
+     - 5.22
+     - not run
+     - not run
+     -
+     - 1780.5
+   * - 0.42/1.8 on VSS and 0.42/0.15 on SO, high threshold (kept)
+     - 4.40
+     - 4.83
+     - 1.23, 1.34
+     - 110
+     - 25.2 %
+     - 1782.7
+
+The split keeper is also the fastest of the set, probably because the short switch
+cuts the keeper off sharply once SO starts to rise; we did not separate that from its
+smaller channel. Hot, the discharge now takes 3.93 ns and the periphery 0.90 ns. The
+gain did not suffer, as expected from the keeper's weakness at ss, -40 C and low VCC
+(see the note on the unboosted VMIN above). The kept design against the aims, all
+on the extracted column with the rest schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Split keeper
+     - Run
+   * - Read delay, ss, 125 C, 10 samples
+     - 5.37 ns to 5.60 ns
+     - 4.77 ns to 4.99 ns
+     - ``read --corner ss_cold --at temp=125 --samples 10``
+   * - Read delay, ss, -40 C, 10 samples
+     - 4.88 ns to 5.13 ns
+     - 4.32 ns to 4.53 ns
+     - ``read --corner ss_cold``
+   * - VMIN gain, 5 samples
+     - 100 mV to 110 mV
+     - 100 mV to 110 mV (1.23 V to 1.24 V boosted, 1.33 V to 1.34 V
+       unboosted, periphery share 24.7 % to 25.6 %)
+     - ``vmin --corner ss_cold --samples 5``
+   * - Write settling, 10 samples
+     - 3.24 ns to 4.38 ns
+     - 3.56 ns to 4.50 ns
+     - ``write --corner ss_cold --samples 10``
+   * - Read energy (read after a write, from its falling edge)
+     - 4.77 pJ
+     - 4.78 pJ
+     - ``energy --corner tt``
+   * - Read energy, read after a read (all ones)
+     - 3.11 pJ
+     - 2.93 pJ
+     - ``energy --corner tt``
+   * - Retention leakage
+     - 0.68 uA
+     - 0.66 uA
+     - ``leakage --corner ff_hot``
+   * - Column read, RWL to SO, 10 samples
+     - 3.87 ns to 4.10 ns
+     - 3.33 ns to 3.51 ns
+     - ``signoff run signoff/column.toml -j 2``
+
+The write figures were not expected to move. The keeper adds a device to the
+extraction, and the fixed-seed mismatch draws then land on other devices, so the 10
+write samples are not the same draws as before. The worst RBL level at fs_hot, the
+weaker-PMOS hot corner, is 1778.4 mV (``column_read --corner fs_hot``), and the short
+array passes there (``array_short --corner fs_hot``, 128 of 128 bits). The read row
+holds at every corner at both temperatures, 4.83 ns at worst.
+
+The energy figure that the row judges did not fall. Its window runs from the write's
+falling edge to the read's, so it holds the SO swing but not the precharge of the
+bitlines after the read, and the read after a read shows where the smaller keeper
+saves (0.17 pJ), since its window holds the precharge. Taking the keeper's gate off
+SO made no visible change in the VCC charge of the judged window (2.08 pC before and
+after). The column's larger lever is the read stack's order, below in the list
+of open points.
+
+Open points. With the Q-gated device at RBL and the RWL-gated device at VSS, the
+gate of the read driver sees a channel near Q minus a threshold while RWL is low, so
+the cell supply step barely charges it. In a one-off transient deck at tt that was
+not kept, a 150 mV step on Q drew 1.73 fC into the present stack and 0.36 fC into the
+swapped one. With all 256 cells of the macro holding 1 that is 0.35 pC less, or
+0.5 pJ from VBOOST at 1.5 V. In the swapped stack, the unselected cells that hold 1
+load RBL once it falls below about Q minus a threshold, which is close to the sense
+trip point, so the read and VMIN must be measured again. It is not drawn yet: the
+read driver's far end sits beside the right pull-down's VSS contact, which leaves no
+room to take RBL there, and the Q poly lands at the driver's right end, where the
+access device would have to go.
+
+Supply switch probes renamed by the keeper
+------------------------------------------
+
+With the split keeper, ``leakage`` at ff_hot gave no figure: Magic numbered the
+extracted devices anew, and the four supply switch fingers that the deck probes for
+the current split became ``x1``, ``x130``, ``x19`` and ``x46``. ngspice did not find
+the old names, which voided the run. ``SUPPLY_SWITCH_FINGERS`` in
+``benches/gen_benches.py`` now names them, and the deck was generated again. The
+rerun gives 0.66 uA (0.20 uA from VCC, 0.46 uA from VBOOST).
