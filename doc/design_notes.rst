@@ -1014,3 +1014,53 @@ the current split became ``x1``, ``x130``, ``x19`` and ``x46``. ngspice did not 
 the old names, which voided the run. ``SUPPLY_SWITCH_FINGERS`` in
 ``benches/gen_benches.py`` now names them, and the deck was generated again. The
 rerun gives 0.66 uA (0.20 uA from VCC, 0.46 uA from VBOOST).
+
+Narrower cell supply switches held back by the leakage tests
+------------------------------------------------------------
+
+The gates of both supply switches swing to VBOOST whenever the mode changes, so we
+tried half of each switch (2 um instead of two 2 um fingers), drawn first as one
+2 um finger and then as two 1 um fingers whose VCS and VCC contacts leave the
+diffusion in li. Both drawings passed DRC and LVS (``signoff run
+signoff/column.toml --only drc,lvs``). With the split keeper in, on the extracted
+column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Two 2 um fingers (kept)
+     - One 2 um finger
+     - Two 1 um fingers
+   * - Read energy, tt (``energy``)
+     - 4.78 pJ
+     - 4.68 pJ
+     - 4.69 pJ
+   * - VBOOST charge in that window
+     - 1.31 pC
+     - 1.22 pC
+     - 1.23 pC
+   * - Read delay, ss, -40 C and 125 C (``read``)
+     - 4.40 ns, 4.83 ns
+     - 4.40 ns, 4.83 ns
+     - 4.40 ns, 4.83 ns
+   * - VMIN gain, 5 samples (``vmin``)
+     - 100 mV to 110 mV
+     - 100 mV to 110 mV
+     - 100 mV to 110 mV
+   * - Retention leakage, ff_hot (``leakage``)
+     - 0.66 uA
+     - 0.66 uA
+     - 0.68 uA
+   * - Write settling, 10 samples (``write``)
+     - 3.56 ns to 4.50 ns
+     - 3.42 ns to 4.16 ns
+     - 3.75 ns to 4.61 ns
+
+The halved switches save about 0.1 pJ and meet every aim in these runs (the
+one-finger drawing also passed ``signoff run signoff/column.toml -j 1``, with the
+column read at 3.32 ns to 3.50 ns), but ``make test`` fails with either drawing.
+``tests/test_leakage_measures.py`` expects four probed fingers in each column and
+builds its known-answer macro from 2 um fingers, so the split of the retention
+current cannot follow the switch until those tests do. The switches stay at two
+2 um fingers.
