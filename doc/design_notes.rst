@@ -982,8 +982,10 @@ The write figures were not expected to move. The keeper adds a device to the
 extraction, and the fixed-seed mismatch draws then land on other devices, so the 10
 write samples are not the same draws as before. The worst RBL level at fs_hot, the
 weaker-PMOS hot corner, is 1778.4 mV (``column_read --corner fs_hot``), and the short
-array passes there (``array_short --corner fs_hot``, 128 of 128 bits). The read row
-holds at every corner at both temperatures, 4.83 ns at worst.
+array passes there (``array_short --corner fs_hot``, 128 of 128 bits), as does the
+whole array at ss_cold (``array --corner ss_cold``, 512 of 512 bits, never more than
+one wordline up). The read row holds at every corner at both temperatures, 4.83 ns at
+worst.
 
 The energy figure that the row judges did not fall. Its window runs from the write's
 falling edge to the read's, so it holds the SO swing but not the precharge of the
