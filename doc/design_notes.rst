@@ -985,7 +985,9 @@ weaker-PMOS hot corner, is 1778.4 mV (``column_read --corner fs_hot``), and the 
 array passes there (``array_short --corner fs_hot``, 128 of 128 bits), as does the
 whole array at ss_cold (``array --corner ss_cold``, 512 of 512 bits, never more than
 one wordline up). The read row holds at every corner at both temperatures, 4.83 ns at
-worst.
+worst, and the model still follows the transistors at ss_cold (``model --corner
+ss_cold``: 0.14 % on the read delay, 4.39 ns access, 0 mV on VMIN). The model was not
+rerun at the other corners.
 
 The energy figure that the row judges did not fall. Its window runs from the write's
 falling edge to the read's, so it holds the SO swing but not the precharge of the
