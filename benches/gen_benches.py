@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the whole-macro decks (array, energy, leakage, write-after-write) from cycle lists."""
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,6 +37,7 @@ class Cycle:
     address: int = 0
     data: int = 0
     high: float = 10.0
+    we_toggle: tuple = ()
 
 
 def read(address, high=10.0):
@@ -94,6 +96,26 @@ def pwl_points(levels, launch, garbage):
     return points
 
 
+def toggle_points(points, cycles, launch=0.0):
+    """Adds the WE pulses of each cycle's we_toggle to that pin's points.
+
+    Each pulse is a (start, end) pair in ns after the cycle's value is launched, during
+    which WE carries the complement. A pulse must end before the setup window opens 4 ns
+    ahead of the cycle's edge.
+    """
+    points = list(points)
+    levels = pin_levels(cycles, "WE")
+    for index, cycle in enumerate(cycles):
+        if cycle.we_toggle and index == 0:
+            raise ValueError("the first cycle has no low phase to toggle WE in")
+        launched = edge_time(index) - PERIOD / 2 + launch
+        for start, end in cycle.we_toggle:
+            if not 0 < start < end or launched + end > edge_time(index) - 4.0:
+                raise ValueError(f"WE pulse {start} ns to {end} ns of cycle {index} is outside its low phase")
+            points += [(launched + start, 1 - levels[index]), (launched + end, levels[index])]
+    return sorted(points)
+
+
 def pwl_text(points, level_name):
     words = []
     last = None
@@ -150,6 +172,10 @@ def stimulus(cycles, launch=0.0, garbage=False, boost_off=0, bits=BITS):
     ]
     for pin in pins:
         points = pwl_points(pin_levels(cycles, pin), launch, garbage)
+        if pin == "WE" and any(cycle.we_toggle for cycle in cycles):
+            if garbage:
+                raise ValueError("WE pulses go on a clean stimulus only")
+            points = toggle_points(points, cycles, launch)
         name = pin.lower()
         lines.append(wrap(f"V{name} {name}_src 0 {pwl_text(points, 'vdd')}"))
         lines.append(f"R{name} {name}_src {name} {SOURCE_OHMS}")
@@ -375,7 +401,230 @@ def energy_cycles():
     return [idle(), idle(),
             write(0, 0xFFFF), write(1, 0x0000),
             read(0), read(1), read(0), read(1),
-            write(2, 0xFFFF), read(0), read(1)]
+            write(2, 0xFFFF), read(0), read(1),
+            write(2, 0xFFFF), Cycle(1, 0, 0, 0, we_toggle=(WE_TOGGLE_NS,))]
+
+
+# WE back high from 3 ns to 5 ns after the read is launched: after the latches open and
+# before the setup window, so the cell supplies can fall and rise again.
+WE_TOGGLE_NS = (3.0, 5.0)
+
+MACRO_FILE = BENCHES.parent / "spice" / "subdra.spice"
+
+# Blocks of the macro whose supply pins the energy bench meters apart, by instance name
+SUPPLY_GROUPS = (
+    ("control", r"xcontrol"),
+    ("rowdec", r"xrowdec"),
+    ("rail", r"xrailshift|xrail"),
+    ("shifters", r"xshift\d+"),
+    ("columns", r"xcol\d+"),
+    ("data", r"xdlatch\d+"),
+    ("outputs", r"xout\d+"),
+)
+RAILS = ("vcc", "vboost")
+
+
+def spice_cards(text):
+    """The lines of a SPICE text with continuations joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not cards:
+                raise ValueError("continuation before any card")
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def supply_group(instance):
+    matches = [name for name, pattern in SUPPLY_GROUPS if re.fullmatch(pattern, instance, re.IGNORECASE)]
+    if len(matches) != 1:
+        raise ValueError(f"instance {instance} belongs to {len(matches)} supply groups")
+    return matches[0]
+
+
+def rail_pin(rail, group):
+    return f"{rail}_{group}"
+
+
+def metered_macro(text, name="subdra", metered="subdra_metered"):
+    """The macro subcircuit of text renamed metered, with the VCC and VBOOST pins of each
+    supply group apart.
+
+    Returns the subcircuit's lines and the (rail, group) pins in port order. Every
+    instance must belong to exactly one group, and every device that is not an instance
+    must stay off the rails.
+    """
+    cards = spice_cards(text)
+    heads = [index for index, card in enumerate(cards) if card.lower().split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise ValueError(f"{len(heads)} definitions of {name}")
+    body = []
+    for card in cards[heads[0] + 1:]:
+        if card.lower().startswith(".ends"):
+            break
+        body.append(card)
+    else:
+        raise ValueError(f"{name} has no .ends")
+
+    ports = cards[heads[0]].split()[2:]
+    if [port.upper() for port in ports[-3:]] != ["VCC", "VBOOST", "VSS"]:
+        raise ValueError(f"{name} does not end its ports with VCC VBOOST VSS")
+    used, lines = [], []
+    for card in body:
+        words = card.split()
+        if words[0].lower().startswith("x"):
+            group = supply_group(words[0])
+            renamed = []
+            for word in words[1:-1]:
+                rail = word.lower()
+                if rail in RAILS:
+                    if (rail, group) not in used:
+                        used.append((rail, group))
+                    word = rail_pin(rail, group)
+                renamed.append(word)
+            lines.append(wrap(" ".join([words[0], *renamed, words[-1]])))
+        elif any(word.lower() in RAILS for word in words[1:3]):
+            raise ValueError(f"{words[0]} sits on a rail outside every supply group")
+        else:
+            lines.append(wrap(card))
+    pins = [(rail, group) for group, _ in SUPPLY_GROUPS for rail in RAILS if (rail, group) in used]
+    header = ports[:-3] + [rail_pin(rail, group) for rail, group in pins] + ports[-1:]
+    return [wrap(f".subckt {metered} " + " ".join(header)), *lines, f".ends {metered}"], pins
+
+
+def meter_name(rail, group):
+    return f"vm_{rail}_{group}"
+
+
+def metered_macro_lines():
+    """The macro from spice/subdra.spice with a meter on each supply group, and its loads."""
+    data = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    subcircuit, pins = metered_macro(MACRO_FILE.read_text())
+    rails = " ".join(rail_pin(rail, group) for rail, group in pins)
+    lines = [
+        "* The macro of spice/subdra.spice, written out by the generator with the supply pins",
+        "* of each block group apart, since ngspice meters no pin below the top level.",
+        *subcircuit,
+        "",
+        "* a meter on each group's supply",
+    ]
+    lines += [f"{meter_name(rail, group)} {rail} {rail_pin(rail, group)} 0" for rail, group in pins]
+    lines += [f"{meter_name('vcc', 'loads')} vcc vcc_loads 0"]
+    lines += [
+        "",
+        "* the macro, each output loaded by a kit inverter and its wire",
+        wrap(f"xdut clk ce we boost_off a0 a1 a2 a3 {data} {outputs} {rails} 0 subdra_metered"),
+    ]
+    for bit in range(BITS):
+        lines.append(f"xqload{bit} q{bit} 0 0 vcc_loads vcc_loads q{bit}_load sky130_fd_sc_hd__inv_1")
+        lines.append(f"Cqwire{bit} q{bit} 0 10f")
+    return lines, pins + [("vcc", "loads")]
+
+
+def device_probe(path, model):
+    return f"@m.{path}.m{model}[id]"
+
+
+# Pull-ups whose current the split moves from one group to another, as (device, model,
+# its rail, the node it drives): the read wordline pull-ups on VWL and REN's driver.
+READ_WORDLINE_PULLUPS = tuple((f"xdut.xrowdec.xrd{row}.xmpo", "sky130_fd_pr__pfet_01v8_hvt", "xdut.vwl",
+                               f"xdut.rwl{row}") for row in range(WORDS))
+REN_PULLUP = (("xdut.xcontrol.xread.xmdrvp", "sky130_fd_pr__pfet_01v8", "vcc", "xdut.ren"),)
+
+# Parts of the split, each as its metered groups and the pull-ups moved in (+1) or out
+# (-1). The cell supply switches on VCC sit in the columns' VCC group.
+SPLIT_PARTS = (
+    ("cell_supplies", [("vboost", "columns")], [("vcs_vcc", 1)]),
+    ("split_shifters", [("vcc", "shifters"), ("vboost", "shifters")], []),
+    ("wordline_rail", [("vcc", "rail"), ("vboost", "rail")], [("read_wordline", -1)]),
+    ("read_wordline", [], [("read_wordline", 1)]),
+    ("sense_bitlines", [("vcc", "columns")], [("vcs_vcc", -1)]),
+    ("control", [("vcc", "control")], [("ren", -1)]),
+    ("ren_driver", [], [("ren", 1)]),
+    ("row_decoder", [("vcc", "rowdec")], []),
+    ("data_latches", [("vcc", "data")], []),
+    ("output_latches", [("vcc", "outputs")], []),
+    ("output_loads", [("vcc", "loads")], []),
+)
+
+# The parts of the split must add up to the rail total within this, or they are voided
+SPLIT_TOLERANCE_PJ = 0.01
+
+
+def moved_probes():
+    """Each moved current as (name, its rail's source, the pull-ups or switches that carry it)."""
+    switches = [(path, "sky130_fd_pr__pfet_01v8", rail, fed) for path, rail, fed in VCS_SWITCHES["vcc"]]
+    return (("vcs_vcc", "vcc_src", switches),
+            ("read_wordline", "vboost_src", READ_WORDLINE_PULLUPS),
+            ("ren", "vcc_src", REN_PULLUP))
+
+
+def pullup_current(device):
+    path, model, rail, fed = device
+    return f"({device_probe(path, model)} * ((v({rail}) gt v({fed})) - (v({rail}) lt v({fed}))))"
+
+
+def split_saves(pins):
+    saves_ = [f"{meter_name(rail, group)}#branch" for rail, group in pins]
+    for _, _, devices in moved_probes():
+        for path, model, rail, fed in devices:
+            saves_ += [device_probe(path, model), rail, fed]
+    return tuple(dict.fromkeys(saves_))
+
+
+def split_lines(name, start, end, pins, moved=None, tolerance=SPLIT_TOLERANCE_PJ):
+    """Energy of each part of SPLIT_PARTS between start and end (ns), in pJ, with the
+    rail totals, their sum and its gap to the total of energy_lines under the same name.
+
+    Metered groups are weighted by their rail's source voltage, like the rail totals, so
+    the metered parts add up to the total exactly but for the integration; a gap beyond
+    tolerance voids every part.
+    """
+    if not end > start:
+        raise ValueError(f"energy window {name} ends at {end} ns, not after its start at {start} ns")
+    metered = set(pins)
+    lines = []
+    for rail, group in pins:
+        lines.append(f"meas tran {name}_q_{rail}_{group} integ i({meter_name(rail, group)}) "
+                     f"from={start:g}n to={end:g}n")
+    moved = moved_probes() if moved is None else moved
+    for part, _, moves in SPLIT_PARTS:
+        unknown = [current for current, _ in moves if current not in [entry[0] for entry in moved]]
+        if unknown:
+            raise ValueError(f"part {part} moves the unprobed {unknown}")
+    for current, source, devices in moved:
+        terms = [pullup_current(device) for device in devices]
+        # a few terms a line, since ngspice drops a long let without a word
+        lines.append(f"let {name}_i_{current} = 0")
+        for first in range(0, len(terms), 4):
+            lines.append(wrap(f"let {name}_i_{current} = {name}_i_{current} + " + " + ".join(terms[first:first + 4])))
+        lines.append(f"meas tran {name}_q_{current} integ {name}_i_{current} from={start:g}n to={end:g}n")
+        lines.append(f"let {name}_{current}_pj = 1e12 * {name}_q_{current} * {name}_v{source.split('_')[0]}")
+
+    figures = []
+    for part, groups, moves in SPLIT_PARTS:
+        missing = [group for group in groups if group not in metered]
+        if missing:
+            raise ValueError(f"part {part} needs the unmetered {missing}")
+        terms = [f"{name}_q_{rail}_{group} * {name}_v{rail}" for rail, group in groups]
+        expression = "1e12 * (" + " + ".join(terms) + ")" if terms else "0"
+        expression += "".join(f" {'+' if sign > 0 else '-'} {name}_{current}_pj" for current, sign in moves)
+        lines.append(f"let {name}_{part}_pj = {expression}")
+        figures.append(f"{name}_{part}_pj")
+    for rail in RAILS:
+        terms = [f"{name}_q_{rail_}_{group}" for rail_, group in pins if rail_ == rail]
+        lines.append(wrap(f"let {name}_{rail}_pj = 1e12 * {name}_v{rail} * (" + " + ".join(terms) + ")"))
+    lines.append(wrap(f"let {name}_split_sum_pj = " + " + ".join(figures)))
+    lines.append(f"let {name}_split_gap_pj = {name}_pj - {name}_split_sum_pj")
+    lines.append(f"let {name}_split_tolerance_pj = {tolerance:g}")
+    figures = [f"{name}_{rail}_pj" for rail in RAILS] + figures + [f"{name}_split_sum_pj"]
+    lines += guarded(end, [f"{name}_split_gap_pj", f"{name}_split_tolerance_pj"])
+    lines += guarded(end, figures, [(f"abs({name}_split_gap_pj) le {name}_split_tolerance_pj",
+                                     "split_gap_too_large")])
+    return lines
 
 
 def energy_deck():
@@ -384,8 +633,10 @@ def energy_deck():
     Reads after a read are taken from rising edge to rising edge (all bits discharging,
     then all holding). A read after a write is taken both from its rising edge and from
     the write's falling edge, so that the cell supplies rising to VBOOST for it count.
+    The last read after a write repeats that window with WE toggled in its low phase.
     """
     cycles = energy_cycles()
+    circuit, pins = metered_macro_lines()
     control = ["meas tran vcc_level find v(vcc) at=10n"]
     control += energy_lines("discharge_read", edge_time(6), edge_time(7))
     control += energy_lines("hold_read", edge_time(7), edge_time(8))
@@ -395,8 +646,15 @@ def energy_deck():
     control += latest_lines("read_pj", ["discharge_read_pj", "hold_read_pj", "read_after_write_pj",
                                         "read_after_write_from_fall_pj"])
     control += guarded(edge_time(10), ["read_pj"])
+    control += ["", "* split of the read after a write, from the write's falling edge"]
+    control += split_lines("read_after_write_from_fall", edge_time(8) + 10.0, edge_time(9) + 10.0, pins)
+    control += ["", "* the same read with WE toggled in its low phase"]
+    control += energy_lines("read_we_toggle", edge_time(11) + 10.0, edge_time(12) + 10.0)
+    control += split_lines("read_we_toggle", edge_time(11) + 10.0, edge_time(12) + 10.0, pins)
+    levels = [".include $ROOT/spice/{level}.spice".replace("{level}", level) for level in ("control", "rowdec", "column")]
     return deck("Subdra energy bench: reads of all-discharge and all-hold words on the whole macro",
-                cycles, control, extra_saves=RAIL_SAVES, step=0.1,
+                cycles, control, extra_saves=RAIL_SAVES + split_saves(pins), step=0.1,
+                circuit=levels + [""] + circuit,
                 initial=complement_presets(cycles, fill=UNWRITTEN_FILL))
 
 
