@@ -20,7 +20,8 @@ XPRECHARGE CLK CLKD PRE_N LOPEN_ALL VCC VSS precharge_clock
 * read leaves them and the write drivers still. The pins are taken ahead of their
 * latches, because the held mode of a write would open them for a moment after its
 * falling edge. They stay open in retention so that their state is always written.
-XMWEINP WE_IN_B WE VCC VCC sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The inverter's PMOS is off in retention whenever WE is high, so it is 0.25 um long.
+XMWEINP WE_IN_B WE VCC VCC sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 + nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 XMWEINN WE_IN_B WE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
