@@ -69,13 +69,17 @@ def test_the_macro_is_metered_whole():
 
 # split of the energy, on a stand-in with a sink on every metered group
 
-# Each group draws a constant current (uA) from its rail; the three moved currents are
-# carried by kit-named PMOS into sinks, each inside the group that it leaves.
+# Each group draws a current (uA) from its rail from 20 ns on; the three moved currents
+# are carried by kit-named PMOS into sinks, each inside the group that it leaves.
 GROUP_UA = {("vcc", "control"): 110, ("vcc", "rowdec"): 70, ("vcc", "rail"): 5, ("vboost", "rail"): 90,
             ("vcc", "shifters"): 20, ("vboost", "shifters"): 60, ("vcc", "columns"): 300,
             ("vboost", "columns"): 250, ("vcc", "data"): 30, ("vcc", "outputs"): 80, ("vcc", "loads"): 15}
 MOVED_UA = {"vcs_vcc": 40, "read_wordline": 35, "ren": 25}
 MOVED_FROM = {"vcs_vcc": ("vcc", "columns"), "read_wordline": ("vboost", "rail"), "ren": ("vcc", "control")}
+
+
+def step(current_ua):
+    return f"pwl(0 0 20n 0 20.001n {current_ua}u)"
 
 
 def toy_split(extra=(), reversed_current=None):
@@ -84,7 +88,7 @@ def toy_split(extra=(), reversed_current=None):
     for (rail, group), current in GROUP_UA.items():
         node = gen_benches.rail_pin(rail, group)
         lines.append(f"{gen_benches.meter_name(rail, group)} {rail} {node} 0")
-        lines.append(f"I{node} {node} 0 {current}u")
+        lines.append(f"I{node} {node} 0 {step(current)}")
     moved = []
     for name, current in MOVED_UA.items():
         rail, group = MOVED_FROM[name]
@@ -93,10 +97,10 @@ def toy_split(extra=(), reversed_current=None):
             # a supply above the rail pushes the current back through the PMOS
             lines += [f"xm{name} {name}_fed 0 {node} {node} sky130_fd_pr__pfet_01v8 w=100u l=1u",
                       f"V{name}_above {name}_top 0 {VBOOST + 0.3}",
-                      f"I{name}_push {name}_top {name}_fed {current}u"]
+                      f"I{name}_push {name}_top {name}_fed {step(current)}"]
         else:
             lines += [f"xm{name} {name}_fed 0 {node} {node} sky130_fd_pr__pfet_01v8 w=100u l=1u",
-                      f"I{name}_fed {name}_fed 0 {current}u"]
+                      f"I{name}_fed {name}_fed 0 {step(current)}"]
         source = "vcc_src" if rail == "vcc" else "vboost_src"
         moved.append((name, source, [(f"xm{name}", "sky130_fd_pr__pfet_01v8", node, f"{name}_fed")]))
     return lines + list(extra), moved
@@ -159,6 +163,13 @@ def test_a_window_beyond_the_run_voids_the_split(tmp_path):
     figures = run_split(tmp_path, netlist, moved, start=35, end=45)
     assert figures["window_cell_supplies_pj"] == "window_beyond_run"
     assert figures["window_split_gap_pj"] == "window_beyond_run"
+
+
+def test_a_window_before_the_step_reads_nothing(tmp_path):
+    netlist, moved = toy_split()
+    figures = run_split(tmp_path, netlist, moved, start=5, end=15)
+    assert abs(figures["window_cell_supplies_pj"]) < 0.01 * energy_pj(GROUP_UA["vboost", "columns"], VBOOST)
+    assert abs(figures["window_ren_driver_pj"]) < 0.01 * energy_pj(MOVED_UA["ren"], VCC)
 
 
 def test_split_needs_every_group_and_moved_current():
