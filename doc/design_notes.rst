@@ -839,3 +839,173 @@ found, and ngspice either ran with the self-test's outputs at their defaults (a
 wrong ``fail_addr``) or hung until the test's 300 s time-out. The test now links the
 image beside its deck and names it there. The ``segment`` bench is not affected,
 because signoff links the image into each run folder under a lowercase name.
+
+Read energy split by block
+--------------------------
+
+The ``energy`` bench now prints where the read after a write spends its energy, for
+the window of the locked figure (from the write's falling edge to the read's). ngspice
+meters no subcircuit pin below the top level, so the generator writes the macro of
+``spice/subdra.spice`` into the deck as ``subdra_metered``, with the VCC and VBOOST
+pins of each block group apart, and the deck joins each group to its rail through a
+0 V meter. The bench's output loads sit on a meter of their own. Three currents are
+then moved between groups by their device currents, as the leakage bench does for
+the supply switches: the cell supply switches on VCC (from the columns to the cell
+supplies), the 16 read wordline pull-ups (out of the wordline rail) and REN's driver
+PMOS (out of the control). Every metered part is weighted by its rail's source
+voltage, so the parts add up to the rail total but for the integration. The bench
+prints the gap and voids the split when it exceeds 0.01 pJ
+(``read_after_write_from_fall_split_gap_pj``). The code is tested in
+``tests/test_energy_split.py``.
+
+A second window repeats the same read after a write with WE pulsed high from 3 ns to
+5 ns after the read is launched, after the latches open and before the setup window
+(``read_we_toggle_pj``). Its sequence is the same as the locked window's, so the
+difference is the pulse's own cost.
+
+The split of the first run (``energy``, tt, 1.35 V, drawn column extracted, the rest
+schematic) reads 4.77 pJ, as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy (pJ)
+   * - Cell supplies (VCS through both switches, the cells' wells)
+     - 1.00
+   * - Split shifters of the 16 columns
+     - 0.73
+   * - Wordline rail, its switch and shifter, without the read wordline
+     - 0.07
+   * - Read wordline pull-ups from VWL
+     - 0.19
+   * - Sense, bitlines and write drivers of the columns
+     - 0.62
+   * - Control without REN's driver (clocks, PRE_N, LOPEN, mode select, latches)
+     - 0.69
+   * - REN's driver
+     - 0.28
+   * - Row decoder
+     - 0.11
+   * - Data latches
+     - 0.41
+   * - Output latches, with Q and its load's gate
+     - 0.69
+   * - Output loads' own supply
+     - -0.01
+   * - VCC, VBOOST
+     - 2.80, 1.97
+
+The WE pulse raised it to 6.40 pJ, 1.32 pJ of it in the split shifters, which flip
+twice more.
+
+Data latches switched by every read
+-----------------------------------
+
+In the split above the 16 data latches took 0.41 pJ and the columns' sense and write
+drivers 0.62 pJ of a read (``energy``, tt). LOPEN opened the data latches in every low
+phase, so a read whose D pins differed from the last write flipped each latch and the
+two inverters of each write driver behind it, although WEN keeps them off the
+bitlines in a read. The bench's reads carry D at 0, after a write of 0xFFFF.
+
+The control now drives its LOPEN output, which only the data latches use, by an
+AOI gate of PRE_N and the CE and WE pins. The data latches open in the low phase
+unless the pins ask for a read, and close on PRE_N as before. The control's own seven
+latches keep the old enable (``LOPEN_ALL``). The pins are taken ahead of their
+latches, because the held mode of a write would open the data latches for a moment
+after its falling edge, before the new mode passes. The read energy fell from
+4.77 pJ to 4.15 pJ (data latches 0.12 pJ, sense and write drivers 0.32 pJ).
+
+Data latches never written in retention
+---------------------------------------
+
+The first form of the fix opened the data latches only while the WE pin was high.
+It read 4.14 pJ, but the ``leakage`` bench at ff_hot read 3.32 uA against 2 uA. The
+excess sat in the rest of VCC in the all-zeros run (3.09 uA there, 0.53 uA in the
+all-ones run). The leakage bench keeps WE low, so the data latches never opened and
+their state came from the operating point of the second transient, which left
+the latches and the write drivers behind them drawing current. We did not probe the
+latch nodes. The data latches now stay open in retention (CE low), as they were
+before, and the bench reads 0.67 uA.
+
+Periphery energy steps
+----------------------
+
+Each step was run with ``energy`` at tt and kept only if the read path kept its speed.
+Read delays are at ss_cold (-40 C and 125 C, no mismatch), write settling at ss_cold over
+10 samples, leakage at ff_hot. Every figure is from the extracted column and the
+schematic periphery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Read energy, with WE pulse (pJ)
+     - Read delay -40 C, 125 C (ns)
+     - Write settle (ns)
+     - Leakage (uA)
+     - Kept
+   * - first circuit
+     - 4.77, 6.40
+     - 4.98, 5.45
+     - 3.24 to 4.38
+     - 0.68
+     -
+   * - data latches open only with WE high
+     - 4.14, 6.52
+     - 4.98, 5.45
+     - not run
+     - 3.32
+     - no
+   * - data latches shut only ahead of a read
+     - 4.15, 6.56
+     - 4.98, 5.45
+     - 3.47 to 4.60
+     - 0.67
+     - yes
+   * - WEN driver and its NAND at half width
+     - 4.12
+     - not run
+     - 3.66 to 4.81
+     - not run
+     - no
+
+The first circuit's read delays and leakage are those of the README, and its energy
+and write figures were run again here. The write settling time moved by 0.2 ns
+with the data latch enable, although the data reach the latches well before the edge
+in both circuits. Its worst case is the 90 % crossing of a node that the cell
+pull-up raises slowly, and the 16 writes of one sample moved both ways, from 0.75 ns
+earlier to 1.9 ns later. With the data latch enable the ``vmin`` bench at ss_cold
+(no mismatch) finds 1.28 V with boost and 1.38 V without, a 100 mV gain, with
+the periphery at 1.30 ns, 22.1 % of the access at the boosted VMIN. Over 5 samples
+the gain is 100 mV to 110 mV (1.27 V to 1.29 V with boost, 1.37 V to 1.40 V
+without), and the periphery takes 1.27 ns to 1.32 ns, 21.4 % to 22.3 % of the access.
+The ``array`` bench at tt reads 512 of 512 bits with never more than one wordline
+above VCC/2. The other energy windows read 2.90 pJ for a read that discharges every
+bit after a read, 2.07 pJ for one that holds every bit and 2.92 pJ for a read after a
+write from its own edge. The ``control``
+bench at ff_hot passes its checks, which now follow the data latch enable on its own,
+and the latches close 0.28 ns after the clock edge (0.29 ns before).
+
+Halving the WEN driver saved 0.03 pJ, because WENB is charged once per write at
+its falling edge, and the write settled 0.2 ns later, so it was not kept. REN's driver
+takes 0.28 pJ, about 150 fF of real load charged to VCC once per read, and it sits on
+the read path, so it was left as it is.
+
+The split shifters take 50.6 fJ a transition at tt and 1.35 V in a one-off deck (not
+kept) that loads one shifter with a supply_mux and 5 fF of wire on each gate line.
+Another 10 fF on GCC adds 22.5 fJ, which is 10 fF times 1.5 V squared, so most of a
+transition is the supply switch gate swung to VBOOST and little is lost inside the
+shifter. Its
+share is set by the supply_mux in the column.
+
+Mode latches that let VCS move at most once a cycle were not built. The mode has
+to follow CE and WE until the setup window opens 4 ns before the edge, and the cell
+supply then needs 2.56 ns to settle at ss_cold (``column_write``, see the leakage
+attempts above), so a latch can only filter a pulse that ends before it opens. The
+control's latches already open only after the delayed clock, so a pulse that ends
+before then is ignored. A later pulse could only be filtered by a fixed sampling
+time, which would miss a legal change when the high phase is 6 ns, or by moving VCS
+at the clock edge, which puts the supply switches in the access path. The bench's
+pulse costs 2.41 pJ on top of the read, 1.31 pJ of it in the split shifters and
+0.61 pJ in the data latches and write drivers, which the pulse opens.
