@@ -983,7 +983,9 @@ without), and the periphery takes 1.27 ns to 1.32 ns, 21.4 % to 22.3 % of the ac
 The ``array`` bench at tt reads 512 of 512 bits with never more than one wordline
 above VCC/2. The other energy windows read 2.90 pJ for a read that discharges every
 bit after a read, 2.07 pJ for one that holds every bit and 2.92 pJ for a read after a
-write from its own edge. The ``control``
+write from its own edge. The ``write_after_write`` bench at ff_hot and 1.35 V reads 48 of 48
+bits. The array at the other corners, ``array_short``, ``segment``, ``model`` and the
+column benches were not run again with the data latch enable. The ``control``
 bench at ff_hot passes its checks, which now follow the data latch enable on its own,
 and the latches close 0.28 ns after the clock edge (0.29 ns before).
 
