@@ -568,11 +568,11 @@ def pullup_current(device):
 
 
 def split_saves(pins):
-    saves_ = [f"{meter_name(rail, group)}#branch" for rail, group in pins]
+    probes = [f"{meter_name(rail, group)}#branch" for rail, group in pins]
     for _, _, devices in moved_probes():
         for path, model, rail, fed in devices:
-            saves_ += [device_probe(path, model), rail, fed]
-    return tuple(dict.fromkeys(saves_))
+            probes += [device_probe(path, model), rail, fed]
+    return tuple(dict.fromkeys(probes))
 
 
 def split_lines(name, start, end, pins, moved=None, tolerance=SPLIT_TOLERANCE_PJ):
