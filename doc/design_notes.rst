@@ -989,6 +989,12 @@ column benches were not run again with the data latch enable. The ``control``
 bench at ff_hot passes its checks, which now follow the data latch enable on its own,
 and the latches close 0.28 ns after the clock edge (0.29 ns before).
 
+A one-off copy of the final ``energy`` deck (not kept) with a meter on each cell of
+the control splits its 0.91 pJ, REN's driver included, for the same window: read
+enable 0.31 pJ, mode select 0.21 pJ (most of it VCS_BOOST into the 16 split
+shifters), precharge clock 0.17 pJ, the control's latches 0.08 pJ, write enable
+0.07 pJ, delayed clock 0.05 pJ and the data latch enable 0.02 pJ.
+
 Halving the WEN driver saved 0.03 pJ, because WENB is charged once per write at
 its falling edge, and the write settled 0.2 ns later, so it was not kept. REN's driver
 takes 0.28 pJ, about 150 fF of real load charged to VCC once per read, and it sits on
