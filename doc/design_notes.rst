@@ -871,7 +871,7 @@ schematic) reads 4.77 pJ, as before:
 
    * - Part
      - Energy (pJ)
-   * - Cell supplies (VCS through both switches, the cells' wells)
+   * - Cell supplies (VCS through both switches, the cells' pull-up wells on VBOOST)
      - 1.00
    * - Split shifters of the 16 columns
      - 0.73
@@ -896,8 +896,8 @@ schematic) reads 4.77 pJ, as before:
    * - VCC, VBOOST
      - 2.80, 1.97
 
-The WE pulse raised it to 6.40 pJ, 1.32 pJ of it in the split shifters, which flip
-twice more.
+With the WE pulse the same window read 6.40 pJ. Of the 1.63 pJ more, 1.32 pJ went to
+the split shifters, which flip twice more.
 
 Data latches switched by every read
 -----------------------------------
