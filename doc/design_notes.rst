@@ -984,8 +984,9 @@ The ``array`` bench at tt reads 512 of 512 bits with never more than one wordlin
 above VCC/2. The other energy windows read 2.90 pJ for a read that discharges every
 bit after a read, 2.07 pJ for one that holds every bit and 2.92 pJ for a read after a
 write from its own edge. The ``write_after_write`` bench at ff_hot and 1.35 V reads 48 of 48
-bits. The array at the other corners, ``array_short``, ``segment``, ``model`` and the
-column benches were not run again with the data latch enable. The ``control``
+bits, and ``array_short`` at ff_hot and fs_hot 128 of 128. The array at the other
+corners, ``segment``, ``model`` and the column benches were not run again with the
+data latch enable. The ``control``
 bench at ff_hot passes its checks, which now follow the data latch enable on its own,
 and the latches close 0.28 ns after the clock edge (0.29 ns before).
 
