@@ -856,7 +856,9 @@ PMOS (out of the control). Every metered part is weighted by its rail's source
 voltage, so the parts add up to the rail total but for the integration. The bench
 prints the gap and voids the split when it exceeds 0.01 pJ
 (``read_after_write_from_fall_split_gap_pj``). The code is tested in
-``tests/test_energy_split.py``.
+``tests/test_energy_split.py``. With its meters, probes and the extra 40 ns the run at
+tt took 4.9 minutes of wall time here, against 3.6 minutes before, both beside
+other runs on the machine, so its CPU time in CI should be measured again.
 
 A second window repeats the same read after a write with WE pulsed high from 3 ns to
 5 ns after the read is launched, after the latches open and before the setup window
