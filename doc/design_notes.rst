@@ -982,13 +982,13 @@ earlier to 1.9 ns later. With the data latch enable the ``vmin`` bench at ss_col
 the periphery at 1.30 ns, 22.1 % of the access at the boosted VMIN. Over 5 samples
 the gain is 100 mV to 110 mV (1.27 V to 1.29 V with boost, 1.37 V to 1.40 V
 without), and the periphery takes 1.27 ns to 1.32 ns, 21.4 % to 22.3 % of the access.
-The ``array`` bench at tt reads 512 of 512 bits with never more than one wordline
-above VCC/2. The other energy windows read 2.90 pJ for a read that discharges every
+The ``array`` bench at tt and at ss_cold reads 512 of 512 bits with never more than
+one wordline above VCC/2. The other energy windows read 2.90 pJ for a read that discharges every
 bit after a read, 2.07 pJ for one that holds every bit and 2.92 pJ for a read after a
 write from its own edge. The ``write_after_write`` bench at ff_hot and 1.35 V reads 48 of 48
-bits, and ``array_short`` at ff_hot and fs_hot 128 of 128. The array at the other
-corners, ``segment``, ``model`` and the column benches were not run again with the
-data latch enable. The ``control``
+bits, and ``array_short`` at ff_hot and fs_hot 128 of 128. The array at ff_hot,
+sf_cold and fs_hot, ``segment``, ``model`` and the column benches were not run again
+with the data latch enable. The ``control``
 bench at ff_hot passes its checks, which now follow the data latch enable on its own,
 and the latches close 0.28 ns after the clock edge (0.29 ns before).
 
