@@ -34,10 +34,11 @@ schematic, unless they name the model.
        periphery share at the boosted VMIN; ``read`` prints periphery and
        discharge apart; ``make vmin-wide-stack`` reruns the search with a
        read stack four times wider. Met on the extracted column: 100 mV to
-       110 mV over 5 samples, periphery about 22 % of the access. The wide
-       stack bisects only 90 mV lower (1.19 V against 1.28 V, extracted, no
-       mismatch), short of 100 mV, because its taller cell adds 5.3 fF to RBL.
-       Listed as a miss in ``signoff/pending``.
+       110 mV over 5 samples, periphery about 25 % of the access. With the
+       two-device keeper the wide stack bisects 110 mV lower (1.12 V against
+       1.23 V, extracted, no mismatch, ``make vmin-wide-stack``). With the
+       earlier keeper it bisected only 90 mV lower, because the taller cell of
+       the widened copy adds 5.3 fF to RBL.
    * - 2
      - fatal
      - Writing 0x5555 to row 4 and then 0xAAAA to row 5: latches opening on
@@ -213,3 +214,93 @@ netlists and the plan.
      - ``write`` at ss_cold over 10 samples for L = 0.15, 0.18 and 0.25 um and
        the high-threshold device (design notes). Done: 3.2 ns to 4.4 ns on the
        extracted column.
+
+Third round
+-----------
+
+The signed-off macro (extracted column, schematic periphery) was read as a designer
+reads it, with runs of the project's benches at 125 C on the slow corner and a DC sweep
+of the rails, and the plan for the boost rail off mode and the drawn macro was read
+against the specification in one further pass. Findings 16 to 18 came from runs, 19 to
+23 from reading with estimates. Findings 18 to 21 belong to the boost rail off mode and
+stay open until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - serious
+     - The long read stack loses current with mobility when hot while the
+       periphery speeds up. At ss, 125 C and 1.35 V the read took 5.45 ns
+       against 4.98 ns at ss_cold, and no corner held the slow process hot.
+     - The read-delay rows run at -40 C and 125 C at every corner, the mismatch
+       row too, and a short array runs at ss and 125 C. The keeper became a
+       short switch gated by SO in series with a long high-threshold device
+       with its gate at VSS, which takes less from RBL hot.
+     - ``read`` at both temperatures at every corner, ``read_delay_mismatch``
+       (10 samples at -40 C and 125 C) and ``checkerboard_slow_hot``. Done:
+       4.83 ns at ss and 125 C, 4.41 ns at ss_cold (``read``, no mismatch);
+       ``vmin`` at ss and 125 C is in the datasheet.
+   * - 17
+     - serious
+     - Read energy was 4.77 pJ against 5 pJ before the periphery is drawn,
+       and one CE or WE toggle in the low phase moves the cell supplies again.
+     - The energy bench prints its split by rail and block and a second case
+       with WE pulsed in the low phase. The data latches stay shut in the low
+       phase ahead of a read, so a read no longer flips them and the write
+       drivers behind them. Mode latches that let VCS move once a cycle cannot
+       filter a legal WE change inside the setup window, so the toggled case
+       is given in the datasheet with its condition.
+     - ``energy`` at tt. Done: 4.15 pJ, under the 4.3 pJ aim (design notes,
+       "Periphery energy steps").
+   * - 18
+     - serious
+     - With the n-wells on VBOOST, VBOOST below VCC forward-biases the cell
+       pull-ups and switches (21 uA for one column at 0.3 V below, ff_hot).
+     - A well rail VNW from a well selector, with power-up in any order.
+     - Open: ``boost_rail_off``, with the boost rail off mode.
+   * - 19
+     - serious
+     - A cross-coupled well selector leaves both devices off while the rails
+       are 150 mV apart, so VNW would sag with BOOST_OFF high.
+     - A static RAIL_OFF pin with a switch from VBOOST and one from VCC.
+     - Open: ``boost_rail_off`` and ``leakage`` print VNW against VBOOST.
+   * - 20
+     - fatal
+     - With VBOOST at 0 V the split shifters' core collapses and every supply
+       switch opens, so VCS and VWL float.
+     - The stage that drives each VCC switch is a NOR with RAIL_OFF on VNW.
+     - Open: ``boost_rail_off``, 20 us with VBOOST at 0 V.
+   * - 21
+     - fatal
+     - The drawn column ties its taps and the supply_mux well to VBOOST and has
+       no VNW port.
+     - A VNW port on the column, taps and wells on it, DRC, LVS and
+       extraction again.
+     - Open: ``signoff/column.toml`` and ``boost_rail_off``.
+   * - 22
+     - serious
+     - The planned new benches would take CI to 260 to 380 CPU-minutes, past
+       the 120-minute limit on two cores.
+     - Mode and power-up cases on a reduced deck, the model's energy at tt only,
+       write VMIN and the retention voltage as recorded make targets, and every
+       CI run listed with its measured time.
+     - The README's run-time table, from one fresh-clone ``.ci/run`` under
+       ``/usr/bin/time -v`` and ``scripts/run_times.py``. Done for the runs
+       that exist.
+   * - 23
+     - serious
+     - One energy per cycle type cannot match the energy bench on both of its
+       words (4.8 pJ discharging against 3.1 pJ holding after a write).
+     - The model books a fixed part per access, a part per discharging bit and
+       a part per stored 1 lifted by the cell supplies, and the parts that the
+       supplies' fall and the changing pins draw, fitted at tt from cycles other
+       than the compared ones.
+     - Row ``model_energy`` at tt, within 10 % of the energy bench on the
+       discharging and holding reads and on ``read_pj``. Done.
