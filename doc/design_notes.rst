@@ -1354,3 +1354,15 @@ time, which would miss a legal change when the high phase is 6 ns, or by moving 
 at the clock edge, which puts the supply switches in the access path. The bench's
 pulse costs 2.41 pJ on top of the read, 1.31 pJ of it in the split shifters and
 0.61 pJ in the data latches and write drivers, which the pulse opens.
+
+Wide read stack with the two-device keeper
+------------------------------------------
+
+``make vmin-wide-stack`` was run again on the merged design (two-device keeper, data
+latch enable). The boosted VMIN fell from 1.23 V to 1.12 V with the read stack four
+times wider, 110 mV lower, where the earlier keeper gave only 90 mV (``vmin``, ss_cold,
+extracted column and extracted widened copy, no mismatch). The narrow stack bisected
+1.23 V and 1.34 V, a 110 mV gain with the periphery at 25.3 % of the access, and the
+wide one 1.12 V and 1.19 V with the periphery at 44.5 %. The old keeper's long gate
+sat on RBL, so the taller widened cell's extra bitline load weighed more there. The
+miss that ``signoff/pending`` listed for finding 1 is therefore gone.
