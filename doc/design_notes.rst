@@ -1363,6 +1363,6 @@ latch enable). The boosted VMIN fell from 1.23 V to 1.12 V with the read stack f
 times wider, 110 mV lower, where the earlier keeper gave only 90 mV (``vmin``, ss_cold,
 extracted column and extracted widened copy, no mismatch). The narrow stack bisected
 1.23 V and 1.34 V, a 110 mV gain with the periphery at 25.3 % of the access, and the
-wide one 1.12 V and 1.19 V with the periphery at 44.5 %. The old keeper's long gate
-sat on RBL, so the taller widened cell's extra bitline load weighed more there. The
-miss that ``signoff/pending`` listed for finding 1 is therefore gone.
+wide one 1.12 V and 1.19 V with the periphery at 44.5 %. The data latch enable alone
+left the narrow stack at 1.28 V and 1.38 V, so the keeper made the difference. We did
+not trace how it acts on the widened copy's heavier bitline. The miss that ``signoff/pending`` listed for finding 1 is therefore gone.
