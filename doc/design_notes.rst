@@ -1366,3 +1366,20 @@ extracted column and extracted widened copy, no mismatch). The narrow stack bise
 wide one 1.12 V and 1.19 V with the periphery at 44.5 %. The data latch enable alone
 left the narrow stack at 1.28 V and 1.38 V, so the keeper made the difference. We did
 not trace how it acts on the widened copy's heavier bitline. The miss that ``signoff/pending`` listed for finding 1 is therefore gone.
+
+Write VMIN set by the rising storage node
+-----------------------------------------
+
+``make write-vmin`` bisects the critical column's write in 10 mV steps, boosted and with
+BOOST_OFF, and counts a write only when both storage nodes of the written cell settle
+within the 6 ns high phase. The deck (``benches/write_path.cir``) writes 1 into a cell
+holding 0 and 0 into a cell holding 1 on the row path of the read deck. Over five
+samples at ss_cold (extracted column, final design) the write VMIN is 1.25 V to 1.31 V
+with the write wordline boosted and 1.26 V to 1.30 V with BOOST_OFF. At every sample and
+in both modes the write of 1 missed first, at its 90 % crossing: Q climbs the last part
+of the way through the unboosted cell pull-up with the read driver's gate on it, while
+the boosted pass gate only helps the flip. The boost therefore buys almost nothing on the
+write (-10 mV to 20 mV), and the worst sample keeps only 40 mV below VCC 1.35 V with a
+6 ns high phase. With a 10 ns high phase the ``write`` row has several nanoseconds of
+margin at 1.35 V. A stronger pull-up would raise the retention current, so the figure is
+recorded and not changed.
