@@ -1380,6 +1380,6 @@ in both modes the write of 1 missed first, at its 90 % crossing: Q climbs the la
 of the way through the unboosted cell pull-up with the read driver's gate on it, while
 the boosted pass gate only helps the flip. The boost therefore buys almost nothing on the
 write (-10 mV to 20 mV), and the worst sample keeps only 40 mV below VCC 1.35 V with a
-6 ns high phase. With a 10 ns high phase the ``write`` row has several nanoseconds of
-margin at 1.35 V. A stronger pull-up would raise the retention current, so the figure is
+6 ns high phase. At 1.35 V the ``write`` row still settles within about 4.6 ns against
+its 10 ns limit. A stronger pull-up would raise the retention current, so the figure is
 recorded and not changed.
