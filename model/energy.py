@@ -84,6 +84,7 @@ def phases(cycles, presets):
     words = list(presets)
     boosted = False
     output = None
+    latched = cycles[0].data if cycles else 0
     found = []
     for index, cycle in enumerate(cycles):
         edge = bench.edge_time(index)
@@ -107,15 +108,19 @@ def phases(cycles, presets):
         elif writing:
             terms = {"write_low": 1}
             words[cycle.address] = cycle.data
-        # inputs move on the falling edge and hold their last levels after the last cycle
+        # Inputs move on the falling edge and hold their last levels after the last cycle.
+        # The data latches stay shut in a low phase ahead of a read, so a data pin costs
+        # its part only when an open latch takes a new value.
         following = cycles[index + 1] if index + 1 < len(cycles) else cycle
+        read_coming = bool(following.ce and not following.we)
         address_toggles = ones(cycle.address ^ following.address)
-        data_toggles = ones(cycle.data ^ following.data)
+        data_toggles = 0 if read_coming else ones(latched ^ following.data)
+        if not read_coming:
+            latched = following.data
         if address_toggles:
             terms["address_bit"] = address_toggles
         if data_toggles:
             terms["data_bit"] = data_toggles
-        read_coming = bool(following.ce and not following.we)
         if read_coming != boosted:
             stored = sum(ones(word) for word in words)
             terms.update({"lift": 1, "lift_one": stored} if read_coming else {"drop": 1, "drop_one": stored})

@@ -355,16 +355,21 @@ module subdra_model (
   end
 
 `ifdef SUBDRA_ENERGY
-  // Every address or data pin that changes moves its latch, and the address moves the
-  // predecoders too.
-  always @(a or d) begin
+  // Every address pin that changes moves its latch and the predecoders. The data latches
+  // are shut in the low phase ahead of a read, so a data pin books its part only when an
+  // open latch takes a new value.
+  always @(a) begin
     address_toggled = a ^ address_before;
-    data_toggled = d ^ data_before;
-    book($countones(address_toggled) * ADDRESS_BIT_VCC_PJ + $countones(data_toggled) * DATA_BIT_VCC_PJ,
-         $countones(address_toggled) * ADDRESS_BIT_VBOOST_PJ + $countones(data_toggled) * DATA_BIT_VBOOST_PJ);
+    book($countones(address_toggled) * ADDRESS_BIT_VCC_PJ, $countones(address_toggled) * ADDRESS_BIT_VBOOST_PJ);
     address_before = a;
-    data_before = d;
   end
+
+  always @(d or ce or we or clk)
+    if (clk !== 1'b1 && !(ce === 1'b1 && we === 1'b0)) begin
+      data_toggled = d ^ data_before;
+      book($countones(data_toggled) * DATA_BIT_VCC_PJ, $countones(data_toggled) * DATA_BIT_VBOOST_PJ);
+      data_before = d;
+    end
 
   // Supplies settle after the written word has landed, so that the step moves its ones.
   always @(negedge clk or ce or we or boost_off)

@@ -74,8 +74,18 @@ def test_read_after_write_lifts_the_stored_ones(run_phases):
     # row 2 is written to all ones at 180 ns, so 15 rows hold ones when the read comes,
     # and the inputs move from row 2 and all ones to row 0 and all zeros
     low = phase_at(run_phases, 190.0)
-    assert low.terms == {"write_low": 1, "lift": 1, "lift_one": 240, "address_bit": 1, "data_bit": 16}
+    assert low.terms == {"write_low": 1, "lift": 1, "lift_one": 240, "address_bit": 1}
     assert phase_at(run_phases, 200.0).terms == {"read": 1, "discharge_bit": 16}
+
+
+def test_data_pins_book_only_when_their_latches_take_them():
+    cycles = [energy.bench.write(0, 0x00FF), energy.bench.read(0), energy.bench.write(1, 0x0001)]
+    found = energy.phases(cycles, [0] * energy.bench.WORDS)
+
+    # shut ahead of the read, so the pins falling to 0 cost nothing; ahead of the write
+    # the latches go from the 0x00FF they still hold to 0x0001
+    assert "data_bit" not in phase_at(found, 30.0).terms
+    assert phase_at(found, 50.0).terms["data_bit"] == 7
 
 
 def test_read_before_a_write_drops_the_supplies(run_phases):
