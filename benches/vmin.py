@@ -161,15 +161,21 @@ def simulate(workdir, header, netlist, read_v, boost_off, body=DECK_BODY, supply
 
 
 class Search:
-    def __init__(self, workdir, header, netlist, boost_off):
+    """One bisection, boosted or with BOOST_OFF, keeping every step's figures."""
+
+    def __init__(self, workdir, header, netlist, boost_off, simulate=None, judge=None):
         self.workdir, self.header, self.netlist = workdir, header, netlist
         self.boost_off = boost_off
+
+        # the read's own functions, looked up when the search is made
+        self.simulate = simulate or globals()["simulate"]
+        self.judge = judge or globals()["judge"]
         self.results = {}
 
-    def passes(self, read_v):
-        values = simulate(self.workdir, self.header, self.netlist, read_v, self.boost_off)
-        self.results[read_v] = values
-        ok, _ = judge(values)
+    def passes(self, supply_v):
+        values = self.simulate(self.workdir, self.header, self.netlist, supply_v, self.boost_off)
+        self.results[supply_v] = values
+        ok, _ = self.judge(values)
         return ok
 
     def run(self):

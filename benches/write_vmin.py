@@ -51,21 +51,6 @@ def simulate(workdir, header, netlist, write_v, boost_off):
     return vmin.simulate(workdir, header, netlist, write_v, boost_off, DECK_BODY, "vwrite", write_result)
 
 
-class Search:
-    def __init__(self, workdir, header, netlist, boost_off):
-        self.workdir, self.header, self.netlist = workdir, header, netlist
-        self.boost_off = boost_off
-        self.results = {}
-
-    def passes(self, write_v):
-        values = simulate(self.workdir, self.header, self.netlist, write_v, self.boost_off)
-        self.results[write_v] = values
-        return judge(values)[0]
-
-    def run(self):
-        return vmin.bisect_vmin(self.passes)
-
-
 def main():
     workdir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = os.environ.get("SIGNOFF_HEADER")
@@ -74,7 +59,7 @@ def main():
         print("write_vmin: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells", file=sys.stderr)
         return 2
 
-    searches = [Search(workdir, header, netlist, boost_off) for boost_off in (False, True)]
+    searches = [vmin.Search(workdir, header, netlist, boost_off, simulate, judge) for boost_off in (False, True)]
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             found = list(pool.map(lambda search: search.run(), searches))
