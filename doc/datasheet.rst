@@ -109,7 +109,7 @@ Pins
      - write data
    * - Q[15:0]
      - out
-     - read data, held until the next read
+     - read data, held until just after the next read's rising edge
    * - BOOST_OFF
      - in
      - static margin screen: holds the cell supply and the wordline rail at VCC
@@ -134,33 +134,57 @@ clock edge. The ``array`` bench drives them with wrong values outside that windo
    * - Hold after the rising edge
      - 1 ns
    * - Q valid after the rising edge
-     - 6 ns at most, held until the next read cycle's rising edge
+     - 6 ns at most
+   * - Q held after the next read's rising edge
+     - 0.62 ns at least (ff, 125 C), 1.33 ns at ss_cold
+
+The output latch opens when the next read starts, while the bitline is still
+precharged, so Q drops to 0 until the new word arrives. The old word therefore holds
+only for the output hold time above, which the ``read`` bench measures from the
+clock edge to Q leaving a stored 1 at VCC/2 (final ``.ci/run``, every corner at both
+ends of the temperature range).
 
 Clock to Q at each corner, from the ``read`` bench (critical column with its row path,
-every bit toggling) and, at 1.8 V, from the transistor read path that the ``model``
-bench runs beside the model:
+every bit toggling, VCC 1.35 V) and, at 1.8 V, from the transistor read path that the
+``model`` bench runs beside the model, both in the final ``.ci/run``:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VCC 1.35 V
-     - VCC 1.8 V
-   * - tt, 25 C
-     - 4.18 ns
+     - -40 C, 1.35 V
+     - 125 C, 1.35 V
+     - Output hold, -40 C and 125 C
+     - Corner's own temperature, 1.8 V
+   * - tt
+     - 3.51 ns
+     - 3.95 ns
+     - 1.06 ns, 0.74 ns
      -
-   * - ss_cold, -40 C
-     - 4.98 ns
+   * - ss
+     - 4.41 ns
+     - 4.83 ns
+     - 1.33 ns, 0.89 ns
      -
-   * - sf_cold, -40 C
-     - 3.99 ns
+   * - sf
+     - 3.55 ns
+     - 3.84 ns
+     - 1.28 ns, 0.74 ns
      -
-   * - ff_hot, 125 C
-     - 3.54 ns
-     - 2.50 ns
-   * - fs_hot, 125 C
-     - 4.59 ns
-     - 3.05 ns
+   * - ff
+     - 2.79 ns
+     - 3.23 ns
+     - 0.85 ns, 0.62 ns
+     - 2.44 ns (125 C)
+   * - fs
+     - 3.63 ns
+     - 4.13 ns
+     - 0.95 ns, 0.76 ns
+     - 2.92 ns (125 C)
+
+The long read stack loses current with mobility when hot, while the periphery speeds
+up, so every corner reads slowest at 125 C. At ss and 125 C the discharge takes
+3.93 ns and the periphery 0.90 ns.
 
 Timing and function
 -------------------
@@ -174,18 +198,19 @@ Timing and function
      - Bench, corner
    * - Read delay, CLK to Q
      - 6 ns
-     - 4.98 ns at ss_cold (worst of five corners), 4.88 ns to 5.13 ns over 10
-       fixed-seed samples there
+     - 4.83 ns at ss and 125 C (worst of five corners at -40 C and 125 C);
+       over 10 fixed-seed samples at ss, 4.31 ns to 4.52 ns at -40 C and
+       4.75 ns to 4.98 ns at 125 C
      - ``read``, VCC 1.35 V
    * - Write, CLK to 90 % of the rail
      - 10 ns
-     - 3.24 ns to 4.38 ns over 10 samples, 6 ns and 10 ns high phases
+     - 3.45 ns to 4.34 ns over 10 samples, 6 ns and 10 ns high phases
      - ``write``, ss_cold, VCC 1.35 V
    * - Checkerboard and inverse, whole macro
      - 512 bits
-     - 512 bits at every corner, and rows 0, 1, 14 and 15 at ff_hot and fs_hot
-       at 1.8 V
-     - ``array`` at VCC 1.35 V, ``array_short`` at 1.8 V
+     - 512 bits at every corner, rows 0, 1, 14 and 15 at ff_hot and fs_hot
+       at 1.8 V, and at ss and 125 C at 1.35 V
+     - ``array`` at VCC 1.35 V, ``array_short``
 
 VMIN
 ----
@@ -200,15 +225,16 @@ VCC + 150 mV in both searches, and the boost-off search asserts BOOST_OFF.
    * - Figure
      - Value over 5 fixed-seed samples
    * - VMIN with boost
-     - 1.27 V to 1.28 V
+     - 1.23 V to 1.24 V
    * - VMIN with the boost held off
-     - 1.38 V
+     - 1.33 V to 1.35 V
    * - Gain (limit at least 80 mV)
      - 100 mV to 110 mV
    * - Periphery share of the access at the boosted VMIN
-     - 22 % to 23 %
+     - 23.9 % to 25.9 %
 
-Each sample, from the ``vmin`` bench (extracted column, 10 mV bisection):
+Each sample, from the ``vmin`` bench of the final ``.ci/run`` (extracted column,
+10 mV bisection):
 
 .. list-table::
    :header-rows: 1
@@ -219,30 +245,30 @@ Each sample, from the ``vmin`` bench (extracted column, 10 mV bisection):
      - Gain
      - Periphery share
    * - 1
-     - 1.27 V
-     - 1.38 V
-     - 110 mV
-     - 22.1 %
-   * - 2
-     - 1.27 V
-     - 1.38 V
-     - 110 mV
-     - 22.7 %
-   * - 3
-     - 1.27 V
-     - 1.38 V
-     - 110 mV
-     - 22.0 %
-   * - 4
-     - 1.27 V
-     - 1.38 V
-     - 110 mV
-     - 22.3 %
-   * - 5
-     - 1.28 V
-     - 1.38 V
+     - 1.23 V
+     - 1.33 V
      - 100 mV
-     - 22.0 %
+     - 25.9 %
+   * - 2
+     - 1.24 V
+     - 1.34 V
+     - 100 mV
+     - 23.9 %
+   * - 3
+     - 1.23 V
+     - 1.34 V
+     - 110 mV
+     - 25.4 %
+   * - 4
+     - 1.23 V
+     - 1.33 V
+     - 100 mV
+     - 25.6 %
+   * - 5
+     - 1.24 V
+     - 1.35 V
+     - 110 mV
+     - 24.4 %
 
 .. image:: vmin_samples.png
 
@@ -250,16 +276,63 @@ The plots in this datasheet are drawn by ``doc/plots.py`` from the figures that 
 benches of the final ``.ci/run`` printed. This one is from ``vmin`` at ss_cold,
 extracted column, 5 fixed-seed samples.
 
-The unboosted VMIN lies above the lowest VCC of 1.35 V at ss and -40 C. The weak cell
+At ss and 125 C, without mismatch, the search gives 1.21 V with boost and 1.39 V with
+the boost held off, a gain of 180 mV with the periphery at 20.5 % of the access
+(``signoff sim signoff/subdra.toml vmin --corner ss_cold --at temp=125 --samples 0``,
+final design, extracted column). The cold end therefore binds the gain. The widened
+read stack of ``make vmin-wide-stack`` bisects 1.12 V against 1.23 V (no mismatch),
+110 mV lower, which shows that the discharge and not the periphery sets the VMIN.
+
+The unboosted VMIN can lie at the lowest VCC of 1.35 V at ss and -40 C. The weak cell
 needs its boost there, and the boost-off screen runs at a VCC chosen from this figure.
 The shmoo below is the model's at ss_cold, with a 6 ns high phase, in 50 mV steps. The
 bars mark the VMINs that the ``model`` bench bisected on transistors without mismatch
-(1.28 V and 1.38 V), so the first passing step lies 20 mV above each.
+(1.23 V and 1.34 V).
 
 .. image:: shmoo_ss_cold.png
 
 Shmoo from the ``model`` bench at ss_cold (model, characterised on the extracted
 column and the schematic periphery).
+
+Write VMIN
+~~~~~~~~~~
+
+Write VMIN is the lowest VCC, by 10 mV bisection, at which the critical column writes
+1 over 0 and 0 over 1 with both storage nodes of each cell settled (90 % or 10 % of
+VCC) within a 6 ns high phase. It is a recorded run (``make write-vmin``, ss_cold,
+5 fixed-seed samples, extracted column, final design), not a row of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Write wordline boosted
+     - BOOST_OFF
+     - Write of 1 at 1.35 V
+   * - 1
+     - 1.26 V
+     - 1.26 V
+     - 3.31 ns
+   * - 2
+     - 1.31 V
+     - 1.30 V
+     - 4.34 ns
+   * - 3
+     - 1.26 V
+     - 1.27 V
+     - 3.27 ns
+   * - 4
+     - 1.25 V
+     - 1.27 V
+     - 3.14 ns
+   * - 5
+     - 1.29 V
+     - 1.30 V
+     - 3.97 ns
+
+In every case the write of 1 misses first, at its 90 % crossing, which the unboosted
+cell pull-up sets. The boosted write wordline therefore gains little, and the worst
+sample writes within 6 ns down to 40 mV below the lowest VCC.
 
 Energy and leakage
 ------------------
@@ -273,16 +346,66 @@ Energy and leakage
      - Bench, corner
    * - Read energy, both rails, one clock period
      - 5 pJ
-     - 4.77 pJ (read after a write, from its falling edge); 3.11 pJ (all ones after a
-       read); 2.03 pJ (all zeros after a read)
+     - 4.16 pJ (read after a write, from the write's falling edge); 2.73 pJ (all
+       bits discharging after a read); 2.07 pJ (all bits holding after a read)
      - ``energy``, tt, VCC 1.35 V, 50 MHz
+   * - Read energy with WE pulsed in the low phase before it
+     - none
+     - 6.56 pJ
+     - ``energy``, tt, VCC 1.35 V
    * - Retention current, boost off, clock stopped (stretch)
      - 2 uA
      - 0.68 uA (VCC 0.22 uA, VBOOST 0.46 uA), met
      - ``leakage``, ff_hot, VCC 1.35 V
 
+The read energy holds for inputs that change once a cycle, on the falling edge, as the
+self-test drives them. It is the worst of four windows of one clock period, and the
+worst is a read of a word that discharges every bitline right after a write of all
+ones, taken from the write's falling edge so that it holds the cell supplies rising
+to VBOOST. The cell supplies follow the mode pins through the low phase, so a WE
+pulse there moves them down and up again. The second row pulses WE high from 3 ns to
+5 ns after the read's inputs are launched, which costs 2.4 pJ more, most of it in the
+split shifters (2.08 pJ against 0.78 pJ).
+
+The ``energy`` bench splits the locked window by block through supply meters, and the
+parts add up to the rail totals (final ``.ci/run``, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy
+   * - Cell supplies, through both supply switches
+     - 0.99 pJ
+   * - Split shifters of the 16 columns
+     - 0.78 pJ
+   * - Output latches, with Q and the load's gate
+     - 0.74 pJ
+   * - Control (clocks, PRE_N, latch enables, mode select, latches)
+     - 0.63 pJ
+   * - Sense, bitlines and write drivers
+     - 0.29 pJ
+   * - REN's driver
+     - 0.28 pJ
+   * - Read wordline pull-ups
+     - 0.19 pJ
+   * - Data latches
+     - 0.12 pJ
+   * - Row decoder
+     - 0.11 pJ
+   * - Wordline rail, its switch and shifter
+     - 0.07 pJ
+   * - Output loads' own supply
+     - -0.03 pJ
+   * - VCC, VBOOST
+     - 2.15 pJ, 2.01 pJ
+
+The data latches stay shut in a low phase ahead of a read, so a read does not flip
+them and the write drivers behind them. That took the figure from 4.77 pJ to 4.15 pJ
+(design notes).
+
 The retention current is the worse of all ones and all zeros stored. Of it, the
-wordline rail draws 0.15 uA and the cell supplies 0.02 uA. Most of the rest is the
+wordline rail draws 0.18 uA and the cell supplies 0.02 uA. Most of the rest is the
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
 
@@ -304,39 +427,41 @@ it with the whole read path on transistors at the corner's own supply and at 1.3
      - Error (limit 15 %)
      - VMIN, model (transistors), boost and off
    * - tt
-     - 4.172 ns
-     - 4.177 ns
-     - 0.12 %
-     - 1.18 V (1.17 V), 1.29 V (1.29 V)
+     - 3.710 ns
+     - 3.726 ns
+     - 0.43 %
+     - 1.13 V (1.13 V), 1.25 V (1.25 V)
    * - ss_cold
-     - 4.973 ns
-     - 4.979 ns
-     - 0.12 %
-     - 1.28 V (1.28 V), 1.38 V (1.38 V)
+     - 4.388 ns
+     - 4.410 ns
+     - 0.49 %
+     - 1.23 V (1.23 V), 1.33 V (1.34 V)
    * - ff_hot
-     - 2.513 ns
-     - 2.500 ns
-     - 0.53 %
-     - 1.04 V (1.01 V), 1.17 V (1.17 V)
+     - 2.435 ns
+     - 2.442 ns
+     - 0.55 %
+     - 1.02 V (0.96 V), 1.10 V (1.12 V)
    * - sf_cold
-     - 3.976 ns
-     - 3.989 ns
-     - 0.33 %
-     - 1.22 V (1.22 V), 1.29 V (1.29 V)
+     - 3.532 ns
+     - 3.547 ns
+     - 0.41 %
+     - 1.18 V (1.18 V), 1.25 V (1.25 V)
    * - fs_hot
-     - 3.033 ns
-     - 3.049 ns
-     - 1.43 %
-     - 1.18 V (1.18 V), 1.36 V (1.36 V)
+     - 2.917 ns
+     - 2.925 ns
+     - 1.32 %
+     - 1.09 V (1.11 V), 1.32 V (1.33 V)
 
-At ff_hot and fs_hot the error is the larger of the two supplies (1.8 V and 1.35 V).
-The model's VMIN is the lowest VCC at which it reads correctly with a 6 ns high
-phase, in 10 mV steps. At ss_cold it equals the bisection on transistors, within the
-10 mV that the project's row ``model_vmin_agreement`` allows. At tt and ff_hot the
-boosted VMIN lies below the characterised range, where the model extrapolates, and it
-reads 10 mV and 30 mV high. A read below the VMIN of its mode or slower than the high
-phase returns the complement of the stored word, so an 8 ns read passes with a 10 ns
-high phase and fails with a 6 ns one (``tests/test_model.py``).
+Figures from the ``model`` bench of the final ``.ci/run``. At ff_hot and fs_hot the
+error is the larger of the two supplies (1.8 V and 1.35 V). The model's VMIN is the
+lowest VCC at which its own timing fits a 6 ns high phase, in 10 mV steps, so a model
+with wrong stage delays gives a wrong VMIN. At ss_cold it lies within 10 mV of the
+bisection on transistors, the most that the project's row ``model_vmin_agreement``
+allows. At ff_hot and fs_hot the VMINs lie below the characterised 1.35 V, where the
+model extrapolates its stage speeds, and it misses by up to 60 mV (ff_hot, boosted).
+A read below the VMIN of its mode or slower than the high phase returns the complement
+of the stored word, so an 8 ns read passes with a 10 ns high phase and fails with a
+6 ns one (``tests/test_model.py``).
 
 .. image:: read_delay_vcc.png
 
@@ -344,10 +469,15 @@ Read delay from the ``model`` bench at each corner: the model at its three
 characterised supplies (lines), and the whole read path on transistors at 1.35 V and
 at the corner's own supply (crosses).
 
-The model books read energy at a word that discharges every bitline and leaves out
-the recharge of the cell supplies after a write, so its 2.5 pJ per read at tt is a
-figure of the read alone. The locked energy row is judged on the whole macro by the
-``energy`` bench (4.77 pJ).
+The model books energy by the part of the cycle that draws it: a fixed part and a part
+per discharging bit for a read, the bitline recharge, a write, the cell supplies rising
+to VBOOST or falling to VCC with a part per stored 1, and a part per address pin and
+per data bit that an open latch takes (``model/README.rst``). The parts are fitted at
+tt from a whole-macro run whose first cycles replay the ``energy`` bench and whose
+other cycles and words give the fit. Against the replayed windows the model reads
+2.72 pJ (bench 2.71 pJ) for a discharging read after a read, 2.14 pJ (2.04 pJ) for a
+holding one, and 4.20 pJ (4.12 pJ) for the read after a write, 5.1 % at most (project
+row ``model_energy``, final ``.ci/run``).
 
 Self-test
 ---------

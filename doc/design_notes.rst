@@ -1383,3 +1383,17 @@ write (-10 mV to 20 mV), and the worst sample keeps only 40 mV below VCC 1.35 V 
 6 ns high phase. At 1.35 V the ``write`` row still settles within about 4.6 ns against
 its 10 ns limit. A stronger pull-up would raise the retention current, so the figure is
 recorded and not changed.
+
+Model energy after the data latch enable
+----------------------------------------
+
+With the data latch enable merged, the ``model`` bench at tt missed the energy bench by
+20.4 % on the holding read (2.46 pJ against 2.04 pJ) and read 3.89 pJ against 4.12 pJ
+for the read after a write. Two things had moved under it. The energy bench had gained
+a read with WE pulsed in its low phase, which the model replayed and fitted as an
+ordinary read, and the model booked every data pin that changed, although the data
+latches now stay shut in a low phase ahead of a read, so those pins cost the rails
+nothing. The model now replays the bench's cycles only up to its last compared window,
+and books a data bit only when an open latch takes a new value, in the fit
+(``model/energy.py``) and in the model alike. The bench then read 5.1 % at most
+(``model``, tt, extracted column, final ``.ci/run``).

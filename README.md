@@ -61,16 +61,18 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 |---|---|---|---|
 | function_typical, checkerboard | 512 bits | 512 bits at all five corners, never more than one wordline above VCC/2 | `array`, every corner, VCC 1.35 V |
 | checkerboard_high_supply (own row) | 128 bits | 128 bits at ff_hot and fs_hot | `array_short` (rows 0, 1, 14 and 15, both patterns), VCC 1.8 V, VBOOST 1.95 V |
-| read_delay | at most 6 ns | 4.98 ns at ss_cold, the worst of the five corners (3.54 ns at ff_hot) | `read`, every corner, VCC 1.35 V |
-| read_delay_mismatch (own row) | at most 6 ns | 4.88 ns to 5.13 ns over 10 samples | `read`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.27 V to 1.28 V with boost, 1.38 V with the boost held off) | `vmin`, ss_cold, 5 fixed-seed samples |
-| write_settle | at most 10 ns | 3.24 ns to 4.38 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.77 pJ (a read after a write, from the write's falling edge, with the cell supplies rising) | `energy`, tt, VCC 1.35 V |
+| checkerboard_slow_hot (own row) | 128 bits | 128 bits | `array_short`, ss at 125 C, VCC 1.35 V |
+| read_delay | at most 6 ns | 4.83 ns at ss and 125 C, the worst of five corners at -40 C and 125 C (4.41 ns at ss_cold, 2.79 ns at ff and -40 C) | `read`, every corner at both temperatures, VCC 1.35 V |
+| read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.52 ns at -40 C, 4.75 ns to 4.98 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
+| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V to 1.24 V with boost, 1.33 V to 1.35 V with the boost held off), periphery 23.9 % to 25.9 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
+| write_settle | at most 10 ns | 3.45 ns to 4.34 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
+| read_energy | at most 5 pJ | 4.16 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.56 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
 | retention_leakage (stretch) | at most 2 uA | 0.68 uA (0.22 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
-| column_read_mismatch (column) | at most 4.5 ns | 3.33 ns to 3.51 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V, from `signoff run signoff/column.toml -j 2` with the two-device keeper |
-| model_read_delay | within 15 % | 0.12 % to 1.43 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
-| model_read_access (own row) | at most 6 ns | 4.97 ns, the model's read delay | `model`, ss_cold |
-| model_vmin_agreement (own row) | within 10 mV | 0 mV (1.28 V and 1.38 V, model and transistors alike) | `model`, ss_cold |
+| column_read_mismatch (column) | at most 4.5 ns | 3.33 ns to 3.51 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
+| model_read_delay | within 15 % | 0.41 % to 1.32 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
+| model_read_access (own row) | at most 6 ns | 4.39 ns, the model's read delay | `model`, ss_cold |
+| model_vmin_agreement (own row) | within 10 mV | 10 mV (model 1.23 V and 1.33 V, transistors 1.23 V and 1.34 V), the VMINs from the model's own timing | `model`, ss_cold |
+| model_energy (own row) | within 10 % | 5.1 %, the worst of the discharging read, the holding read and the read after a write | `model`, tt, parts fitted from other cycles of the same whole-macro run |
 | bist_bench | 0 failures | 0: full march on the model, a stuck cell found at its address, every operation as March C- | `bist`, model characterised at tt in the same run |
 | bist_reset | 0 unknown outputs | 0 | `reset`, Icarus |
 | march_segment | passed | passed, 4 words in 44 cycles on the whole macro as transistors | `segment`, tt, VCC 1.35 V, self-test in Icarus through ngspice's `d_cosim` |
@@ -79,17 +81,24 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 The array bench writes the checkerboard with a 6 ns high phase and its inverse with a
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
 1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
-also splits the retention current: the wordline rail draws 0.15 uA, the cell supplies
-0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.49 uA. The design notes
-(`doc/design_notes.rst`) keep the three leakage attempts that took it from 28.3 uA,
-and `doc/crossings.rst` the runs of each block's shortest bench at the crossings of
-the specification's ranges.
+also splits the retention current: the wordline rail draws 0.18 uA, the cell supplies
+0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.45 uA. The energy bench splits
+its read by block (datasheet). The design notes (`doc/design_notes.rst`) keep every
+design step with its figures, among them the three leakage attempts that took the
+retention current from 28.3 uA, the two-device keeper that took the hot read from
+5.45 ns to 4.83 ns, and the data latch enable that took the read energy from 4.77 pJ to
+4.16 pJ. `doc/crossings.rst` keeps the runs of each block's shortest bench at the
+crossings of the specification's ranges.
+
+Recorded runs outside CI, on the final design with the extracted column: `vmin` at ss
+and 125 C bisects 1.21 V with boost and 1.39 V without (no mismatch); `make
+vmin-wide-stack` bisects the boosted VMIN 110 mV lower with a read stack four times
+wider (1.12 V against 1.23 V, no mismatch); `make write-vmin` gives a write VMIN of
+1.25 V to 1.31 V with the write wordline boosted and 1.26 V to 1.30 V with BOOST_OFF
+over 5 samples at ss_cold, each write within a 6 ns high phase.
 
 The pending list `signoff/pending` names every row and part that is not met, with its
-reason and its best figure. `make vmin-wide-stack` bisects the
-boosted VMIN 90 mV lower with a read stack four times wider (1.19 V against 1.28 V,
-extracted, no mismatch), which is short of the 100 mV the design review asks and is
-listed there.
+reason and its best figure. It is empty.
 
 ## Column layout
 
@@ -123,31 +132,55 @@ the Debian packages and pytest that they use where they are missing
 | `make render` | renders the built column into `doc/column_layout.png` |
 | `make signoff` | runs `signoff run signoff/subdra.toml` on six cores |
 | `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider, in the schematic and the layout of a copy |
+| `make write-vmin` | bisects the write VMIN of the critical column, boosted and with BOOST_OFF, over 5 samples at ss_cold |
 | `make write-after-write` | writes consecutive rows with address and data moving right after the falling edge, at ff_hot and ss_cold |
 | `make rtl-lint` | reads the self-test in Icarus, Verilator and Yosys |
 | `make flow` | takes the self-test through the stock OpenROAD flow into `build/flow` and prints its violations and slack |
 | `python3 doc/plots.py build/signoff/subdra` | draws the datasheet's plots from the figures of a `signoff run` (needs matplotlib) |
+| `python3 scripts/run_times.py build/signoff/*` | prints the simulation minutes of each bench of the last `signoff run` |
 
 `.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the column,
 runs `signoff run` on every configuration in `signoff/` with one job per core and per
-3 GB of free memory, and prints the pending list.
+3 GB of free memory, prints the simulation minutes of each bench and the pending list.
 
 ## Run time
 
-The final `.ci/run` ran in a fresh clone with an empty HOME, limited to two cores
-(`taskset -c 0,1`, so `signoff -j 2`), under `/usr/bin/time -v`. It took 59 minutes of
-wall time and 117 CPU-minutes (6,880 s user and 147 s system), inside the budget of
-200 CPU-minutes, and no process went above 2.64 GB. Every row and all six planted
-faults passed there, and its one failure was a stale row in `signoff/pending` for the
-segment, which signoff requires to be removed once the row is met. After that row was
-removed, `.ci/run` ran again in a fresh clone on six cores (`signoff -j 6`): exit 0,
-26 minutes of wall time and 130 CPU-minutes (7,638 s user and 185 s system), 176 tests
-passed, and both configurations ended SIGNOFF PASS (column and subdra).
+The final `.ci/run` ran in a fresh clone with an empty HOME on eight cores
+(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 22.9 minutes of wall
+time and 140.6 CPU-minutes (8,232 s user and 203 s system), inside the budget of
+200 CPU-minutes, and no process went above 2.65 GB. 251 tests passed, and both
+configurations ended SIGNOFF PASS (column and subdra).
 
-One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes about 10 minutes at
-tt with one other beside it, while seven side by side took 21 to 26 minutes each. The
-`segment` run (the whole macro for 44 cycles with the self-test in Icarus) takes
-7.2 CPU-minutes and 2.64 GB, the `model` bench 1.8 to 2.5 CPU-minutes a corner, and the
-`flow` 2.8 CPU-minutes. A 1 ns print step saved 2 % on `array`, and a 0.5 ns step on
-`write` moved its settling time by 1.6 %, so neither was taken. The 1.8 V row runs four
-words (`array_short`, 3 minutes at ff_hot) instead of the whole array.
+Every simulation that CI runs is listed below with its minutes, as
+`scripts/run_times.py` printed them in that run. Each ngspice run is single-threaded
+and CI never runs more jobs than cores, so a run's wall time bounds its CPU time.
+
+| Configuration | Bench or fault | Runs | Minutes |
+|---|---|---|---|
+| column | `column_mismatch` | 10 | 0.7 |
+| subdra | `array` (five corners) | 5 | 65.8 |
+| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 12.6 |
+| subdra | `write` (10 samples) | 10 | 10.4 |
+| subdra | `model` (five corners; energy fit at tt) | 185 | 18.2 |
+| subdra | `vmin` (5 samples) | 90 | 8.2 |
+| subdra | `segment` | 1 | 7.1 |
+| subdra | `energy` | 1 | 4.3 |
+| subdra | `leakage` | 1 | 3.1 |
+| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 2.2 |
+| subdra | `bist` | 36 | 2.0 |
+| subdra | fault `read_enable_driver_long` | 10 | 1.4 |
+| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 1.5 |
+| subdra | fault `output_latch_pullup_long` | 36 | 2.2 |
+| subdra | fault `march_down_skips_word_zero` | 36 | 2.1 |
+| all | | 464 | 141.6 |
+
+The rest of the CPU time is the tests, the netlists, the layout, DRC, LVS and
+extraction of the column, and the `flow` (about 3 CPU-minutes). The earlier sign-off
+run limited to two cores (`taskset -c 0,1`) took 59 minutes of wall time for
+117 CPU-minutes, so the present 141 CPU-minutes should fit in about 75 minutes on two
+cores (an estimate, not run).
+
+One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes 10 to 16 minutes.
+A 1 ns print step saved 2 % on `array`, and a 0.5 ns step on `write` moved its
+settling time by 1.6 %, so neither was taken. The 1.8 V and the hot rows run four words
+(`array_short`) instead of the whole array.
