@@ -1049,7 +1049,7 @@ two inverters of each write driver behind it, although WEN keeps them off the
 bitlines in a read. The bench's reads carry D at 0, after a write of 0xFFFF.
 
 The control now drives its LOPEN output, which only the data latches use, by an
-AOI gate of PRE_N and the CE and WE pins. The data latches open in the low phase
+AOI gate of PRE_N and the CE and WE pins (leaf cell ``data_latch_enable``). The data latches open in the low phase
 unless the pins ask for a read, and close on PRE_N as before. The control's own seven
 latches keep the old enable (``LOPEN_ALL``). The pins are taken ahead of their
 latches, because the held mode of a write would open the data latches for a moment

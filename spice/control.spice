@@ -16,27 +16,8 @@ XLA3 A3 LOPEN_ALL LA3 VCC VSS input_latch
 XDELAY CLK CLKD VCC VSS clock_delay
 XPRECHARGE CLK CLKD PRE_N LOPEN_ALL VCC VSS precharge_clock
 
-* The data latches open in the low phase unless the CE and WE pins ask for a read, so a
-* read leaves them and the write drivers still. The pins are taken ahead of their
-* latches, because the held mode of a write would open them for a moment after its
-* falling edge. They stay open in retention so that their state is always written.
-* The inverter's PMOS is off in retention whenever WE is high, so it is 0.25 um long.
-XMWEINP WE_IN_B WE VCC VCC sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-+ nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-XMWEINN WE_IN_B WE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENPE dopen_high CE VCC VCC sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENPW dopen_high WE_IN_B VCC VCC sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENPC LOPEN PRE_N dopen_high VCC sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENNC LOPEN PRE_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-+ nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENNE LOPEN CE dopen_low VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMDOPENNW dopen_low WE_IN_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+* data latches shut in a low phase ahead of a read
+XDATAEN CE WE PRE_N LOPEN VCC VSS data_latch_enable
 
 * mode select
 XMODE CE_HELD WE_HELD BOOST_OFF_HELD RD WR VCS_BOOST VWL_BOOST VCC VSS mode_select
@@ -58,8 +39,6 @@ CCLKD CLKD VSS 3.4f
 * LOPEN_ALL to the seven latches here, 40 um at 0.17 fF/um
 CLOPEN LOPEN_ALL VSS 6.8f
 
-* WE_IN_B, 20 um at 0.17 fF/um
-CWEIN WE_IN_B VSS 3.4f
 
 * RD and WR, 20 um each at 0.17 fF/um
 CRD RD VSS 3.4f
