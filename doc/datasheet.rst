@@ -346,16 +346,16 @@ Energy and leakage
      - Bench, corner
    * - Read energy, both rails, one clock period
      - 5 pJ
-     - 4.16 pJ (read after a write, from the write's falling edge); 2.73 pJ (all
+     - 4.15 pJ (read after a write, from the write's falling edge); 2.73 pJ (all
        bits discharging after a read); 2.07 pJ (all bits holding after a read)
      - ``energy``, tt, VCC 1.35 V, 50 MHz
    * - Read energy with WE pulsed in the low phase before it
      - none
-     - 6.56 pJ
+     - 6.53 pJ
      - ``energy``, tt, VCC 1.35 V
    * - Retention current, boost off, clock stopped (stretch)
      - 2 uA
-     - 0.68 uA (VCC 0.22 uA, VBOOST 0.46 uA), met
+     - 0.66 uA (VCC 0.20 uA, VBOOST 0.46 uA), met
      - ``leakage``, ff_hot, VCC 1.35 V
 
 The read energy holds for inputs that change once a cycle, on the falling edge, as the
@@ -365,7 +365,7 @@ ones, taken from the write's falling edge so that it holds the cell supplies ris
 to VBOOST. The cell supplies follow the mode pins through the low phase, so a WE
 pulse there moves them down and up again. The second row pulses WE high from 3 ns to
 5 ns after the read's inputs are launched, which costs 2.4 pJ more, most of it in the
-split shifters (2.08 pJ against 0.78 pJ).
+split shifters (2.04 pJ against 0.78 pJ).
 
 The ``energy`` bench splits the locked window by block through supply meters, and the
 parts add up to the rail totals (final ``.ci/run``, tt):
@@ -382,7 +382,7 @@ parts add up to the rail totals (final ``.ci/run``, tt):
    * - Output latches, with Q and the load's gate
      - 0.74 pJ
    * - Control (clocks, PRE_N, latch enables, mode select, latches)
-     - 0.63 pJ
+     - 0.62 pJ
    * - Sense, bitlines and write drivers
      - 0.29 pJ
    * - REN's driver
@@ -398,11 +398,11 @@ parts add up to the rail totals (final ``.ci/run``, tt):
    * - Output loads' own supply
      - -0.03 pJ
    * - VCC, VBOOST
-     - 2.15 pJ, 2.01 pJ
+     - 2.14 pJ, 2.01 pJ
 
 The data latches stay shut in a low phase ahead of a read, so a read does not flip
 them and the write drivers behind them. That took the figure from 4.77 pJ to 4.15 pJ
-(design notes).
+(design notes, and the final ``.ci/run``).
 
 The retention current is the worse of all ones and all zeros stored. Of it, the
 wordline rail draws 0.18 uA and the cell supplies 0.02 uA. Most of the rest is the
@@ -475,8 +475,8 @@ to VBOOST or falling to VCC with a part per stored 1, and a part per address pin
 per data bit that an open latch takes (``model/README.rst``). The parts are fitted at
 tt from a whole-macro run whose first cycles replay the ``energy`` bench and whose
 other cycles and words give the fit. Against the replayed windows the model reads
-2.72 pJ (bench 2.71 pJ) for a discharging read after a read, 2.14 pJ (2.04 pJ) for a
-holding one, and 4.20 pJ (4.12 pJ) for the read after a write, 5.1 % at most (project
+2.72 pJ (bench 2.71 pJ) for a discharging read after a read, 2.12 pJ (2.04 pJ) for a
+holding one, and 4.17 pJ (4.12 pJ) for the read after a write, 3.9 % at most (project
 row ``model_energy``, final ``.ci/run``).
 
 Self-test

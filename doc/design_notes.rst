@@ -1395,5 +1395,6 @@ ordinary read, and the model booked every data pin that changed, although the da
 latches now stay shut in a low phase ahead of a read, so those pins cost the rails
 nothing. The model now replays the bench's cycles only up to its last compared window,
 and books a data bit only when an open latch takes a new value, in the fit
-(``model/energy.py``) and in the model alike. The bench then read 5.1 % at most
-(``model``, tt, extracted column, final ``.ci/run``).
+(``model/energy.py``) and in the model alike. The bench then read 5.1 % at most (``model``, tt, extracted column), and 3.9 % in the
+final ``.ci/run``, once the data latch enable had become a leaf cell without the
+3.4 fF wire estimate on its inner node.

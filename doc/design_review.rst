@@ -257,7 +257,7 @@ stay open until it is built.
        drivers behind them. Mode latches that let VCS move once a cycle cannot
        filter a legal WE change inside the setup window, so the toggled case
        is given in the datasheet with its condition.
-     - ``energy`` at tt. Done: 4.16 pJ, under the 4.3 pJ aim (design notes,
+     - ``energy`` at tt. Done: 4.15 pJ, under the 4.3 pJ aim (design notes,
        "Periphery energy steps").
    * - 18
      - serious

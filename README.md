@@ -66,13 +66,13 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 | read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.52 ns at -40 C, 4.75 ns to 4.98 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V to 1.24 V with boost, 1.33 V to 1.35 V with the boost held off), periphery 23.9 % to 25.9 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
 | write_settle | at most 10 ns | 3.45 ns to 4.34 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.16 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.56 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
-| retention_leakage (stretch) | at most 2 uA | 0.68 uA (0.22 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| read_energy | at most 5 pJ | 4.15 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.53 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
+| retention_leakage (stretch) | at most 2 uA | 0.66 uA (0.20 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
 | column_read_mismatch (column) | at most 4.5 ns | 3.33 ns to 3.51 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
 | model_read_delay | within 15 % | 0.41 % to 1.32 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
 | model_read_access (own row) | at most 6 ns | 4.39 ns, the model's read delay | `model`, ss_cold |
 | model_vmin_agreement (own row) | within 10 mV | 10 mV (model 1.23 V and 1.33 V, transistors 1.23 V and 1.34 V), the VMINs from the model's own timing | `model`, ss_cold |
-| model_energy (own row) | within 10 % | 5.1 %, the worst of the discharging read, the holding read and the read after a write | `model`, tt, parts fitted from other cycles of the same whole-macro run |
+| model_energy (own row) | within 10 % | 3.9 %, the worst of the discharging read, the holding read and the read after a write | `model`, tt, parts fitted from other cycles of the same whole-macro run |
 | bist_bench | 0 failures | 0: full march on the model, a stuck cell found at its address, every operation as March C- | `bist`, model characterised at tt in the same run |
 | bist_reset | 0 unknown outputs | 0 | `reset`, Icarus |
 | march_segment | passed | passed, 4 words in 44 cycles on the whole macro as transistors | `segment`, tt, VCC 1.35 V, self-test in Icarus through ngspice's `d_cosim` |
@@ -82,12 +82,12 @@ The array bench writes the checkerboard with a 6 ns high phase and its inverse w
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
 1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
 also splits the retention current: the wordline rail draws 0.18 uA, the cell supplies
-0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.45 uA. The energy bench splits
+0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.44 uA. The energy bench splits
 its read by block (datasheet). The design notes (`doc/design_notes.rst`) keep every
 design step with its figures, among them the three leakage attempts that took the
 retention current from 28.3 uA, the two-device keeper that took the hot read from
 5.45 ns to 4.83 ns, and the data latch enable that took the read energy from 4.77 pJ to
-4.16 pJ. `doc/crossings.rst` keeps the runs of each block's shortest bench at the
+4.15 pJ. `doc/crossings.rst` keeps the runs of each block's shortest bench at the
 crossings of the specification's ranges.
 
 Recorded runs outside CI, on the final design with the extracted column: `vmin` at ss
@@ -146,8 +146,8 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 ## Run time
 
 The final `.ci/run` ran in a fresh clone with an empty HOME on eight cores
-(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 22.9 minutes of wall
-time and 140.6 CPU-minutes (8,232 s user and 203 s system), inside the budget of
+(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 22.6 minutes of wall
+time and 134.7 CPU-minutes (7,890 s user and 190 s system), inside the budget of
 200 CPU-minutes, and no process went above 2.65 GB. 251 tests passed, and both
 configurations ended SIGNOFF PASS (column and subdra).
 
@@ -157,27 +157,27 @@ and CI never runs more jobs than cores, so a run's wall time bounds its CPU time
 
 | Configuration | Bench or fault | Runs | Minutes |
 |---|---|---|---|
-| column | `column_mismatch` | 10 | 0.7 |
-| subdra | `array` (five corners) | 5 | 65.8 |
-| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 12.6 |
-| subdra | `write` (10 samples) | 10 | 10.4 |
-| subdra | `model` (five corners; energy fit at tt) | 185 | 18.2 |
-| subdra | `vmin` (5 samples) | 90 | 8.2 |
+| column | `column_mismatch` | 10 | 0.6 |
+| subdra | `array` (five corners) | 5 | 64.4 |
+| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 11.9 |
+| subdra | `write` (10 samples) | 10 | 9.0 |
+| subdra | `model` (five corners; energy fit at tt) | 185 | 18.4 |
+| subdra | `vmin` (5 samples) | 90 | 6.7 |
 | subdra | `segment` | 1 | 7.1 |
-| subdra | `energy` | 1 | 4.3 |
-| subdra | `leakage` | 1 | 3.1 |
-| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 2.2 |
-| subdra | `bist` | 36 | 2.0 |
-| subdra | fault `read_enable_driver_long` | 10 | 1.4 |
-| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 1.5 |
+| subdra | `energy` | 1 | 4.7 |
+| subdra | `leakage` | 1 | 2.2 |
+| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 1.8 |
+| subdra | `bist` | 36 | 1.9 |
+| subdra | fault `read_enable_driver_long` | 10 | 1.3 |
+| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 1.3 |
 | subdra | fault `output_latch_pullup_long` | 36 | 2.2 |
-| subdra | fault `march_down_skips_word_zero` | 36 | 2.1 |
-| all | | 464 | 141.6 |
+| subdra | fault `march_down_skips_word_zero` | 36 | 2.0 |
+| all | | 464 | 135.5 |
 
 The rest of the CPU time is the tests, the netlists, the layout, DRC, LVS and
-extraction of the column, and the `flow` (about 3 CPU-minutes). The earlier sign-off
+extraction of the column, and the `flow` (about 3 CPU-minutes). An earlier sign-off
 run limited to two cores (`taskset -c 0,1`) took 59 minutes of wall time for
-117 CPU-minutes, so the present 141 CPU-minutes should fit in about 75 minutes on two
+117 CPU-minutes, so the present 135 CPU-minutes should fit in about 70 minutes on two
 cores (an estimate, not run).
 
 One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes 10 to 16 minutes.
