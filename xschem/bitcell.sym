@@ -32,8 +32,8 @@ L 4 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=VCS dir=inout}
 T {VCS} 55 4 0 0 0.2 0.2 {}
 L 4 60 30 80 30 {}
-B 5 77.5 27.5 82.5 32.5 {name=VBOOST dir=inout}
-T {VBOOST} 55 24 0 0 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=VNW dir=inout}
+T {VNW} 55 24 0 0 0.2 0.2 {}
 L 4 60 50 80 50 {}
 B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout}
 T {VSS} 55 44 0 0 0.2 0.2 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -60 -40 60 -40 {}
-L 4 -60 40 60 40 {}
-L 4 -60 -40 -60 40 {}
-L 4 60 -40 60 40 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -40 -60 60 {}
+L 4 60 -40 60 60 {}
 T {@symname} -40 -60 0 0 0.3 0.3 {}
-T {@name} -40 45 0 0 0.2 0.2 {}
+T {@name} -40 65 0 0 0.2 0.2 {}
 L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=GCC dir=in}
 T {GCC} -55 -26 0 0 0.2 0.2 {}
@@ -28,3 +28,6 @@ T {VCC} 55 -6 0 0 0.2 0.2 {}
 L 4 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VBOOST dir=inout}
 T {VBOOST} 55 14 0 0 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VNW dir=inout}
+T {VNW} 55 34 0 0 0.2 0.2 {}
