@@ -94,7 +94,9 @@ xwen wen_in 0 0 VCC VCC WEN sky130_fd_sc_hd__buf_2
 * cell supply select, switched in the low phase before each cycle
 vin in_source 0 pwl(0 0 13n 0 13.1n {sel} 32.5n {sel} 32.6n 0 53n 0 53.1n {sel})
 rin in_source IN 1k
-xshift IN GCC GBST VCC VBOOST 0 split_shifter
+rrail_off RAIL_OFF 0 100
+xwell RAIL_OFF ROFF ROFF_N VCC VBOOST VNW 0 well_selector
+xshift IN ROFF ROFF_N GCC GBST VCC VBOOST VNW 0 split_shifter
 
 .control
 set num_threads=1

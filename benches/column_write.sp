@@ -93,7 +93,9 @@ xwen wen_in 0 0 VCC VCC WEN sky130_fd_sc_hd__buf_2
 * cell supply goes up to VBOOST and back to VCC before the first write
 vin in_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 4n {vdd} 4.1n 0)
 rin in_source IN 1k
-xshift IN GCC GBST VCC VBOOST 0 split_shifter
+rrail_off RAIL_OFF 0 100
+xwell RAIL_OFF ROFF ROFF_N VCC VBOOST VNW 0 well_selector
+xshift IN ROFF ROFF_N GCC GBST VCC VBOOST VNW 0 split_shifter
 
 .control
 set num_threads=1

@@ -1,13 +1,14 @@
 * Critical column: one column with its row path, control, sense and output latch
 * Needs column_loads.cir beside it for the other 15 columns, and from the bench the rails
-* vcc and vboost and the inputs clk, ce, we, boost_off, a0 to a3 and d.
+* vcc and vboost and the inputs clk, ce, we, boost_off, rail_off, a0 to a3 and d.
 
 * periphery
 xcontrol clk ce we boost_off a0 a1 a2 a3 la0 la1 la2 la3 ren wen pre_n lopen vcs_boost vwl_boost vcc 0 control
-xrailshift vwl_boost gccw gbstw vcc vboost 0 split_shifter
-xrail gccw gbstw vwl vcc vboost 0 rail_switch
+xwell rail_off roff roff_n vcc vboost vnw 0 well_selector
+xrailshift vwl_boost roff roff_n gccw gbstw vcc vboost vnw 0 split_shifter
+xrail gccw gbstw vwl vcc vboost vnw 0 rail_switch
 xdlatch d lopen ld vcc 0 input_latch
-xcolshift vcs_boost gcc gbst vcc vboost 0 split_shifter
+xcolshift vcs_boost roff roff_n gcc gbst vcc vboost vnw 0 split_shifter
 
 * row path: the predecoders and rows 0 and 1 as in the row decoder
 xpre0 la0 la1 p00 p01 p02 p03 vcc 0 predecoder
@@ -37,7 +38,7 @@ xcolumn rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
 + rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
 + wwl0 wwl1 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
 + wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
-+ pre_n ld wen gcc gbst so vcc vboost 0 column
++ pre_n ld wen gcc gbst so vcc vboost vnw 0 column
 xout so ren q vcc 0 output_latch
 xqload q 0 0 vcc vcc q_load sky130_fd_sc_hd__inv_1
 Cqwire q 0 10f

@@ -23,6 +23,7 @@ Va0 a0_src 0 pwl(0 {vread} 20.5n {vread} '20.5n+tr' 0)
 Ra0 a0_src a0 100
 Vboff boff_src 0 {boost_off*vread}
 Rboff boff_src boost_off 100
+Rrail_off rail_off 0 100
 Rwe we 0 100
 Ra1 a1 0 100
 Ra2 a2 0 100

@@ -22,7 +22,8 @@ RSELB selb_src selb 100
 RSELC selc_src selc 100
 XIGB selb VSS VSS VBOOST VBOOST GBST sky130_fd_sc_hd__inv_1
 XIGC selc VSS VSS VBOOST VBOOST GCC sky130_fd_sc_hd__inv_1
-XRS GCC GBST VWL VCC VBOOST VSS rail_switch
+* the rail switch's well on VBOOST, where the well selector holds it in operation
+XRS GCC GBST VWL VCC VBOOST VBOOST VSS rail_switch
 
 * address and phase enables through kit buffers on VCC, addresses move in the low phase
 VA0 a0_src 0 pwl(0n {vdd} 56n {vdd} 56.15n 0 96n 0 96.15n {vdd})

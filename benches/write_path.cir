@@ -26,6 +26,7 @@ Vd d_src 0 pwl(0 {vwrite} 16.5n {vwrite} '16.5n+tr' 0)
 Rd d_src d 100
 Vboff boff_src 0 {boost_off*vwrite}
 Rboff boff_src boost_off 100
+Rrail_off rail_off 0 100
 Ra1 a1 0 100
 Ra2 a2 0 100
 Ra3 a3 0 100

@@ -77,14 +77,16 @@ xd d_in 0 0 vcc_drv vcc_drv d sky130_fd_sc_hd__buf_1
 * falling edge of the last read, when the control block latches the write.
 Vvcs vcs_src 0 pwl(0 {vcs_sel} 42.4n {vcs_sel} '42.4n+tr' 0)
 Rvcs vcs_src vcs_boost 100
-xcolshift vcs_boost gcc gbst vcc_drv vboost_drv 0 split_shifter
+Rrail_off rail_off 0 100
+xwell rail_off roff roff_n vcc_drv vboost_drv vnw 0 well_selector
+xcolshift vcs_boost roff roff_n gcc gbst vcc_drv vboost_drv vnw 0 split_shifter
 
 * the column under test
 xcolumn rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
 + rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
 + wwl0 wwl1 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
 + wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
-+ pre_n d wen gcc gbst so vcc vboost 0 column
++ pre_n d wen gcc gbst so vcc vboost vnw 0 column
 
 * its next stage, the output latch open in the read cycles and its load
 Vren ren_src 0 pwl(0 0 10.1n 0 '10.1n+tr' {vread} 20.4n {vread} '20.4n+tr' 0

@@ -33,10 +33,12 @@ Ra3 a3 0 100
 
 * periphery, with the data latch and cell supply shifter of one column
 xcontrol clk ce we boost_off a0 a1 a2 a3 la0 la1 la2 la3 ren wen pre_n lopen vcs_boost vwl_boost vcc 0 control
-xrailshift vwl_boost gccw gbstw vcc vboost 0 split_shifter
-xrail gccw gbstw vwl vcc vboost 0 rail_switch
+Rrail_off rail_off 0 100
+xwell rail_off roff roff_n vcc vboost vnw 0 well_selector
+xrailshift vwl_boost roff roff_n gccw gbstw vcc vboost vnw 0 split_shifter
+xrail gccw gbstw vwl vcc vboost vnw 0 rail_switch
 xdlatch d lopen ld vcc 0 input_latch
-xcolshift vcs_boost gcc gbst vcc vboost 0 split_shifter
+xcolshift vcs_boost roff roff_n gcc gbst vcc vboost vnw 0 split_shifter
 
 * predecoders and rows 0 and 1
 xpre0 la0 la1 p00 p01 p02 p03 vcc 0 predecoder

@@ -7,11 +7,11 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
+L 4 80 -50 80 70 {}
 T {@symname} -40 -80 0 0 0.3 0.3 {}
-T {@name} -40 55 0 0 0.2 0.2 {}
+T {@name} -40 75 0 0 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=GCC dir=in}
 L 4 -100 -30 -80 -30 {}
 T {GCC} -75 -34 0 0 0.2 0.2 {}
@@ -27,6 +27,9 @@ T {VCC} 75 -14 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=VBOOST dir=inout}
 L 4 80 10 100 10 {}
 T {VBOOST} 75 6 0 1 0.2 0.2 {}
-B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=VNW dir=inout}
 L 4 80 30 100 30 {}
-T {VSS} 75 26 0 1 0.2 0.2 {}
+T {VNW} 75 26 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+L 4 80 50 100 50 {}
+T {VSS} 75 46 0 1 0.2 0.2 {}
