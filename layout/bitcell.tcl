@@ -80,14 +80,14 @@ proc bitcell_draw {} {
     # the pitch of the other lines its extracted load was three times the 5 fF that
     # the schematic assumed, and the read missed its time. The gap between the read
     # stack and the core is wider than the rules ask for the same reason. VSS and
-    # VBOOST run on met3, the wordlines on met4.
+    # VNW run on met3, the wordlines on met4.
     set rwl_via_x [expr {$access_x - 0.05}]
     set wwl_via_x [expr {$wbl_x + 0.035}]
     set wbl_track [expr {$wbl_x + 1.2}]
     set wblb_track [expr {$width - 0.4}]
     set vcs_track [expr {$wblb_track - 0.75}]
     set vss_track 0.25
-    set vboost_track [expr {$vcs_track - 0.55}]
+    set vnw_track [expr {$vcs_track - 0.55}]
 
     cellname create bitcell
     load bitcell
@@ -196,7 +196,7 @@ proc bitcell_draw {} {
     # otherwise come too close.
     rect psd 0 [expr {-$tap_half}] $width $tap_half
     rect li 0 -0.085 $width 0.085
-    # The rails' met1 stops short of RBL, and their li carries VSS and VBOOST under it.
+    # The rails' met1 stops short of RBL, and their li carries VSS and VNW under it.
     set gap0 [expr {$rbl_x - 0.35}]
     set gap1 [expr {$rbl_x + 0.35}]
     rect m1 0 -0.17 $gap0 0.17
@@ -209,7 +209,7 @@ proc bitcell_draw {} {
     via2 $vss_track 0
     rect m3 [expr {$vss_track - 0.15}] 0 [expr {$vss_track + 0.15}] $height
 
-    # VBOOST well and its tap on the top edge, shared with the mirrored row above
+    # VNW well and its tap on the top edge, shared with the mirrored row above
     rect nwell -0.18 [expr {$pullup_bottom - 0.31}] [expr {$width + 0.18}] [expr {$height + 0.4}]
     rect nsd 0 [expr {$height - $tap_half}] $width [expr {$height + $tap_half}]
     rect li 0 [expr {$height - 0.085}] $width [expr {$height + 0.085}]
@@ -219,9 +219,9 @@ proc bitcell_draw {} {
         square nsc $x $height 0.17
         if {$x < $gap0 - 0.115 || $x > $gap1 + 0.115} { square mcon $x $height 0.17 }
     }
-    via1 $vboost_track $height
-    via2 $vboost_track $height
-    rect m3 [expr {$vboost_track - 0.15}] 0 [expr {$vboost_track + 0.15}] $height
+    via1 $vnw_track $height
+    via2 $vnw_track $height
+    rect m3 [expr {$vnw_track - 0.15}] 0 [expr {$vnw_track + 0.15}] $height
 
     set bitcell(width) $width
     set bitcell(height) $height
@@ -232,7 +232,7 @@ proc bitcell_draw {} {
     set bitcell(wblb_x) $wblb_track
     set bitcell(vcs_x) $vcs_track
     set bitcell(vss_x) $vss_track
-    set bitcell(vboost_x) $vboost_track
+    set bitcell(vnw_x) $vnw_track
     set bitcell(driver_x0) [expr {$driver_x - $driver_l / 2.0}]
     set bitcell(driver_x1) [expr {$driver_x + $driver_l / 2.0}]
     set bitcell(driver_poly_y0) [expr {$driver_bottom - 0.13}]

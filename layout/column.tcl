@@ -54,6 +54,7 @@ pin GBST m2 $periphery(gbst_x) [expr {$periphery(bottom) + 0.1}]
 pin SO m2 $periphery(so_x) [expr {$periphery(bottom) + 0.1}]
 pin VCC m3 0.2 $periphery(vcc_y)
 pin VBOOST m3 0.2 $periphery(vboost_y)
+pin VNW m3 0.2 $periphery(vnw_y)
 pin VSS m3 0.2 $periphery(vss_y)
 
 file mkdir build/layout

@@ -6,7 +6,7 @@ proc periphery_draw {} {
     set vss_x $bitcell(vss_x)
     set rbl_x $bitcell(rbl_x)
     set wbl_x $bitcell(wbl_x)
-    set vboost_x $bitcell(vboost_x)
+    set vnw_x $bitcell(vnw_x)
     set vcs_x $bitcell(vcs_x)
     set wblb_x $bitcell(wblb_x)
 
@@ -14,21 +14,29 @@ proc periphery_draw {} {
     set sense_p_l 0.17
     set write_p_l 0.25
 
+    # supply switches, as in xschem/supply_mux.sch, two fingers each
+    set vcc_switch_kind pfet_01v8
+    set vcc_switch_w 4
+    set boost_switch_kind pfet_01v8_hvt
+    set boost_switch_w 4
+    set switch_l 0.15
+
     # met2 that starts in the periphery
     set so_x 1.3
     set d_x 2.35
     set gbst_x 2.75
     set wen_via_x 2.75
     set vcc_x [expr {($vcs_x + $wblb_x) / 2.0}]
-    set gcc_x [expr {$vboost_x + 0.5}]
+    set gcc_x [expr {$vnw_x + 0.5}]
+    set vboost_x 3.34
 
     cellname create periphery
     load periphery
 
-    # VBOOST leaves met3 before the met3 control lines
-    set vboost_step_y -0.7
-    rect m3 [expr {$vboost_x - 0.15}] $vboost_step_y [expr {$vboost_x + 0.15}] 0
-    via2 $vboost_x $vboost_step_y
+    # VNW leaves met3 before the met3 control lines
+    set vnw_step_y -0.7
+    rect m3 [expr {$vnw_x - 0.15}] $vnw_step_y [expr {$vnw_x + 0.15}] 0
+    via2 $vnw_x $vnw_step_y
 
     # Everything on RBL sits right under the array, because RBL's load sets the read
     # time. The keeper spans the top of the VCC well, just clear of the dummy poly
@@ -233,85 +241,104 @@ proc periphery_draw {} {
     rect m2 [expr {$vss_x - 0.15}] $vss_tap_y [expr {$vss_x + 0.15}] 0
     rect m3 0 [expr {$vss_tap_y - 0.15}] $width [expr {$vss_tap_y + 0.15}]
 
-    # supply_mux: VBOOST, GBST, VCS, GCC, VCC, GCC, VCS, GBST, VBOOST
+    # supply_mux: the VBOOST switch (VBOOST, GBST, VCS, GBST, VBOOST) on the left and
+    # the VCC switch (VCC, GCC, VCS, GCC, VCC) on the right, tops in line. Each has a
+    # diffusion of its own. A shared VCS contact would leave the two thresholds' gates
+    # 0.29 um apart, and the hvtp edge between them needs 0.18 um on either side.
     set well_top [expr {$vss_tap_y - 0.6}]
     set mux_top [expr {$well_top - 0.6}]
-    set mux_y [expr {$mux_top - 1.0}]
-    set mux_bottom [expr {$mux_top - 2.0}]
-    set mux_x0 2.9
-    for {set k 0} {$k < 4} {incr k} {
-        set gate($k) [expr {$mux_x0 + 0.22 + 0.44 * $k}]
-        mos pfet_01v8 2 0.15 $gate($k) $mux_y
+    set boost_finger_w [expr {$boost_switch_w / 2.0}]
+    set vcc_finger_w [expr {$vcc_switch_w / 2.0}]
+    set boost_switch_y [expr {$mux_top - $boost_finger_w / 2.0}]
+    set vcc_switch_y [expr {$mux_top - $vcc_finger_w / 2.0}]
+    set vcc_switch_bottom [expr {$mux_top - $vcc_finger_w}]
+    set mux_bottom [expr {$mux_top - [tcl::mathfunc::max $boost_finger_w $vcc_finger_w]}]
+    if {[tcl::mathfunc::min $boost_finger_w $vcc_finger_w] < 2} {
+        error "periphery: a supply switch finger under 2 um misses the rail straps"
     }
-    for {set k 0} {$k < 5} {incr k} {
-        set contact($k) [expr {$mux_x0 + 0.44 * $k}]
+    set boost_x0 2.9
+    set vcc_x0 [expr {$boost_x0 + 0.88 + 0.6}]
+    for {set k 0} {$k < 3} {incr k} {
+        set boost_contact($k) [expr {$boost_x0 + 0.44 * $k}]
+        set vcc_contact($k) [expr {$vcc_x0 + 0.44 * $k}]
+    }
+    for {set k 0} {$k < 2} {incr k} {
+        set boost_gate($k) [expr {$boost_contact($k) + 0.22}]
+        set vcc_gate($k) [expr {$vcc_contact($k) + 0.22}]
+        mos $boost_switch_kind $boost_finger_w $switch_l $boost_gate($k) $boost_switch_y
+        mos $vcc_switch_kind $vcc_finger_w $switch_l $vcc_gate($k) $vcc_switch_y
     }
 
     # GBST bar above, out to its pin on the left
     set gbst_y [expr {$mux_top + 0.475}]
-    foreach k {0 3} {
-        rect poly [expr {$gate($k) - 0.075}] $mux_top [expr {$gate($k) + 0.075}] $gbst_y
+    foreach k {0 1} {
+        rect poly [expr {$boost_gate($k) - 0.075}] $mux_top [expr {$boost_gate($k) + 0.075}] $gbst_y
     }
-    rect poly [expr {$gate(0) - 0.075}] [expr {$gbst_y - 0.135}] [expr {$gate(3) + 0.075}] [expr {$gbst_y + 0.135}]
-    polycontact $gate(0) $gbst_y x x
-    mcon $gate(0) $gbst_y x
-    rect m1 [expr {$gbst_x - 0.18}] [expr {$gbst_y - 0.13}] [expr {$gate(0) + 0.145}] [expr {$gbst_y + 0.13}]
+    rect poly [expr {$boost_gate(0) - 0.075}] [expr {$gbst_y - 0.135}] [expr {$boost_gate(1) + 0.075}] [expr {$gbst_y + 0.135}]
+    polycontact $boost_gate(0) $gbst_y x x
+    mcon $boost_gate(0) $gbst_y x
+    rect m1 [expr {$gbst_x - 0.18}] [expr {$gbst_y - 0.13}] [expr {$boost_gate(0) + 0.145}] [expr {$gbst_y + 0.13}]
     via1 $gbst_x $gbst_y
 
     # GCC bar below, out to its pin
     set gcc_y [expr {$mux_bottom - 0.475}]
-    foreach k {1 2} {
-        rect poly [expr {$gate($k) - 0.075}] $gcc_y [expr {$gate($k) + 0.075}] $mux_bottom
+    foreach k {0 1} {
+        rect poly [expr {$vcc_gate($k) - 0.075}] $gcc_y [expr {$vcc_gate($k) + 0.075}] $vcc_switch_bottom
     }
-    rect poly [expr {$gate(1) - 0.075}] [expr {$gcc_y - 0.135}] [expr {$gate(2) + 0.075}] [expr {$gcc_y + 0.135}]
-    polycontact $gate(2) $gcc_y x x
-    mcon $gate(2) $gcc_y x
-    rect m1 [expr {$gate(2) - 0.145}] [expr {$gcc_y - 0.13}] [expr {$gcc_x + 0.18}] [expr {$gcc_y + 0.13}]
+    rect poly [expr {$vcc_gate(0) - 0.075}] [expr {$gcc_y - 0.135}] [expr {$vcc_gate(1) + 0.075}] [expr {$gcc_y + 0.135}]
+    polycontact $vcc_gate(0) $gcc_y x x
+    mcon $vcc_gate(0) $gcc_y x
+    rect m1 [expr {$vcc_gate(0) - 0.145}] [expr {$gcc_y - 0.13}] [expr {$gcc_x + 0.18}] [expr {$gcc_y + 0.13}]
     via1 $gcc_x $gcc_y
 
     # VCS, VBOOST and VCC on three met1 levels across the fingers
     set vcs_y [expr {$mux_top - 0.35}]
-    mcon $contact(1) $vcs_y x
-    mcon $contact(3) $vcs_y x
-    rect m1 [expr {$contact(1) - 0.145}] [expr {$vcs_y - 0.13}] [expr {$vcs_x + 0.18}] [expr {$vcs_y + 0.13}]
+    mcon $boost_contact(1) $vcs_y x
+    mcon $vcc_contact(1) $vcs_y x
+    rect m1 [expr {$boost_contact(1) - 0.145}] [expr {$vcs_y - 0.13}] [expr {$vcc_contact(1) + 0.145}] [expr {$vcs_y + 0.13}]
     via1 $vcs_x $vcs_y
     rect m2 [expr {$vcs_x - 0.1}] $vcs_y [expr {$vcs_x + 0.1}] 0
 
-    mcon $contact(0) $mux_y x
-    mcon $contact(4) $mux_y x
-    rect m1 [expr {$contact(0) - 0.145}] [expr {$mux_y - 0.13}] [expr {$contact(4) + 0.145}] [expr {$mux_y + 0.13}]
-    via1 $vboost_x $mux_y
+    # VBOOST straight up from its strap to its met3 line, which crosses the column here
+    set vboost_y [expr {$mux_top - 1.0}]
+    mcon $boost_contact(0) $vboost_y x
+    mcon $boost_contact(2) $vboost_y x
+    rect m1 [expr {$boost_contact(0) - 0.145}] [expr {$vboost_y - 0.13}] [expr {$boost_contact(2) + 0.145}] [expr {$vboost_y + 0.13}]
+    via1 $vboost_x $vboost_y
+    via2 $vboost_x $vboost_y
+    rect m3 0 [expr {$vboost_y - 0.15}] $width [expr {$vboost_y + 0.15}]
 
     # the VCC met3 line sits here, clear of WBLB's met2
-    set vcc_mux_y [expr {$mux_bottom + 0.35}]
+    set vcc_mux_y [expr {$mux_top - 1.65}]
     set vcc_pin_x [expr {$wblb_x}]
-    mcon $contact(2) $vcc_mux_y x
-    rect m1 [expr {$contact(2) - 0.145}] [expr {$vcc_mux_y - 0.13}] [expr {$vcc_pin_x + 0.18}] [expr {$vcc_mux_y + 0.13}]
+    mcon $vcc_contact(0) $vcc_mux_y x
+    mcon $vcc_contact(2) $vcc_mux_y x
+    rect m1 [expr {$vcc_contact(0) - 0.145}] [expr {$vcc_mux_y - 0.13}] [expr {$vcc_pin_x + 0.18}] [expr {$vcc_mux_y + 0.13}]
     via1 $vcc_x $vcc_mux_y
     rect m2 [expr {$vcc_x - 0.1}] $vcc_mux_y [expr {$vcc_x + 0.1}] $keeper_y
     rect m2 $vcc_x [expr {$vcc_mux_y - 0.19}] $vcc_pin_x [expr {$vcc_mux_y + 0.19}]
     via2 $vcc_pin_x $vcc_mux_y
     rect m3 0 [expr {$vcc_mux_y - 0.15}] $width [expr {$vcc_mux_y + 0.15}]
 
-    # VBOOST tap under the switches, with the VBOOST met3 line
-    set vboost_tap_y [expr {$gcc_y - 0.5}]
-    set tap_left [expr {$contact(0) - 0.145}]
-    set tap_right [expr {$contact(4) + 0.145}]
-    rect nsd $tap_left [expr {$vboost_tap_y - 0.145}] $tap_right [expr {$vboost_tap_y + 0.145}]
-    rect li $tap_left [expr {$vboost_tap_y - 0.085}] $tap_right [expr {$vboost_tap_y + 0.085}]
-    rect m1 $tap_left [expr {$vboost_tap_y - 0.17}] $tap_right [expr {$vboost_tap_y + 0.17}]
+    # VNW tap under the switches, with the VNW met3 line
+    set vnw_tap_y [expr {$gcc_y - 0.5}]
+    set tap_left [expr {$boost_contact(0) - 0.145}]
+    set tap_right [expr {$vcc_contact(2) + 0.145}]
+    rect nsd $tap_left [expr {$vnw_tap_y - 0.145}] $tap_right [expr {$vnw_tap_y + 0.145}]
+    rect li $tap_left [expr {$vnw_tap_y - 0.085}] $tap_right [expr {$vnw_tap_y + 0.085}]
+    rect m1 $tap_left [expr {$vnw_tap_y - 0.17}] $tap_right [expr {$vnw_tap_y + 0.17}]
     for {set x [expr {$tap_left + 0.25}]} {$x < $tap_right - 0.2} {set x [expr {$x + 0.5}]} {
-        square nsc $x $vboost_tap_y 0.17
-        square mcon $x $vboost_tap_y 0.17
+        square nsc $x $vnw_tap_y 0.17
+        square mcon $x $vnw_tap_y 0.17
     }
-    via1 $vboost_x $vboost_tap_y
-    via2 $vboost_x $vboost_tap_y
-    rect m2 [expr {$vboost_x - 0.15}] $vboost_tap_y [expr {$vboost_x + 0.15}] $vboost_step_y
-    rect m3 0 [expr {$vboost_tap_y - 0.15}] $width [expr {$vboost_tap_y + 0.15}]
-    rect nwell [expr {$tap_left - 0.3}] [expr {$vboost_tap_y - 0.325}] [expr {$tap_right + 0.3}] $well_top
+    via1 $vnw_x $vnw_tap_y
+    via2 $vnw_x $vnw_tap_y
+    rect m2 [expr {$vnw_x - 0.15}] $vnw_tap_y [expr {$vnw_x + 0.15}] $vnw_step_y
+    rect m3 0 [expr {$vnw_tap_y - 0.15}] $width [expr {$vnw_tap_y + 0.15}]
+    rect nwell [expr {$tap_left - 0.3}] [expr {$vnw_tap_y - 0.325}] [expr {$tap_right + 0.3}] $well_top
 
     # pins of the column's own signals leave at the bottom edge
-    set bottom [expr {$vboost_tap_y - 0.6}]
+    set bottom [expr {$vnw_tap_y - 0.6}]
     rect m2 [expr {$so_x - 0.1}] $bottom [expr {$so_x + 0.1}] $so_via_y
     rect m2 [expr {$d_x - 0.1}] $bottom [expr {$d_x + 0.1}] $d_y
     rect m2 [expr {$gbst_x - 0.1}] $bottom [expr {$gbst_x + 0.1}] $gbst_y
@@ -322,7 +349,8 @@ proc periphery_draw {} {
     set periphery(pre_y) $pre_y
     set periphery(vss_y) $vss_tap_y
     set periphery(vcc_y) $vcc_mux_y
-    set periphery(vboost_y) $vboost_tap_y
+    set periphery(vboost_y) $vboost_y
+    set periphery(vnw_y) $vnw_tap_y
     set periphery(so_x) $so_x
     set periphery(d_x) $d_x
     set periphery(gbst_x) $gbst_x
