@@ -7,6 +7,8 @@ vvcc vcc_source 0 {vdd}
 rvcc vcc_source VCC 0.5
 vvbst vbst_source 0 {vbst}
 rvbst vbst_source VBOOST 1
+* the well selector is not part of this deck, so VNW sits on the VBOOST source
+rvnw vbst_source VNW 1
 vvwl vwl_source 0 {vbst}
 rvwl vwl_source VWL 1
 rvss VSS 0 0.5
@@ -16,7 +18,7 @@ xcol RWL0 RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF
 + RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF
 + WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF
 + WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF
-+ PRE_N D WEN GCC GBST SO VCC VBOOST VSS column
++ PRE_N D WEN GCC GBST SO VCC VBOOST VNW VSS column
 
 * Row 0 holds 1 and so do the other rows, whose read drivers are then on. The two
 * patterns differ by under 1 ps at ss_cold, this one being the slower.

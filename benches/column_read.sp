@@ -13,6 +13,8 @@ vvcc vcc_source 0 {vdd}
 rvcc vcc_source VCC 0.5
 vvbst vbst_source 0 {vbst}
 rvbst vbst_source VBOOST 1
+* the well selector is not part of this deck, so VNW sits on the VBOOST source
+rvnw vbst_source VNW 1
 vvwl vwl_source 0 {vwl}
 rvwl vwl_source VWL 1
 
@@ -21,7 +23,7 @@ xcol RWL0 RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF
 + RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF
 + WWL0 WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF
 + WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF WWL_OFF
-+ PRE_N D WEN GCC GBST SO VCC VBOOST 0 column
++ PRE_N D WEN GCC GBST SO VCC VBOOST VNW 0 column
 
 * sense load
 xso SO 0 0 VCC VCC SO_NEXT sky130_fd_sc_hd__inv_1
