@@ -13,8 +13,6 @@ vvcc vcc_source 0 {vdd}
 rvcc vcc_source VCC 0.5
 vvbst vbst_source 0 {vbst}
 rvbst vbst_source VBOOST 1
-* the well selector is not part of this deck, so VNW sits on the VBOOST source
-rvnw vbst_source VNW 1
 vvwl vwl_source 0 {vwl}
 rvwl vwl_source VWL 1
 

@@ -9,8 +9,6 @@ vvcc vcc_source 0 {vdd}
 rvcc vcc_source VCC 0.5
 vvbst vbst_source 0 {vbst}
 rvbst vbst_source VBOOST 1
-* the well selector is not part of this deck, so VNW sits on the VBOOST source
-rvnw vbst_source VNW 1
 
 * column under test
 xcol RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF RWL_OFF
