@@ -19,6 +19,8 @@ XMload_vcs_p vcc vcs_boost vcc vcc sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 nf=1 a
 xshift_rest vcs_boost roff roff_n gcc_rest gbst_rest vcc vboost vnw 0 split_shifter
 XMload_gcc_rest vcc gcc_rest vcc vnw sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_gbst_rest vboost gbst_rest vboost vnw sky130_fd_pr__pfet_01v8_hvt L=0.15 W=60 nf=1 ad=0 as=0 pd=0 ps=0
+* VNW of the other 15 columns, their wells and wire at the extracted 47.77 fF each
+Cvnw_rest vnw 0 716.6f
 * LOPEN: 15 data latch enables (N 0.42 + 0.84, P 0.42 + 0.42 long)
 XMload_lopen_n 0 lopen 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=18.9 nf=1 ad=0 as=0 pd=0 ps=0
 XMload_lopen_p vcc lopen vcc vcc sky130_fd_pr__pfet_01v8 L=0.25 W=12.6 nf=1 ad=0 as=0 pd=0 ps=0

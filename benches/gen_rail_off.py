@@ -54,6 +54,11 @@ class Case:
     def end(self):
         return self.access_at + (4 if self.writes else 2) * PERIOD
 
+    @property
+    def quiet_end(self):
+        """Where the inputs of the first access start to move."""
+        return self.access_at - FIRST_LAUNCH
+
 
 def cases():
     """The six cases in order. Each ends with reads of row 1 (holding 0) and row 0
@@ -63,9 +68,9 @@ def cases():
              retained=False, holds=[(3500.0, 23000.0)], offsets=[(25500.0, 27000.0)],
              settles=[(3000.0, 23000.0), (25000.0, 27000.0)]),
         Case("mode", 28000.0, vboost=[(29000.0, 0), (51000.0, 1)], rail_off=[(28000.0, 1), (54000.0, 0)],
-             access_at=55000.0, holds=[(31000.0, 51000.0)], settles=[(54000.0 + PIN_EDGE, 55000.0)], exit=True),
+             access_at=55000.0, holds=[(31000.0, 51000.0)], settles=[(54000.0, 55000.0)], exit=True),
         Case("transition", 56000.0, rail_off=[(56000.0, 1), (76000.0, 0)], access_at=77000.0,
-             holds=[(56500.0, 76000.0)], settles=[(76000.0 + PIN_EDGE, 77000.0)], exit=True),
+             holds=[(56500.0, 76000.0)], settles=[(76000.0, 77000.0)], exit=True),
         Case("lost_boost", 78000.0, vboost=[(78000.0, 0), (100000.0, 1)], access_at=103000.0,
              holds=[(80000.0, 100000.0)], settles=[(102000.0, 103000.0)]),
         Case("boost_first", 104000.0, vcc=[(104000.0, 0), (120000.0, 1)], vboost=[(104000.0, 0), (108000.0, 1)],
@@ -291,7 +296,7 @@ def control(all_cases):
 
     # cell supplies, wordline rail and wordlines while the data must hold
     holds = [window for case in all_cases for window in case.holds]
-    retained = [(case.start, case.access_at - 1.0) for case in all_cases if case.retained]
+    retained = [(case.start, case.quiet_end) for case in all_cases if case.retained]
     lines += ["* cell supplies and wordline rail at VCC, wordlines low"]
     lines += droop_lines("vcs_droop", "xcolumn.vcs", "vcc", holds)
     lines += droop_lines("vwl_droop", "vwl", "vcc", holds)
@@ -307,7 +312,11 @@ def control(all_cases):
     lines += ["let vnw_offset_mv = 1000 * vnw_offset_v",
               f"meas tran vnw_over_vcc_low min vnw_over_vcc from={ns(all_cases[0].settles[0][0])} to={ns(stop)}",
               "let vnw_below_vcc_mv = -1000 * vnw_over_vcc_low"]
-    figures += ["vnw_offset_mv", "vnw_below_vcc_mv"]
+    accesses = [(case.quiet_end, case.end) for case in all_cases]
+    lines += ["let vnw_gap = v(vboost) - v(vnw)"]
+    lines += highest_lines("vnw_access_droop_v", ["vnw_gap"], accesses)
+    lines += ["let vnw_access_droop_mv = 1000 * vnw_access_droop_v"]
+    figures += ["vnw_offset_mv", "vnw_below_vcc_mv", "vnw_access_droop_mv"]
     lines.append("")
 
     # selector start-up after each power-up, and the wake-up after each exit of the mode
@@ -315,6 +324,8 @@ def control(all_cases):
     startup, wake = [], []
     for case in all_cases:
         for index, (start, end) in enumerate(case.settles):
+            # a coming read moves the cell supplies, which loads VNW
+            end = min(end, case.quiet_end)
             name = f"{case.name}_vnw{index}"
             lines += settle_lines(name, "vnw_error", start, end)
             if case.exit:

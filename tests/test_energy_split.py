@@ -64,7 +64,8 @@ def test_the_macro_is_metered_whole():
     assert len(re.findall(r"^xcol\d+ ", text, re.MULTILINE)) == gen_benches.BITS
     assert len(re.findall(r"^xshift\d+ ", text, re.MULTILINE)) == gen_benches.BITS
     assert not re.search(r"\b(VCC|VBOOST)\b", text, re.IGNORECASE)
-    assert len(pins) == 10
+    assert len(pins) == 12
+    assert ("vboost", "well") in pins
 
 
 # split of the energy, on a stand-in with a sink on every metered group
@@ -72,6 +73,7 @@ def test_the_macro_is_metered_whole():
 # Each group draws a current (uA) from its rail from 20 ns on; the three moved currents
 # are carried by kit-named PMOS into sinks, each inside the group that it leaves.
 GROUP_UA = {("vcc", "control"): 110, ("vcc", "rowdec"): 70, ("vcc", "rail"): 5, ("vboost", "rail"): 90,
+            ("vcc", "well"): 3, ("vboost", "well"): 45,
             ("vcc", "shifters"): 20, ("vboost", "shifters"): 60, ("vcc", "columns"): 300,
             ("vboost", "columns"): 250, ("vcc", "data"): 30, ("vcc", "outputs"): 80, ("vcc", "loads"): 15}
 MOVED_UA = {"vcs_vcc": 40, "read_wordline": 35, "ren": 25}
@@ -125,6 +127,7 @@ def test_split_known_answer(tmp_path):
         "cell_supplies": energy_pj(GROUP_UA["vboost", "columns"], VBOOST) + energy_pj(MOVED_UA["vcs_vcc"], VCC),
         "split_shifters": energy_pj(GROUP_UA["vcc", "shifters"], VCC) + energy_pj(GROUP_UA["vboost", "shifters"], VBOOST),
         "wordline_rail": energy_pj(GROUP_UA["vcc", "rail"], VCC) + energy_pj(GROUP_UA["vboost", "rail"], VBOOST),
+        "well_selector": energy_pj(GROUP_UA["vcc", "well"], VCC) + energy_pj(GROUP_UA["vboost", "well"], VBOOST),
         "read_wordline": energy_pj(MOVED_UA["read_wordline"], VBOOST),
         "sense_bitlines": energy_pj(GROUP_UA["vcc", "columns"], VCC),
         "control": energy_pj(GROUP_UA["vcc", "control"], VCC),

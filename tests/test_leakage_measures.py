@@ -61,29 +61,35 @@ TOY_DEVICES = [
     ".subckt sky130_fd_pr__pfet_01v8 d g s b w=100u l=1u",
     "msky130_fd_pr__pfet_01v8 d g s b toyp w={w} l={l}",
     ".ends",
+    ".subckt sky130_fd_pr__pfet_01v8_hvt d g s b w=100u l=1u",
+    "msky130_fd_pr__pfet_01v8_hvt d g s b toyp w={w} l={l}",
+    ".ends",
 ]
 
 
-def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u"):
+def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u", mode_ua=300, vnw_gap=0.02):
     """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA, the rest of
     VBOOST 50 uA and the rest of VCC rest_ua. Both switches of every column are on, so
     VBOOST feeds VCS and some of it flows back into VCC. Cells hold ones. Each column is
-    flat, with its switch fingers and storage nodes named as in the extracted column."""
-    lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 1.5",
-             "Rvboost vboost_src vboost 1", "Rclk clk 0 1k"]
+    flat, with its switch fingers and storage nodes named as in the extracted column. VNW
+    sits vnw_gap below VBOOST. In the mode VBOOST is at 0 V (or open), its loads are off
+    and VCC draws mode_ua more."""
+    lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 {(1-mode)*1.5}",
+             "Rvboost vboost_src vboost {1+open*1e12}", "Rkeep vboost 0 1e9", "Rclk clk 0 1k"]
     lines += [f"Rq{bit} q{bit} 0 1k" for bit in range(BITS)]
     lines += TOY_DEVICES
     lines += [".subckt toyrail vwl vcc vboost",
-              "xmpb vwl 0 vboost vboost sky130_fd_pr__pfet_01v8",
-              "xmpc vwl vcc vcc vboost sky130_fd_pr__pfet_01v8",
-              "Iload vwl 0 100u",
+              "Vgate gate 0 {mode*1.6}",
+              "xmpb vwl gate vboost vboost sky130_fd_pr__pfet_01v8_hvt",
+              "xmpc vwl vcc vcc vcc sky130_fd_pr__pfet_01v8",
+              "Iload vwl 0 {100u*(1-mode)}",
               ".ends",
               ]
     fingers = gen_benches.SUPPLY_SWITCH_FINGERS
     for column in range(BITS):
-        lines += [f".subckt toycol{column} vcc vboost", "Icells vcs 0 10u"]
-        lines += [f"{finger} vcs 0 vcc vboost sky130_fd_pr__pfet_01v8 w={finger_w} l=0.15u" for finger in fingers["vcc"]]
-        lines += [f"{finger} vcs 0 vboost vboost sky130_fd_pr__pfet_01v8 w=2u l=0.15u" for finger in fingers["vboost"]]
+        lines += [f".subckt toycol{column} vcc vboost", "Icells vcs 0 {10u*(1-mode)}", "Vgate gate 0 {mode*1.6}"]
+        lines += [f"{finger} vcs 0 vcc vcc sky130_fd_pr__pfet_01v8 w={finger_w} l=0.15u" for finger in fingers["vcc"]]
+        lines += [f"{finger} vcs gate vboost vcs sky130_fd_pr__pfet_01v8_hvt w=2u l=0.15u" for finger in fingers["vboost"]]
         for row in range(WORDS):
             if (row, column) == stuck_cell:
                 lines.append(f"Vq{row} xcell{row}_q 0 0")
@@ -92,8 +98,9 @@ def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u"):
         lines.append(".ends")
     lines += [".subckt toymacro vcc vboost", "xrail vwl vcc vboost toyrail"]
     lines += [f"xcol{column} vcc vboost toycol{column}" for column in range(BITS)]
-    lines += [f"Irest vcc 0 {{({rest_ua})*1u}}", "Iboost vboost 0 50u", ".ends",
-              ".param ones=1", "xdut vcc vboost toymacro"]
+    lines += [f"Irest vcc 0 {{({rest_ua} + {mode_ua}*mode)*1u}}", "Iboost vboost 0 {50u*(1-mode)}",
+              f"Bvnw vnw 0 v=v(vboost)-{vnw_gap}", ".ends",
+              ".param ones=1 mode=0 open=0", "xdut vcc vboost toymacro"]
     return lines
 
 
@@ -168,7 +175,50 @@ def test_guard_checks_print_the_word_of_the_check_that_failed(tmp_path):
 def test_leakage_deck_measures_every_switch_and_cell():
     text = gen_benches.leakage_deck()
     fingers = "|".join(finger for pair in gen_benches.SUPPLY_SWITCH_FINGERS.values() for finger in pair)
-    probes = set(re.findall(rf"xcol\d+\.(?:{fingers})\.msky130_fd_pr__pfet_01v8\[id\]", text.split(".control")[1]))
+    control = text.split(".control")[1]
+    probes = set(re.findall(rf"xcol\d+\.(?:{fingers})\.msky130_fd_pr__pfet_01v8(?:_hvt)?\[id\]", control))
     assert len(probes) == 4 * BITS
-    assert text.count("alterparam ones=0") == 1
-    assert ".param ones=1" in text
+    for rail, pair in gen_benches.SUPPLY_SWITCH_FINGERS.items():
+        model = gen_benches.SWITCH_MODELS[rail]
+        assert f"xdut.xcol3.{pair[0]}.m{model}[id]" in control
+    # two patterns in each of the three states, the first set by the deck's parameters
+    assert text.count("alterparam ones=0") == 3
+    assert text.count("alterparam mode=1") == 4
+    assert text.count("alterparam open=1") == 2
+    assert ".param ones=1 mode=0 open=0" in text
+
+
+# the boost rail off mode
+
+def test_mode_states_known_answer(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro())
+    # VCC draws the rest (200 uA with ones, 100 uA with zeros) and 300 uA more
+    assert figures["mode_ones_vcc_ua"] == pytest.approx(500, rel=0.01)
+    assert figures["mode_zeros_vcc_ua"] == pytest.approx(400, rel=0.01)
+    assert abs(figures["mode_ones_vboost_ua"]) < 0.5
+    assert figures["mode_retention_ua"] == pytest.approx(500, rel=0.01)
+    assert figures["open_retention_ua"] == pytest.approx(500, rel=0.01)
+    assert abs(figures["open_ones_vboost_ua"]) < 0.5
+    assert abs(figures["mode_ones_vboost_v"]) < 0.01
+    # the normal state keeps its figures
+    assert figures["retention_ua"] == pytest.approx(510, rel=0.01)
+
+
+def test_worse_mode_pattern_in_both_orders(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro(rest_ua="100*(2-ones)"))
+    assert figures["mode_zeros_ua"] > figures["mode_ones_ua"]
+    assert figures["mode_retention_ua"] == pytest.approx(figures["mode_zeros_ua"], rel=1e-6)
+    assert figures["open_retention_ua"] == pytest.approx(figures["open_zeros_ua"], rel=1e-6)
+
+
+def test_vnw_below_vboost_known_answer(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro(vnw_gap=0.035))
+    assert figures["ones_vnw_offset_mv"] == pytest.approx(35, abs=0.5)
+    assert figures["vnw_offset_mv"] == pytest.approx(35, abs=0.5)
+
+
+def test_a_cell_off_its_pattern_voids_the_mode_figure(tmp_path):
+    figures = run_leakage(tmp_path, toy_macro(stuck_cell=(2, 5)))
+    assert figures["mode_ones_ua"] == "pattern_not_held"
+    assert figures["mode_retention_ua"] == "pattern_not_held"
+    assert figures["open_retention_ua"] == "pattern_not_held"
