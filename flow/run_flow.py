@@ -16,10 +16,19 @@ CHECK = ROOT / "flow" / "final_check.tcl"
 
 CORNERS = ("slow", "fast")
 CHECK_FIGURES = ("setup_slack_ns", "hold_slack_ns", "drc_violations", "antenna_violations")
+FLOW_HOME_MESSAGE = "FLOW_HOME must name the OpenROAD flow folder that holds platforms/sky130hd"
 
 
 class FlowError(Exception):
     pass
+
+
+def flow_home():
+    """The OpenROAD flow folder from FLOW_HOME, which must be set."""
+    folder = os.environ.get("FLOW_HOME")
+    if not folder:
+        raise FlowError(FLOW_HOME_MESSAGE)
+    return Path(folder)
 
 
 def parse_variables(text, names):
@@ -85,15 +94,13 @@ def run(command, log, env=None, cwd=None):
 
 
 def main():
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise FlowError("FLOW_HOME must name the OpenROAD flow")
+    home = flow_home()
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
     work = (base / "flow").resolve()
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    make = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}"]
     run(make, work / "make.log", cwd=work)
 

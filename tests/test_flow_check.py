@@ -29,8 +29,15 @@ ANTENNAS = """    - n1 ( u1 A ) + USE SIGNAL
 """
 
 
+def lef_folder():
+    """The flow's sky130hd LEF, or a failed test that says what FLOW_HOME must be."""
+    if not os.environ.get("FLOW_HOME"):
+        pytest.fail(run_flow.FLOW_HOME_MESSAGE, pytrace=False)
+    return run_flow.flow_home() / "platforms" / "sky130hd" / "lef"
+
+
 def build(folder, def_text):
-    lef = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "lef"
+    lef = lef_folder()
     (folder / "case.def").write_text(def_text)
     (folder / "build.tcl").write_text(
         f"read_lef {lef / 'sky130_fd_sc_hd.tlef'}\n"

@@ -99,5 +99,5 @@ def test_missing_flow_variable_fails(text):
 
 def test_missing_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
-    with pytest.raises(run_flow.FlowError):
+    with pytest.raises(run_flow.FlowError, match="FLOW_HOME must name"):
         run_flow.main()
