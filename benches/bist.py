@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import simulation  # noqa: E402
 import vmin  # noqa: E402
 
 
@@ -18,7 +19,7 @@ def main():
     # march judges no energy, so the whole-macro energy run is left out.
     try:
         _, header = characterise.from_environment(energy=False)
-    except (characterise.CharacteriseError, vmin.BracketError, vmin.ResultError,
+    except (simulation.SimulationError, vmin.BracketError, vmin.ResultError,
             subprocess.TimeoutExpired) as error:
         print(f"bist: {error}", file=sys.stderr)
         return 1

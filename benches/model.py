@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import energy  # noqa: E402
+import simulation  # noqa: E402
 import vmin  # noqa: E402
 
 MODEL = ROOT / "model" / "subdra_model.sv"
@@ -184,7 +185,7 @@ def main():
             read_path_run(result, workdir, header, netlist, NOMINAL_V)
         if result.energy is not None:
             measured, model, energy_error = energy_figures(result.energy, probe)
-    except (characterise.CharacteriseError, energy.EnergyError, vmin.BracketError, vmin.ResultError,
+    except (simulation.SimulationError, energy.EnergyError, vmin.BracketError, vmin.ResultError,
             ProbeError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

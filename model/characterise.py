@@ -1,8 +1,6 @@
 """Characterises the macro's blocks at one corner and writes the model's parameter header."""
 
-import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,7 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import energy  # noqa: E402
 import vmin  # noqa: E402
+from simulation import SimulationError, crossing, renamed, run_block, value_at  # noqa: E402
 
 MODEL = ROOT / "model"
 ROW_PATH = MODEL / "row_path.cir"
@@ -24,132 +25,8 @@ VBOOST_LIMIT_V = 1.95
 WORKERS = 2
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(SimulationError):
     pass
-
-
-# waveform data
-
-def read_table(text, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise CharacteriseError("the waveform file is empty")
-    heading, rows = lines[0], lines[1:]
-    if len(heading) != len(names) + 1:
-        raise CharacteriseError(f"the waveform file has {len(heading) - 1} signals, not {len(names)}")
-    if len(rows) < 2:
-        raise CharacteriseError("the waveform file holds fewer than two time points")
-    columns = [[] for _ in heading]
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(heading):
-            raise CharacteriseError(f"line {number} of the waveform file has {len(row)} fields")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise CharacteriseError(f"line {number} of the waveform file is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CharacteriseError(f"line {number} of the waveform file is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    time = columns[0]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise CharacteriseError("the waveform file's time runs backwards")
-    return {"time": time, **dict(zip(names, columns[1:]))}
-
-
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise CharacteriseError(f"{at:.4g} s lies outside the run, {time[0]:.4g} s to {time[-1]:.4g} s")
-    for k in range(1, len(time)):
-        if time[k] >= at:
-            span = time[k] - time[k - 1]
-            if span == 0:
-                return values[k]
-            return values[k - 1] + (values[k] - values[k - 1]) * (at - time[k - 1]) / span
-    return values[-1]
-
-
-def crossing(time, values, level, rising, start, stop=None):
-    """First crossing of level in the given direction between start and stop, or None."""
-    for k in range(1, len(time)):
-        before, after = values[k - 1], values[k]
-        if rising and not before < level <= after:
-            continue
-        if not rising and not before > level >= after:
-            continue
-        when = time[k - 1] + (level - before) * (time[k] - time[k - 1]) / (after - before)
-        if when < start:
-            continue
-        if stop is not None and when > stop:
-            return None
-        return when
-    return None
-
-
-def charge(time, current, start, stop):
-    """Charge delivered by a source between start and stop, from its branch current."""
-    if stop <= start:
-        raise CharacteriseError("a charge window must end after it starts")
-    if start < time[0] or stop > time[-1]:
-        raise CharacteriseError(f"the charge window {start:.4g} s to {stop:.4g} s is beyond the run")
-    points = [(start, value_at(time, current, start))]
-    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
-    points.append((stop, value_at(time, current, stop)))
-    total = 0.0
-    for (t0, i0), (t1, i1) in zip(points, points[1:]):
-        total += 0.5 * (i0 + i1) * (t1 - t0)
-    return -total
-
-
-# one block run
-
-def kit_cells():
-    return vmin.kit_cells()
-
-
-def deck_text(title, body, header, netlist, levels, params, signals, data_file):
-    saves = " ".join(save for _, save in signals)
-    vectors = " ".join(vector for vector, _ in signals)
-    return "\n".join([
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {kit_cells()}",
-        *[f".include {level}" for level in levels],
-        *[f".param {name}={value:.6g}" for name, value in params.items()],
-        f".include {body}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {saves}",
-        "run",
-        f"wrdata {data_file} {vectors}",
-        'echo "deck_done = 1"',
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def run_block(workdir, tag, title, body, header, netlist, levels, params, signals):
-    workdir = Path(workdir)
-    deck = workdir / f"{tag}.sp"
-    data = workdir / f"{tag}_data.txt"
-    if data.exists():
-        data.unlink()
-    deck.write_text(deck_text(title, body, header, netlist, levels, params, signals, data.name))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                         timeout=1800)
-    (workdir / f"{tag}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise CharacteriseError(f"ngspice failed on {deck.name}, exit {run.returncode}")
-    if "deck_done = 1" not in run.stdout:
-        raise CharacteriseError(f"{deck.name} did not finish")
-    if not data.is_file():
-        raise CharacteriseError(f"{deck.name} wrote no waveforms")
-    return read_table(data.read_text(), [save for _, save in signals])
 
 
 def tag_of(block, vcc, boost_off=None):
@@ -291,10 +168,6 @@ COLUMN_NAMES = ["rwl0", "wwl1", "so", "rbl", "vcc", "vwl", "q1", "qb1"]
 OUTPUT_NAMES = ["so", "q", "vcc"]
 
 
-def renamed(wave, signals, names):
-    return {"time": wave["time"], **{name: wave[save] for (_, save), name in zip(signals, names)}}
-
-
 # The decks take boost from the corner's .param in the header, as read_path.cir does.
 
 def row_path(workdir, header, netlist, vcc, boost_off):
@@ -397,7 +270,6 @@ def characterise(workdir, header, netlist, corner, boost, points=POINTS_V, worke
     with ThreadPoolExecutor(max_workers=workers) as pool:
         energy_run = None
         if energy_at is not None:
-            import energy
             energy_run = pool.submit(energy.run, workdir, header, netlist, energy_at,
                                      min(energy_at + boost, VBOOST_LIMIT_V))
         found = {boost_off: pool.submit(search.run) for boost_off, search in searches.items()}
@@ -445,7 +317,6 @@ def header_text(result):
                 f"localparam real WWL_TO_SETTLED_{mode}_{index}_NS = {point.wwl_to_settled_ns:.5f};",
             ]
     if result.energy is not None:
-        import energy
         lines += energy.header_lines(result.energy)
     return "\n".join(lines) + "\n"
 

@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-import characterise  # noqa: E402
 import gen_benches as bench  # noqa: E402
+import simulation  # noqa: E402
 
 NS = 1e-9
 HIGH_NS = 10.0
@@ -180,7 +180,7 @@ class EnergyCharacterisation:
 
 def window_energy(wave, rail, rail_v, start_ns, end_ns):
     current = wave["i_vcc"] if rail == "vcc" else wave["i_vboost"]
-    return 1e12 * rail_v * characterise.charge(wave["time"], current, start_ns * NS, end_ns * NS)
+    return 1e12 * rail_v * simulation.charge(wave["time"], current, start_ns * NS, end_ns * NS)
 
 
 def check_reads(wave, cycles, presets, vcc_v):
@@ -194,7 +194,7 @@ def check_reads(wave, cycles, presets, vcc_v):
             continue
         at = (bench.edge_time(index) + bench.PERIOD - 1.0) * NS
         seen = sum(1 << bit for bit in range(bench.BITS)
-                   if characterise.value_at(wave["time"], wave[f"q{bit}"], at) > vcc_v / 2)
+                   if simulation.value_at(wave["time"], wave[f"q{bit}"], at) > vcc_v / 2)
         if seen != words[cycle.address]:
             raise EnergyError(f"cycle {index} read {seen:04x} from row {cycle.address}, "
                               f"which holds {words[cycle.address]:04x}")
@@ -239,9 +239,9 @@ def run(workdir, header, netlist, vcc_v, vboost_v):
     """One whole-macro run at the corner, and the parts and bench windows taken from it."""
     body = Path(workdir) / "model_energy.cir"
     body.write_text(circuit_text(run_cycles(), bench_cycles()))
-    wave = characterise.run_block(workdir, "model_energy", "whole macro for the model's energy", body, header,
+    wave = simulation.run_block(workdir, "model_energy", "whole macro for the model's energy", body, header,
                                   netlist, MACRO_LEVELS, {"vdd": vcc_v}, SIGNALS)
-    return characterise_energy(characterise.renamed(wave, SIGNALS, NAMES), vcc_v, vboost_v)
+    return characterise_energy(simulation.renamed(wave, SIGNALS, NAMES), vcc_v, vboost_v)
 
 
 # the model's side

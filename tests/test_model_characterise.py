@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import simulation  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -47,41 +48,41 @@ TIME = pwl([(0, 0), (91 * NS, 0)])[0]
 
 def test_crossing_known_answer():
     time, ramp = pwl([(0, 0), (10 * NS, 1.0)], stop=10 * NS)
-    assert characterise.crossing(time, ramp, 0.25, True, 0) == pytest.approx(2.5 * NS)
+    assert simulation.crossing(time, ramp, 0.25, True, 0) == pytest.approx(2.5 * NS)
 
 
 def test_crossing_in_the_wrong_direction_is_none():
     time, ramp = pwl([(0, 0), (10 * NS, 1.0)], stop=10 * NS)
-    assert characterise.crossing(time, ramp, 0.25, False, 0) is None
+    assert simulation.crossing(time, ramp, 0.25, False, 0) is None
 
 
 def test_crossing_takes_the_first_after_start_and_respects_stop():
     time, wave = pwl([(0, 0), (2 * NS, 1), (4 * NS, 0), (6 * NS, 1)], stop=6 * NS)
-    assert characterise.crossing(time, wave, 0.5, True, 0) == pytest.approx(1 * NS)
-    assert characterise.crossing(time, wave, 0.5, True, 1.5 * NS) == pytest.approx(5 * NS)
-    assert characterise.crossing(time, wave, 0.5, False, 0) == pytest.approx(3 * NS)
-    assert characterise.crossing(time, wave, 0.5, True, 1.5 * NS, stop=4.5 * NS) is None
+    assert simulation.crossing(time, wave, 0.5, True, 0) == pytest.approx(1 * NS)
+    assert simulation.crossing(time, wave, 0.5, True, 1.5 * NS) == pytest.approx(5 * NS)
+    assert simulation.crossing(time, wave, 0.5, False, 0) == pytest.approx(3 * NS)
+    assert simulation.crossing(time, wave, 0.5, True, 1.5 * NS, stop=4.5 * NS) is None
 
 
 def test_value_outside_the_run_fails():
     time, ramp = pwl([(0, 0), (10 * NS, 1.0)], stop=10 * NS)
-    assert characterise.value_at(time, ramp, 4 * NS) == pytest.approx(0.4)
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.value_at(time, ramp, 11 * NS)
+    assert simulation.value_at(time, ramp, 4 * NS) == pytest.approx(0.4)
+    with pytest.raises(simulation.SimulationError):
+        simulation.value_at(time, ramp, 11 * NS)
 
 
 def test_charge_known_answer_and_sign():
     # a supply delivering 1 mA shows -1 mA on its branch
     time, current = pwl([(0, -1e-3), (20 * NS, -1e-3)], stop=20 * NS)
-    assert characterise.charge(time, current, 5 * NS, 15 * NS) == pytest.approx(10e-12)
+    assert simulation.charge(time, current, 5 * NS, 15 * NS) == pytest.approx(10e-12)
     time, current = pwl([(0, 1e-3), (20 * NS, 1e-3)], stop=20 * NS)
-    assert characterise.charge(time, current, 5 * NS, 15 * NS) == pytest.approx(-10e-12)
+    assert simulation.charge(time, current, 5 * NS, 15 * NS) == pytest.approx(-10e-12)
 
 
 def test_charge_window_beyond_the_run_fails():
     time, current = pwl([(0, -1e-3), (20 * NS, -1e-3)], stop=20 * NS)
-    with pytest.raises(characterise.CharacteriseError, match="beyond the run"):
-        characterise.charge(time, current, 10 * NS, 25 * NS)
+    with pytest.raises(simulation.SimulationError, match="beyond the run"):
+        simulation.charge(time, current, 10 * NS, 25 * NS)
 
 
 GOOD_TABLE = """ time v(a) i(vs)
@@ -92,7 +93,7 @@ GOOD_TABLE = """ time v(a) i(vs)
 
 
 def test_table_is_read():
-    table = characterise.read_table(GOOD_TABLE, ["a", "vs#branch"])
+    table = simulation.read_table(GOOD_TABLE, ["a", "vs#branch"])
     assert table["a"] == [0.0, 0.5, 1.0]
     assert table["time"][-1] == pytest.approx(2e-9)
 
@@ -106,13 +107,13 @@ def test_table_is_read():
     (" time v(a) i(vs)\n 0.0 0.0 0.0\n", "fewer than two"),
 ])
 def test_garbled_table_fails(text, message):
-    with pytest.raises(characterise.CharacteriseError, match=message):
-        characterise.read_table(text, ["a", "vs#branch"])
+    with pytest.raises(simulation.SimulationError, match=message):
+        simulation.read_table(text, ["a", "vs#branch"])
 
 
 def test_table_with_a_missing_signal_fails():
-    with pytest.raises(characterise.CharacteriseError, match="signals"):
-        characterise.read_table(GOOD_TABLE, ["a", "vs#branch", "b"])
+    with pytest.raises(simulation.SimulationError, match="signals"):
+        simulation.read_table(GOOD_TABLE, ["a", "vs#branch", "b"])
 
 
 # block figures from synthetic runs
@@ -232,12 +233,12 @@ def fake_ngspice(monkeypatch, stdout, returncode=0, data=None):
         if data is not None:
             (Path(cwd) / command[-1].replace(".sp", "_data.txt")).write_text(data)
         return SimpleNamespace(returncode=returncode, stdout=stdout, stderr="")
-    monkeypatch.setattr(characterise.subprocess, "run", run)
-    monkeypatch.setattr(characterise, "kit_cells", lambda: "kit.spice")
+    monkeypatch.setattr(simulation.subprocess, "run", run)
+    monkeypatch.setattr(simulation, "kit_cells", lambda: "kit.spice")
 
 
 def run_fake(tmp_path):
-    return characterise.run_block(tmp_path, "block", "test", "body.cir", "header.spice", "cells.spice", [],
+    return simulation.run_block(tmp_path, "block", "test", "body.cir", "header.spice", "cells.spice", [],
                                   {"vread": 1.35}, [("v(a)", "a"), ("i(vs)", "vs#branch")])
 
 
@@ -248,26 +249,26 @@ def test_block_run_is_read(monkeypatch, tmp_path):
 
 def test_block_run_that_did_not_finish_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "Error: singular matrix\n", data=GOOD_TABLE)
-    with pytest.raises(characterise.CharacteriseError, match="did not finish"):
+    with pytest.raises(simulation.SimulationError, match="did not finish"):
         run_fake(tmp_path)
 
 
 def test_block_run_that_crashed_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "deck_done = 1\n", returncode=1, data=GOOD_TABLE)
-    with pytest.raises(characterise.CharacteriseError, match="exit 1"):
+    with pytest.raises(simulation.SimulationError, match="exit 1"):
         run_fake(tmp_path)
 
 
 def test_block_run_without_waveforms_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "deck_done = 1\n")
-    with pytest.raises(characterise.CharacteriseError, match="no waveforms"):
+    with pytest.raises(simulation.SimulationError, match="no waveforms"):
         run_fake(tmp_path)
 
 
 def test_stale_waveforms_are_not_reused(monkeypatch, tmp_path):
     (tmp_path / "block_data.txt").write_text(GOOD_TABLE)
     fake_ngspice(monkeypatch, "deck_done = 1\n")
-    with pytest.raises(characterise.CharacteriseError, match="no waveforms"):
+    with pytest.raises(simulation.SimulationError, match="no waveforms"):
         run_fake(tmp_path)
 
 
