@@ -136,13 +136,22 @@ clock edge. The ``array`` bench drives them with wrong values outside that windo
    * - Q valid after the rising edge
      - 6 ns at most
    * - Q held after the next read's rising edge
-     - 0.62 ns at least (ff, 125 C), 1.33 ns at ss_cold
+     - 0.37 ns at least, VCC 1.35 V to 1.8 V (ff, 1.8 V)
 
 The output latch opens when the next read starts, while the bitline is still
 precharged, so Q drops to 0 until the new word arrives. The old word therefore holds
 only for the output hold time above, which the ``read`` bench measures from the
-clock edge to Q leaving a stored 1 at VCC/2 (final ``.ci/run``, every corner at both
-ends of the temperature range).
+clock edge to Q leaving a stored 1 at VCC/2. The latch opens soonest at the top of the
+supply, so the figure comes from ff at 1.8 V, with 10 fixed-seed mismatch samples at
+each end of the temperature range, on the extracted column and the schematic periphery::
+
+    signoff sim signoff/subdra.toml read --corner ff_hot --samples 10 --at vdd=1.8 --at temp=-40
+
+and the same with ``temp=125``. Q held for 0.377 ns to 0.392 ns at -40 C and for
+0.373 ns to 0.388 ns at 125 C. The same commands at 1.35 V gave 0.838 ns to 0.881 ns
+at -40 C and 0.600 ns to 0.637 ns at 125 C. A flop that captures Q on the clock edge
+of the next read must have a hold requirement below 0.37 ns less the skew by which
+its clock arrives after the macro's CLK pin.
 
 Clock to Q at each corner, from the ``read`` bench (critical column with its row path,
 every bit toggling, VCC 1.35 V) and, at 1.8 V, from the transistor read path that the
