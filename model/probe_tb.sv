@@ -18,8 +18,8 @@ module probe_tb;
   logic [15:0] q;
   real         vcc = SAFE_VCC_V, vboost = 1.95;
 
-  subdra_model dut (.clk(clk), .ce(ce), .we(we), .boost_off(boost_off), .a(a), .d(d), .q(q),
-                    .vcc(vcc), .vboost(vboost));
+  subdra_model dut (.clk(clk), .ce(ce), .we(we), .boost_off(boost_off), .rail_off(1'b0), .a(a), .d(d),
+                    .q(q), .vcc(vcc), .vboost(vboost));
 
   // Q change times, to time a read from its rising edge
   real q_changed_ns;

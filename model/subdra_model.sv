@@ -5,14 +5,17 @@
 // interpolated in VCC from the characterised points of its boost mode, and a write
 // lands after clock to write wordline + write wordline to the last settled cell node.
 // An access that misses the high phase, runs below the VMIN of its mode or finds
-// VBOOST short of its characterised level fails deterministically. With energy
-// parameters in its header, it books each boosted access's energy when the macro
-// draws it (model/README.rst).
+// VBOOST short of its characterised level fails deterministically. With RAIL_OFF high,
+// VBOOST absent or the wake-up time not yet over, the cells keep their data and every
+// access is refused and counted. With energy parameters in its header, it books each
+// boosted access's energy when the macro draws it (model/README.rst).
 
 `timescale 1ns/1ps
 
-module subdra_model (
-  input  logic        clk, ce, we, boost_off,
+module subdra_model #(
+  parameter real WAKE_UP_NS = 1000.0
+) (
+  input  logic        clk, ce, we, boost_off, rail_off,
   input  logic [3:0]  a,
   input  logic [15:0] d,
   output logic [15:0] q,
@@ -32,10 +35,20 @@ module subdra_model (
   // VBOOST may sit this far below its characterised level before boost-mode accesses fail
   localparam real VBOOST_TOLERANCE_V = 0.010;
 
+  // VBOOST more than this below VCC counts as absent, and the macro's own detector then
+  // puts it in the rail off mode.
+  localparam real VBOOST_ABSENT_V = 0.2;
+
   // storage, word k in bits 16k+15 down to 16k
   logic [255:0] cells;
 
   integer reads, writes;
+
+  // rail off mode
+  integer rail_off_violations;
+  real awake_from_ns;
+  logic rail_off_before;
+  logic rail_refused;
 
 `ifdef SUBDRA_ENERGY
   // energy booked on each rail so far, pJ
@@ -81,6 +94,8 @@ module subdra_model (
 `endif
     reads = 0;
     writes = 0;
+    rail_off_violations = 0;
+    awake_from_ns = 0.0;
     read_delay_ns = 0.0;
     write_settle_ns = 0.0;
     reading = 1'b0;
@@ -266,6 +281,24 @@ module subdra_model (
     vmin = boost ? VMIN_BOOST_V : VMIN_OFF_V;
   endfunction
 
+  function automatic logic vboost_absent(input real v, input real vb);
+    vboost_absent = vb < v - VBOOST_ABSENT_V;
+  endfunction
+
+  // rail off mode
+
+  // RAIL_OFF is static and may move only while CE is low. Accesses wait WAKE_UP_NS
+  // after it falls.
+  always @(rail_off) begin
+    if (ce === 1'b1) begin
+      $display("subdra_model: RAIL_OFF moved to %b with CE high at %0.3f ns", rail_off, $realtime);
+      rail_off_violations = rail_off_violations + 1;
+    end
+    if (rail_off_before === 1'b1 && rail_off === 1'b0)
+      awake_from_ns = $realtime + WAKE_UP_NS;
+    rail_off_before = rail_off;
+  end
+
   // access start
 
   always @(posedge clk) begin
@@ -275,6 +308,7 @@ module subdra_model (
     data = d;
     reading = 1'b0;
     writing = 1'b0;
+    rail_refused = 1'b0;
 
     // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used.
     if (ce === 1'b1 && ^{we, boost_off, a} === 1'bx) begin
@@ -282,7 +316,21 @@ module subdra_model (
       if (we !== 1'b0) cells = 'x;
       if (we !== 1'b1) q = 'x;
     end else if (ce === 1'b1) begin
-      if (!boost_rail_ok(boosted, vcc, vboost) && !boost_warned) begin
+      if (rail_off !== 1'b0) begin
+        $display("subdra_model: access refused at %0.3f ns, RAIL_OFF is %b", edge_ns, rail_off);
+        rail_refused = 1'b1;
+      end else if (vboost_absent(vcc, vboost)) begin
+        $display("subdra_model: access refused at %0.3f ns, VBOOST %0.3f V is absent at VCC %0.3f V",
+                 edge_ns, vboost, vcc);
+        rail_refused = 1'b1;
+      end else if (edge_ns < awake_from_ns) begin
+        $display("subdra_model: access refused at %0.3f ns, %0.3f ns after RAIL_OFF fell",
+                 edge_ns, edge_ns - (awake_from_ns - WAKE_UP_NS));
+        rail_refused = 1'b1;
+      end
+      if (rail_refused) rail_off_violations = rail_off_violations + 1;
+
+      if (!rail_refused && !boost_rail_ok(boosted, vcc, vboost) && !boost_warned) begin
         $display("subdra_model: VBOOST %0.3f V is short of its characterised level at VCC %0.3f V, boost-mode accesses fail",
                  vboost, vcc);
         boost_warned = 1'b1;
@@ -291,7 +339,7 @@ module subdra_model (
       if (we === 1'b1) begin
         writing = 1'b1;
         write_settle_ns = write_settle(boosted, vcc);
-        access_ok = boost_rail_ok(boosted, vcc, vboost) && vcc > dead_below(boosted, 1'b1);
+        access_ok = !rail_refused && boost_rail_ok(boosted, vcc, vboost) && vcc > dead_below(boosted, 1'b1);
         writes = writes + 1;
 `ifdef SUBDRA_ENERGY
         if (boosted) book(WRITE_VCC_PJ, WRITE_VBOOST_PJ);
@@ -300,7 +348,7 @@ module subdra_model (
       end else begin
         reading = 1'b1;
         read_delay_ns = read_delay(boosted, vcc);
-        access_ok = boost_rail_ok(boosted, vcc, vboost) && vcc >= vmin(boosted)
+        access_ok = !rail_refused && boost_rail_ok(boosted, vcc, vboost) && vcc >= vmin(boosted)
                     && vcc > dead_below(boosted, 1'b0);
         read_word = access_ok ? cells[address * 16 +: 16] : ~cells[address * 16 +: 16];
         read_done = 1'b0;

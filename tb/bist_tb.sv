@@ -42,7 +42,7 @@ module bist_tb;
   );
 
   subdra_model macro_model (
-    .clk, .ce(mem_ce), .we(mem_we), .boost_off(mem_boost_off),
+    .clk, .ce(mem_ce), .we(mem_we), .boost_off(mem_boost_off), .rail_off(1'b0),
     .a(mem_addr), .d(mem_data), .q(mem_q), .vcc, .vboost
   );
 

@@ -123,6 +123,14 @@ def test_delay_halfway_between_points(probe):
     assert float(probe["read_delay_1v35_ns"]) == pytest.approx(4.0, abs=1e-3)
 
 
+def test_read_between_6ns_and_the_high_phase_prints_its_delay(tmp_path):
+    # the probe reads with a 10 ns high phase, so an 8 ns read is a figure that a 6 ns
+    # limit can judge, where a refused read would leave it without one
+    values = simulate(tmp_path, "model_params_8ns.svh", PROBE, "+corner_vdd=1.35")
+    assert float(values["read_delay_ns"]) == pytest.approx(8.0, abs=1e-3)
+    assert float(values["read_delay_1v35_ns"]) == pytest.approx(8.0, abs=1e-3)
+
+
 def test_point_without_a_read_never_reads(probe):
     assert probe["delay_off_1350mv_ns"] == "no_read"
     assert probe["shmoo_off_1350mv"] == "0"
@@ -189,3 +197,54 @@ def test_missing_header_fails_to_compile(tmp_path):
     run = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary), str(MODEL), str(PROBE)],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+# boost rail off mode
+
+RAIL_OFF = CASES / "model_rail_off_tb.sv"
+
+
+def test_data_kept_through_the_mode_with_vboost_at_zero(tmp_path):
+    values = simulate(tmp_path, "model_params_8ns.svh", RAIL_OFF, "+kept")
+    assert word(values, "word") == WORD
+    assert word(values, "complement") == WORD ^ 0xFFFF
+    assert values["violations"] == "0"
+
+
+def test_accesses_in_the_mode_are_refused(tmp_path):
+    values = simulate(tmp_path, "model_params_8ns.svh", RAIL_OFF, "+in_mode")
+    assert word(values, "before") == WORD
+    # a refused read gives the complement of the stored word, boosted or not
+    assert word(values, "boosted") == WORD ^ 0xFFFF
+    assert word(values, "boost_off") == WORD
+    # the write in the mode is lost, and the stored word survives
+    assert word(values, "written") == 0x0000
+    assert word(values, "word") == WORD
+    assert values["violations"] == "3"
+    assert values["writes"] == "3"
+
+
+def test_read_inside_the_wake_up_time_is_refused(tmp_path):
+    values = simulate(tmp_path, "model_params_8ns.svh", RAIL_OFF, "+wake_up")
+    assert word(values, "before") == WORD ^ 0xFFFF
+    assert word(values, "early") == WORD ^ 0xFFFF
+    assert word(values, "late") == WORD
+    assert values["violations"] == "1"
+
+
+def test_vboost_lost_with_rail_off_low_keeps_the_data(tmp_path):
+    # VCC is 1.35 V, so VBOOST is absent below 1.15 V
+    values = simulate(tmp_path, "model_params_8ns.svh", RAIL_OFF, "+vboost_lost")
+    assert word(values, "absent") == WORD ^ 0xFFFF
+    assert word(values, "below") == WORD
+    assert word(values, "above") == WORD
+    assert word(values, "complement") == WORD ^ 0xFFFF
+    assert word(values, "word") == WORD
+    assert values["violations"] == "2"
+
+
+def test_rail_off_moving_with_ce_high_is_counted(tmp_path):
+    values = simulate(tmp_path, "model_params_8ns.svh", RAIL_OFF, "+ce_high")
+    assert values["violations"] == "2"
+    assert word(values, "word") == WORD
+

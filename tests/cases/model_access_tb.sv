@@ -12,8 +12,8 @@ module model_access_tb;
   logic [15:0] q;
   real         vcc = 1.35, vboost = 1.5;
 
-  subdra_model dut (.clk(clk), .ce(ce), .we(we), .boost_off(boost_off), .a(a), .d(d), .q(q),
-                  .vcc(vcc), .vboost(vboost));
+  subdra_model dut (.clk(clk), .ce(ce), .we(we), .boost_off(boost_off), .rail_off(1'b0), .a(a), .d(d),
+                  .q(q), .vcc(vcc), .vboost(vboost));
 
   // Inputs are set in the low phase, and the cycle ends 0.5 ns after the falling edge
   // so that Q is looked at once the output latch has closed.
