@@ -758,18 +758,19 @@ def held_lines(name, value):
 
 LEAKAGE_PATTERNS = (("ones", 1), ("zeros", 0))
 
-# Retention states, each as its figures' prefix and the parameters mode (RAIL_OFF high,
-# VBOOST at 0 V) and open (VBOOST left open): BOOST_OFF high, then the boost rail off
-# mode with VBOOST at 0 V and with VBOOST open.
-LEAKAGE_STATES = (("", 0, 0), ("mode_", 1, 0), ("open_", 1, 1))
+# Retention states, each as its figures' prefix, the name of its worse pattern's total
+# and the parameters mode (RAIL_OFF high), unboosted (VBOOST at 0 V) and open (VBOOST
+# left open): BOOST_OFF high, RAIL_OFF high with VBOOST still up (the transition into and
+# out of the mode), and the boost rail off mode with VBOOST at 0 V and with VBOOST open.
+LEAKAGE_STATES = (("", "retention_ua", 0, 0, 0), ("transition_", "transition_ua", 1, 0, 0),
+                  ("mode_", "mode_retention_ua", 1, 1, 0), ("open_", "open_retention_ua", 1, 1, 1))
 
-# VBOOST at 0 V in the mode, or left open behind 1 Tohm
 LEAKAGE_RAILS = [
     "* rails through their source resistance, already up at the operating point so that",
     "* the preset cells hold; VBOOST at 0 V in the mode, or open behind 1 Tohm",
     "Vvcc vcc_src 0 {vdd}",
     "Rvcc vcc_src vcc 1",
-    "Vvboost vboost_src 0 {(1-mode)*min(vdd+boost, 1.95)}",
+    "Vvboost vboost_src 0 {(1-unboosted)*min(vdd+boost, 1.95)}",
     "Rvboost vboost_src vboost {1+open*1e12}",
 ]
 
@@ -783,28 +784,29 @@ def leakage_probes():
 
 
 def leakage_runs(states=LEAKAGE_STATES):
-    """(prefix, mode, open, pattern name, pattern value) of each transient, in run order."""
-    return [(prefix, mode, opened, name, value) for prefix, mode, opened in states
+    """(prefix, mode, unboosted, open, pattern name, pattern value) of each transient, in run order."""
+    return [(prefix, mode, unboosted, opened, name, value) for prefix, _, mode, unboosted, opened in states
             for name, value in LEAKAGE_PATTERNS]
 
 
 def leakage_control(start, stop, states=LEAKAGE_STATES):
     """Each state's and pattern's currents over start to stop (ns), and each state's worse
-    total as retention_ua with the state's prefix.
+    total under the state's name.
 
     The runs after the first are further transients of the same run, in which alterparam
-    sets the parameters ones, mode and open and reset loads the circuit again with the
-    preset re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
+    sets the parameters ones, mode, unboosted and open and reset loads the circuit again
+    with the preset re-evaluated. A figure whose cells did not hold the pattern is printed as a word.
     With BOOST_OFF high the state also prints how far VNW sits below VBOOST.
     """
     cells = WORDS * BITS
     switches = len(VCS_SWITCHES["vboost"]) + len(VCS_SWITCHES["vcc"])
     control = []
-    for index, (prefix, mode, opened, pattern, value) in enumerate(leakage_runs(states)):
+    for index, (prefix, mode, unboosted, opened, pattern, value) in enumerate(leakage_runs(states)):
         name = prefix + pattern
         if index:
             # reset forgets the save list, and saving every node would double the memory
-            control += ["", f"alterparam ones={value}", f"alterparam mode={mode}", f"alterparam open={opened}",
+            control += ["", f"alterparam ones={value}", f"alterparam mode={mode}",
+                        f"alterparam unboosted={unboosted}", f"alterparam open={opened}",
                         "reset"] + saves(leakage_probes()) + ["run"]
         figures = [f"{name}_vcc_ua", f"{name}_vboost_ua", f"{name}_ua"]
         checks = [(f"{name}_cells_held eq {cells}", "pattern_not_held")]
@@ -812,7 +814,10 @@ def leakage_control(start, stop, states=LEAKAGE_STATES):
         control += held_lines(name, value)
         control += [f'echo "{name}_cells_held = $&{name}_cells_held"']
         if mode:
-            control += [f"meas tran {name}_vboost_v avg v(vboost) from={start:g}n to={stop:g}n",
+            # Current that VBOOST takes back at 0 V is sunk by the rail and supplies nothing,
+            # so the state's total is what VCC draws and what VBOOST draws, if anything.
+            control += [f"let {name}_ua = {name}_vcc_ua + ({name}_vboost_ua gt 0) * {name}_vboost_ua",
+                        f"meas tran {name}_vboost_v avg v(vboost) from={start:g}n to={stop:g}n",
                         f"meas tran {name}_vnw_v avg v(xdut.vnw) from={start:g}n to={stop:g}n"]
             figures += [f"{name}_vboost_v", f"{name}_vnw_v"]
         else:
@@ -828,7 +833,7 @@ def leakage_control(start, stop, states=LEAKAGE_STATES):
         control += [f"set {name}_plot = $curplot"]
 
     # each state's worse pattern, each from its own run's plot
-    for prefix, _, _ in states:
+    for prefix, total, _, _, _ in states:
         checks = []
         names = [prefix + pattern for pattern, _ in LEAKAGE_PATTERNS]
         for name in names:
@@ -837,8 +842,8 @@ def leakage_control(start, stop, states=LEAKAGE_STATES):
                         f"let {name}_last = {{${name}_plot}}.time[length({{${name}_plot}}.time) - 1]"]
             checks.append((f"{name}_last ge {stop:g}e-9", "window_beyond_run"))
             checks.append((f"{name}_held eq {cells}", "pattern_not_held"))
-        control += latest_lines(f"{prefix}retention_ua", [f"{name}_total" for name in names])
-        control += guarded(stop, [f"{prefix}retention_ua"], checks)
+        control += latest_lines(total, [f"{name}_total" for name in names])
+        control += guarded(stop, [total], checks)
         if not prefix:
             control += [f"let {name}_offset = {{${name}_plot}}.{name}_vnw_offset_mv" for name in names]
             control += latest_lines("vnw_offset_mv", [f"{name}_offset" for name in names])
@@ -856,9 +861,9 @@ def leakage_deck():
         for column in range(BITS):
             terms.append(f"v({cell_node(row, 'q', column)})={{ones*vdd}}")
             terms.append(f"v({cell_node(row, 'qb', column)})={{vdd-ones*vdd}}")
-    _, mode, opened, _, ones = leakage_runs()[0]
-    initial = [f".param ones={ones} mode={mode} open={opened}", wrap(".ic " + " ".join(terms))]
-    return deck("Subdra leakage bench: retention with CE low, BOOST_OFF high and the clock stopped, and in the boost rail off mode",
+    _, mode, unboosted, opened, _, ones = leakage_runs()[0]
+    initial = [f".param ones={ones} mode={mode} unboosted={unboosted} open={opened}", wrap(".ic " + " ".join(terms))]
+    return deck("Subdra leakage bench: retention with CE low, BOOST_OFF high and the clock stopped, and in and into the boost rail off mode",
                 cycles, leakage_control(stop - 20.0, stop), boost_off=1, extra_saves=leakage_probes(),
                 stop=stop, initial=initial, rail_off="{mode*vdd}", rails=LEAKAGE_RAILS)
 

@@ -17,9 +17,12 @@ Where the figures come from
      - Simulated as
    * - Column (16 cells, read_sense, supply_mux, write_driver)
      - extracted layout (capacitance only), in every bench
-   * - Row decoder, control, split shifters, rail switch, output latches
+   * - Row decoder, control, split shifters, rail switch, well selector, output latches
      - schematic, kit devices with junction areas and wire loads estimated from the
        kit's metal capacitance
+   * - Boost rail off mode and power-up
+     - the critical column (extracted) with its row path, control, well selector, rail
+       switch and split shifter, the other rows and columns as their loads
    * - Self-test (March C-)
      - RTL in Icarus, on the model and, for the four-word segment, on the transistor
        macro through ngspice's ``d_cosim``
@@ -27,10 +30,13 @@ Where the figures come from
      - real-number model, characterised at each corner from block benches of the
        extracted column and the schematic periphery
 
-The macro holds no feedback amplifier and no self-biased block. The sense is a
+The macro holds no feedback amplifier, so no stability row applies. The sense is a
 precharged bitline with an inverter, the wordline drivers are cross-coupled level
-shifters that are set by their inputs on every access, and every bias is a rail.
-No stability or start-up row therefore applies.
+shifters that are set by their inputs on every access, and every bias is a rail. The
+one block that starts up by itself is the well selector, whose cross-coupled pair puts
+the higher rail on the well rail VNW before any logic is powered. Its start-up is shown
+by the ``boost_rail_off`` bench in three orders of power-up (section "Boost rail off
+mode").
 
 Supplies and bias scheme
 ------------------------
@@ -45,14 +51,23 @@ Supplies and bias scheme
      - 1.35 V to 1.8 V
      - periphery, cell supply in write and retention, keeper and sense
    * - VBOOST
-     - VCC + 150 mV, at most 1.95 V
-     - wordline rail VWL, cell supply in read, PMOS wells of cells and switches
+     - VCC + 150 mV, at most 1.95 V; 0 V or open with RAIL_OFF high
+     - wordline rail VWL, cell supply in read, well rail VNW
    * - VSS
      - 0 V
      - ground
+   * - VNW (inside)
+     - VBOOST, or VCC with the boost rail off
+     - n-wells of the cells, the supply and rail switches, the split shifters and the
+       well selector
 
-VBOOST must never fall more than 0.3 V below VCC, at power-up too, or the switch
-wells conduct.
+The rails may come up and go down in any order. The well selector puts the higher of
+VCC and VBOOST on VNW, so no p+ junction on VCC, VCS, VWL or VBOOST forward-biases into
+its well in steady state. A boost-absent detector on VCC takes the macro into the boost
+rail off state by itself whenever VBOOST falls well below VCC, with RAIL_OFF low too.
+The detector trips only once VBOOST is a PMOS threshold below VCC: 0.7 V at ss and
+-40 C, 0.3 V at ff and 125 C. Between that point and VCC, VNW follows VBOOST below
+VCC, so VBOOST may cross that window on a ramp but must not be held in it.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +97,15 @@ wells conduct.
      - as above
      - VCC
      - VCC
+   * - Boost rail off (RAIL_OFF high, CE low; VBOOST at 0 V, open or up)
+     - 0
+     - 0
+     - VCC
+     - VCC
+
+VNW sits at VBOOST in every mode but the last, where it sits at VCC. With BOOST_OFF
+high and RAIL_OFF low, VNW stays within 1 mV of VBOOST (``leakage``, ff, 125 C,
+1.35 V), on its switch alone.
 
 Pins
 ----
@@ -113,6 +137,10 @@ Pins
    * - BOOST_OFF
      - in
      - static margin screen: holds the cell supply and the wordline rail at VCC
+   * - RAIL_OFF
+     - in
+     - static; high, with CE low, lets VBOOST go to 0 V or open while the cells keep
+       their data on VCC
    * - VCC, VBOOST, VSS
      - supply
      -

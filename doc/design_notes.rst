@@ -1398,3 +1398,62 @@ and books a data bit only when an open latch takes a new value, in the fit
 (``model/energy.py``) and in the model alike. The bench then read 5.1 % at most (``model``, tt, extracted column), and 3.9 % in the
 final ``.ci/run``, once the data latch enable had become a leaf cell without the
 3.4 fF wire estimate on its inner node.
+
+Boost-absent detector trips far below VCC when cold
+---------------------------------------------------
+
+The well selector's detector is a VCC-domain inverter with VBOOST at its input. Its
+PMOS conducts only once VBOOST is a threshold below VCC, so between the trip point and
+VCC the selector still takes VNW from VBOOST, and every p+ source on VCC in those wells
+is forward-biased by up to the gap. A first sizing (1 um PMOS over one 0.42/2 NMOS)
+tripped at VBOOST 0.62 V with VCC at 1.35 V at ss and -40 C, and 0.58 V below VCC at
+ff, 125 C and 1.8 V (DC sweep of the selector alone, schematic). A PMOS of 4 um over two
+0.42/8 NMOS in series trips as soon as the PMOS conducts: 0.67 V below VCC at ss,
+-40 C, 0.29 V at ff, 125 C and 1.8 V, 0.25 V at ff, 125 C and 1.35 V, 0.37 V at ss,
+125 C. The gap cannot close further with an inverter, since the PMOS needs its
+threshold. It follows the junctions, though: the p+ junctions pass far less at -40 C
+with 0.67 V than at 125 C with 0.29 V, so the widest gap sits where it costs least.
+The ``boost_rail_off`` bench prints the lowest VNW - VCC over its ramps (441 mV at
+ss_cold and 244 mV at ff_hot), and the datasheet gives the window of VBOOST that may
+only be crossed, never held. A detector closer to VCC would need a biased comparator
+with a standing current, which the retention budget cannot carry.
+
+Split shifter series device leaking in the mode
+------------------------------------------------
+
+The first whole-macro run of the mode (``leakage`` at ff, 125 C, 1.35 V, extracted
+column) drew 1.44 uA from VCC with VBOOST at 0 V, against 0.70 uA in normal retention.
+In the mode the NOR stage of every split shifter holds GCC low through its ROFF NMOS,
+while its series PMOS from VNW, gated off by ROFF at VNW, holds all of VCC across it,
+and the core's collapsed node turns on the PMOS behind it. Seventeen of these
+minimum-length 2 um devices leaked about 0.7 uA. The pair device from VBOOST to VNW did
+the same into the dead rail (75 nA). The series PMOS is now 0.25 um long, as are both
+pair devices, which stay alike. The mode then drew 0.69 uA from VCC and 8 nA flowed back
+into VBOOST. The read energy and delay do not see the change, since the series PMOS
+only turns the VCC switch off in the low phase.
+
+Boost rail off bench measured VNW while a read lifted the cell supplies
+-----------------------------------------------------------------------
+
+The bench's settling windows first ran up to the first access of each case. At
+ff_hot the wake-up time came out at 892 ns, which was the launch of the first read's
+inputs 100 ns before its edge: the mode latches open in the low phase, the cell
+supplies step to VBOOST, and the split shifters' output stages draw their charge from
+VNW, which dips. The settling windows now end where the inputs start to move, and the
+dip is printed apart as ``vnw_access_droop_mv``. On the reduced deck it first read
+95 mV at ff_hot, because the deck held the VNW capacitance of one column only. The
+other 15 columns' wells and wire (47.77 fF each from the column's extraction) were
+added to ``benches/column_loads.cir``, and the dip fell to 69 mV at ff_hot and 31 mV at
+ss_cold. VCS then rises at most 43 mV above VNW, which forward-biases no junction that
+matters.
+
+Settling measures that find no crossing
+---------------------------------------
+
+VNW that stays inside its 50 mV band from the start of a window never crosses it, so
+the bench's ``when ... cross=last`` measure finds nothing, and signoff voids a run whose
+failed measure other lines use. Such a measure starts at the window's start, which
+gives a settling time of 0, and the bench checks that VNW was inside the band at the
+start or crossed into it and is inside at the end, or else prints a word. The measures
+are listed in the bench's ``may_fail``. The generator's tests
+(``tests/test_rail_off_measures.py``) run each case on synthetic signals.

@@ -222,8 +222,8 @@ The signed-off macro (extracted column, schematic periphery) was read as a desig
 reads it, with runs of the project's benches at 125 C on the slow corner and a DC sweep
 of the rails, and the plan for the boost rail off mode and the drawn macro was read
 against the specification in one further pass. Findings 16 to 18 came from runs, 19 to
-23 from reading with estimates. Findings 18 to 21 belong to the boost rail off mode and
-stay open until it is built.
+23 from reading with estimates. Findings 18 to 21 belong to the boost rail off mode,
+which closed them.
 
 .. list-table::
    :header-rows: 1
@@ -264,26 +264,35 @@ stay open until it is built.
      - With the n-wells on VBOOST, VBOOST below VCC forward-biases the cell
        pull-ups and switches (21 uA for one column at 0.3 V below, ff_hot).
      - A well rail VNW from a well selector, with power-up in any order.
-     - Open: ``boost_rail_off``, with the boost rail off mode.
+     - ``boost_rail_off`` at ss_cold and ff_hot: VCC first with VBOOST held at 0 V
+       for 20 us, VBOOST first and both together, each followed by a write and a
+       read of both values, with the charge and peak current into each rail, and
+       rows on the reads and on VNW's settling. Done: every read correct, VNW
+       within 50 mV of the higher rail as each ramp ends.
    * - 19
      - serious
      - A cross-coupled well selector leaves both devices off while the rails
        are 150 mV apart, so VNW would sag with BOOST_OFF high.
      - A static RAIL_OFF pin with a switch from VBOOST and one from VCC.
-     - Open: ``boost_rail_off`` and ``leakage`` print VNW against VBOOST.
+     - ``leakage`` at ff, 125 C, 1.35 V prints VNW against VBOOST with BOOST_OFF
+       high (row ``well_rail_boost_off``, at most 50 mV), and ``boost_rail_off``
+       prints it in each steady state. Done: under 1 mV.
    * - 20
      - fatal
      - With VBOOST at 0 V the split shifters' core collapses and every supply
        switch opens, so VCS and VWL float.
      - The stage that drives each VCC switch is a NOR with RAIL_OFF on VNW.
-     - Open: ``boost_rail_off``, 20 us with VBOOST at 0 V.
+     - ``boost_rail_off``, 20 us with VBOOST at 0 V, rows on VCS and VWL (at most
+       20 mV below VCC) and on the wordlines (under 0.1 V). Done: both within
+       0.1 mV of VCC at ss_cold and ff_hot, both values read back.
    * - 21
      - fatal
      - The drawn column ties its taps and the supply_mux well to VBOOST and has
        no VNW port.
      - A VNW port on the column, taps and wells on it, DRC, LVS and
        extraction again.
-     - Open: ``signoff/column.toml`` and ``boost_rail_off``.
+     - ``signoff/column.toml`` (LVS with the VNW port, 141 devices, DRC clean,
+       the column's row and both faults) and ``boost_rail_off``. Done.
    * - 22
      - serious
      - The planned new benches would take CI to 260 to 380 CPU-minutes, past
@@ -304,3 +313,100 @@ stay open until it is built.
        than the compared ones.
      - Row ``model_energy`` at tt, within 10 % of the energy bench on the
        discharging and holding reads and on ``read_pj``. Done.
+
+Fourth round
+------------
+
+One reviewer read the revised plan for the boost rail off mode and the drawn macro,
+hunting failures at limits, errors and mode changes, by reading, with estimates from
+the project's measured figures. Each finding was checked against the plan and the drawn
+column before it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - fatal
+     - VCC up with VBOOST at 0 V and RAIL_OFF low, the usual power-up when the
+       boost rail is made from VCC: the selector's VBOOST switch joins VCC to the
+       dead rail through VNW, and every collapsed shifter core turns its VBOOST
+       switch on.
+     - The internal mode signal is RAIL_OFF ORed with a boost-absent detector on
+       VCC, and it drives the selector and every output stage.
+     - ``boost_rail_off``: VCC first with VBOOST at 0 V for 20 us and VBOOST lost
+       for 20 us with RAIL_OFF low, rows on the reads and on VCS and VWL. Done.
+   * - 25
+     - serious
+     - RAIL_OFF high with VBOOST still up, on entry and exit, holds VNW at VCC
+       under the VBOOST switches' sources, and no bench held that state.
+     - The state is a transition bounded in time, and the datasheet gives its
+       current and its limits.
+     - ``boost_rail_off`` holds it 20 us with the current per rail and reads both
+       values after it (row ``rail_off_transition_retained``), and ``leakage``
+       gives the whole macro's current in it. Done.
+   * - 26
+     - serious
+     - In the mode the VBOOST switches hold all of VCC across them, about 7 uA at
+       ff, 125 C, 1.35 V, and the reduced deck cannot give the whole macro's
+       retention.
+     - The VBOOST switches of the cell supplies, the wordline rail and the well
+       selector are high-threshold devices, and the shifters' series device and
+       the selector's pair are 0.25 um long (design notes).
+     - ``leakage`` at ff, 125 C, 1.35 V in the mode with VBOOST at 0 V and open,
+       rows ``rail_off_retention`` and ``rail_off_retention_open`` (at most
+       2 uA). Done: 0.69 uA with VBOOST at 0 V.
+   * - 27
+     - serious
+     - Extraction is of capacitance only, so no bench sees a strap's resistance.
+     - Each strap's IR drop goes in the design notes once the macro is drawn.
+     - Open: the macro is not drawn yet (``signoff/pending``).
+   * - 28
+     - serious
+     - A break of a column's VCS strap cannot be planted in the assembly, and VNW
+       landing on VBOOST would pass every bench at normal rails.
+     - The assembly's fault is the VNW strap's via dropped onto VBOOST at one
+       bit_io slice, which the macro's LVS must refuse.
+     - Open: the macro is not drawn yet (``signoff/pending``).
+
+Fifth round
+-----------
+
+The landed margins were read as a designer reads them, with a read at ff_hot and
+1.8 V and one-device leakage runs at ff, 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 29
+     - serious
+     - Write VMIN was 1.25 V to 1.31 V boosted and 1.26 V to 1.30 V with
+       BOOST_OFF over 5 samples at ss_cold, with no gain from the boosted
+       wordline, because a write counted only once Q had climbed to 90 % inside
+       the 6 ns high phase.
+     - Write VMIN counts a write when the cell has flipped as the write wordline
+       falls and every node crosses 90 % within 10 ns of the edge, with the old
+       criterion printed beside it. The Q-side pull-up was weighed against
+       retention.
+     - ``make write-vmin`` at ss_cold, 5 samples, both criteria and both modes,
+       in the datasheet; the attempts in the design notes.
+   * - 30
+     - serious
+     - The output hold was given as 0.62 ns at least from runs at 1.35 V, but
+       it is shortest at the top of the supply, 0.38 ns at ff_hot and 1.8 V.
+     - The datasheet gives the hold over the whole VCC range from the run at
+       1.8 V and what a capturing flop needs of it.
+     - ``read`` at ff_hot and 1.8 V, 10 samples at -40 C and 125 C: 0.373 ns
+       to 0.392 ns, in the datasheet. Done.
+

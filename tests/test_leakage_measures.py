@@ -67,14 +67,14 @@ TOY_DEVICES = [
 ]
 
 
-def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u", mode_ua=300, vnw_gap=0.02):
+def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u", mode_ua=300, vnw_gap=0.02, back_ua=0):
     """Rails of 1.35 V and 1.5 V. VWL draws 100 uA from VBOOST, each VCS 10 uA, the rest of
     VBOOST 50 uA and the rest of VCC rest_ua. Both switches of every column are on, so
     VBOOST feeds VCS and some of it flows back into VCC. Cells hold ones. Each column is
     flat, with its switch fingers and storage nodes named as in the extracted column. VNW
     sits vnw_gap below VBOOST. In the mode VBOOST is at 0 V (or open), its loads are off
     and VCC draws mode_ua more."""
-    lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 {(1-mode)*1.5}",
+    lines = ["Vvcc vcc_src 0 1.35", "Rvcc vcc_src vcc 1", "Vvboost vboost_src 0 {(1-unboosted)*1.5}",
              "Rvboost vboost_src vboost {1+open*1e12}", "Rkeep vboost 0 1e9", "Rclk clk 0 1k"]
     lines += [f"Rq{bit} q{bit} 0 1k" for bit in range(BITS)]
     lines += TOY_DEVICES
@@ -98,9 +98,9 @@ def toy_macro(stuck_cell=None, rest_ua="100*(1+ones)", finger_w="2u", mode_ua=30
         lines.append(".ends")
     lines += [".subckt toymacro vcc vboost", "xrail vwl vcc vboost toyrail"]
     lines += [f"xcol{column} vcc vboost toycol{column}" for column in range(BITS)]
-    lines += [f"Irest vcc 0 {{({rest_ua} + {mode_ua}*mode)*1u}}", "Iboost vboost 0 {50u*(1-mode)}",
-              f"Bvnw vnw 0 v=v(vboost)-{vnw_gap}", ".ends",
-              ".param ones=1 mode=0 open=0", "xdut vcc vboost toymacro"]
+    lines += [f"Irest vcc 0 {{({rest_ua} + {mode_ua}*mode)*1u}}", "Iboost vboost 0 {50u*(1-unboosted)}",
+              f"Bvnw vnw 0 v=v(vboost)-{vnw_gap}", f"Iback vcc vboost {{{back_ua}u*mode}}", ".ends",
+              ".param ones=1 mode=0 unboosted=0 open=0", "xdut vcc vboost toymacro"]
     return lines
 
 
@@ -181,11 +181,12 @@ def test_leakage_deck_measures_every_switch_and_cell():
     for rail, pair in gen_benches.SUPPLY_SWITCH_FINGERS.items():
         model = gen_benches.SWITCH_MODELS[rail]
         assert f"xdut.xcol3.{pair[0]}.m{model}[id]" in control
-    # two patterns in each of the three states, the first set by the deck's parameters
-    assert text.count("alterparam ones=0") == 3
-    assert text.count("alterparam mode=1") == 4
+    # two patterns in each of the four states, the first set by the deck's parameters
+    assert text.count("alterparam ones=0") == 4
+    assert text.count("alterparam mode=1") == 6
+    assert text.count("alterparam unboosted=1") == 4
     assert text.count("alterparam open=1") == 2
-    assert ".param ones=1 mode=0 open=0" in text
+    assert ".param ones=1 mode=0 unboosted=0 open=0" in text
 
 
 # the boost rail off mode
@@ -198,6 +199,9 @@ def test_mode_states_known_answer(tmp_path):
     assert abs(figures["mode_ones_vboost_ua"]) < 0.5
     assert figures["mode_retention_ua"] == pytest.approx(500, rel=0.01)
     assert figures["open_retention_ua"] == pytest.approx(500, rel=0.01)
+    # RAIL_OFF high with VBOOST still up: VBOOST keeps its 50 uA
+    assert figures["transition_ones_vboost_ua"] == pytest.approx(50, rel=0.01)
+    assert figures["transition_ua"] == pytest.approx(550, rel=0.01)
     assert abs(figures["open_ones_vboost_ua"]) < 0.5
     assert abs(figures["mode_ones_vboost_v"]) < 0.01
     # the normal state keeps its figures
@@ -222,3 +226,18 @@ def test_a_cell_off_its_pattern_voids_the_mode_figure(tmp_path):
     assert figures["mode_ones_ua"] == "pattern_not_held"
     assert figures["mode_retention_ua"] == "pattern_not_held"
     assert figures["open_retention_ua"] == "pattern_not_held"
+
+
+def test_current_into_a_dead_boost_rail_is_not_retention(tmp_path):
+    """In the mode 50 uA more leaves VCC and flows into VBOOST at 0 V: VCC draws it, and
+    the total counts it once, from VCC."""
+    states = (("mode_", "mode_retention_ua", 1, 1, 0),)
+    control = gen_benches.saves(gen_benches.leakage_probes()) + ["run"]
+    control += gen_benches.leakage_control(25, 35, states)
+    lines = toy_macro(back_ua=50)
+    lines[lines.index(".param ones=1 mode=0 unboosted=0 open=0")] = ".param ones=1 mode=1 unboosted=1 open=0"
+    figures = run_ngspice(tmp_path, lines, control)
+    assert figures["mode_ones_vcc_ua"] == pytest.approx(550, rel=0.01)
+    assert figures["mode_ones_vboost_ua"] == pytest.approx(-50, rel=0.02)
+    assert figures["mode_ones_ua"] == pytest.approx(550, rel=0.01)
+    assert figures["mode_retention_ua"] == pytest.approx(550, rel=0.01)

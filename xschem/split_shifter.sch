@@ -84,12 +84,12 @@ C {lab_pin.sym} 1120 630 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1080 600 0 0 {name=l47 lab=ROFF_N}
 C {lab_pin.sym} 1120 600 0 0 {name=l48 lab=VSS}
 T {GCC = NOR(XB AND GBST, ROFF)} 2040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M17 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M17 L=0.25 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l49 lab=VNW}
 C {lab_pin.sym} 2120 30 0 0 {name=l50 lab=PC}
 C {lab_pin.sym} 2080 0 0 0 {name=l51 lab=ROFF}
 C {lab_pin.sym} 2120 0 0 0 {name=l52 lab=VNW}
-T {series device, twice as wide as the pair below it} 2160 -20 0 0 0.2 0.2 {}
+T {series device, 0.25 um long because it holds all of VCC across it in the mode, twice as wide as the pair below it} 2160 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M11 L=0.25 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l53 lab=PC}
 C {lab_pin.sym} 2120 330 0 0 {name=l54 lab=GCC}

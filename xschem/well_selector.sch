@@ -62,13 +62,13 @@ C {lab_pin.sym} 1020 230 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=ROFF_N}
 C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=VSS}
 T {cross-coupled pair, the higher rail onto VNW at power-up} 1340 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MA L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MA L=0.25 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l37 lab=VCC}
 C {lab_pin.sym} 1420 30 0 0 {name=l38 lab=VNW}
 C {lab_pin.sym} 1380 0 0 0 {name=l39 lab=VBOOST}
 C {lab_pin.sym} 1420 0 0 0 {name=l40 lab=VNW}
-T {drawn alike, so neither side is favoured} 1460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drawn alike, so neither side is favoured, and 0.25 um long since one of them holds all of VCC with the boost rail off} 1460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MB L=0.25 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 0 {name=l41 lab=VBOOST}
 C {lab_pin.sym} 1720 30 0 0 {name=l42 lab=VNW}
 C {lab_pin.sym} 1680 0 0 0 {name=l43 lab=VCC}
