@@ -91,10 +91,13 @@ vmin-wide-stack: netlists layout
 	signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 --out build/narrow_stack | tee build/narrow_stack.txt
 	cd $(WIDE) && signoff sim $(CONFIG) vmin --corner ss_cold --samples 0 | tee ../wide_stack.txt
 
-# Write VMIN with the write wordline boosted and with BOOST_OFF, each write within a 6 ns
-# high phase, over five fixed-seed samples at ss_cold
+# Write VMIN with the write wordline boosted and with BOOST_OFF, over five fixed-seed
+# samples at ss_cold. A write counts once the cell has flipped as the write wordline
+# falls and both nodes settle within 10 ns; the VMIN with both nodes settled inside the
+# 6 ns high phase is printed beside it. One sample at a time, since each already runs
+# its two searches side by side.
 write-vmin: netlists layout
-	signoff sim $(CONFIG) write_vmin --corner ss_cold --samples 5 -j 2 | tee build/write_vmin.txt
+	signoff sim $(CONFIG) write_vmin --corner ss_cold --samples 5 -j 1 | tee build/write_vmin.txt
 
 write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt

@@ -1,4 +1,4 @@
-* Critical write path: one column with its row path, written within a 6 ns high phase
+* Critical write path: one column with its row path, written with a 6 ns high phase
 * Needs column_loads.cir beside it for the other 15 columns, and .param vwrite,
 * boost_off and boost. Row 0 holds 0 and is written with 1 on the edge at 10 ns, row 1
 * holds 1 and is written with 0 on the edge at 30 ns.
@@ -43,7 +43,7 @@ Ra3 a3 0 100
 
 .control
 set num_threads=1
-save clk vcc xcolumn.xcell0_q xcolumn.xcell0_qb xcolumn.xcell1_q xcolumn.xcell1_qb
+save clk vcc wwl0 wwl1 xcolumn.xcell0_q xcolumn.xcell0_qb xcolumn.xcell1_q xcolumn.xcell1_qb
 run
 
 meas tran vcc_write find v(vcc) at=8n
@@ -79,5 +79,40 @@ echo "t_zero_down_ns = $&t_zero_down_ns"
 meas tran t_zero_up find time when v(xcolumn.xcell1_qb)=high_mark rise=1 from=29n to=49n
 let t_zero_up_ns = t_zero_up * 1e9
 echo "t_zero_up_ns = $&t_zero_up_ns"
+
+* Storage nodes where the write wordline falls through half its own level, Q less QB
+* for the 1 and QB less Q for the 0. Neither margin is printed when the wordline never
+* rose above VCC/2 or never fell again, so such a write fails.
+let wwl_one_top = 0
+let t_wwl_one_fall = 0
+meas tran wwl_one_top max v(wwl0) from=9n to=28n
+let wwl_one_half = wwl_one_top / 2
+if wwl_one_top gt vcc_half
+  meas tran t_wwl_one_fall find time when v(wwl0)=wwl_one_half fall=1 from=9n to=28n
+end
+if t_wwl_one_fall gt 0
+  meas tran q_wwl_one find v(xcolumn.xcell0_q) at=$&t_wwl_one_fall
+  meas tran qb_wwl_one find v(xcolumn.xcell0_qb) at=$&t_wwl_one_fall
+  let flip_one_v = q_wwl_one - qb_wwl_one
+  let t_wwl_one_ns = t_wwl_one_fall * 1e9
+  echo "flip_one_v = $&flip_one_v"
+  echo "t_wwl_one_ns = $&t_wwl_one_ns"
+end
+
+let wwl_zero_top = 0
+let t_wwl_zero_fall = 0
+meas tran wwl_zero_top max v(wwl1) from=29n to=49n
+let wwl_zero_half = wwl_zero_top / 2
+if wwl_zero_top gt vcc_half
+  meas tran t_wwl_zero_fall find time when v(wwl1)=wwl_zero_half fall=1 from=29n to=49n
+end
+if t_wwl_zero_fall gt 0
+  meas tran q_wwl_zero find v(xcolumn.xcell1_q) at=$&t_wwl_zero_fall
+  meas tran qb_wwl_zero find v(xcolumn.xcell1_qb) at=$&t_wwl_zero_fall
+  let flip_zero_v = qb_wwl_zero - q_wwl_zero
+  let t_wwl_zero_ns = t_wwl_zero_fall * 1e9
+  echo "flip_zero_v = $&flip_zero_v"
+  echo "t_wwl_zero_ns = $&t_wwl_zero_ns"
+end
 echo "deck_done = 1"
 .endc
