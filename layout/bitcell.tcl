@@ -4,6 +4,8 @@
 set pullup_kind pfet_01v8_hvt
 set pullup_w 0.42
 set pullup_l 0.15
+set pullup_q_kind pfet_01v8
+set pullup_q_l 0.22
 set pulldown_w 0.42
 set pulldown_l 0.15
 set pass_w 0.42
@@ -18,8 +20,8 @@ set driver_l 3.5
 set pullup_l_max 0.35
 set pulldown_l_max 0.35
 set pass_l_max 0.25
-foreach name {pullup pulldown pass} {
-    if {[set ${name}_l] > [set ${name}_l_max]} {
+foreach {name limit} {pullup pullup pullup_q pullup pulldown pulldown pass pass} {
+    if {[set ${name}_l] > [set ${limit}_l_max]} {
         error "bitcell: ${name}_l [set ${name}_l] is longer than the floorplan allows"
     }
 }
@@ -28,7 +30,7 @@ if {$pass_w != $pulldown_w} {
 }
 
 proc bitcell_draw {} {
-    global pullup_kind pullup_w pullup_l pulldown_w pulldown_l pass_w pass_l
+    global pullup_kind pullup_w pullup_l pullup_q_kind pullup_q_l pulldown_w pulldown_l pass_w pass_l
     global access_w access_l driver_w driver_l pullup_l_max pulldown_l_max pass_l_max
     global contact_to_gate bitcell
     set c2g $contact_to_gate
@@ -113,16 +115,23 @@ proc bitcell_draw {} {
     square m3 $rwl_via_x $cross_y 0.5
     rect m4 0 [expr {$cross_y - 0.15}] $width [expr {$cross_y + 0.15}]
 
-    # the two halves of the storage core, drawn alike: WBL, pass gate, Q, pull-down, VSS
-    # below and Q, pull-up, VCS above
+    # The two halves of the storage core: WBL, pass gate, Q, pull-down, VSS below and
+    # Q, pull-up, VCS above. They are drawn alike but for the pull-up of the Q half.
     foreach half {0 1} {
+        if {$half == 0} {
+            set up_kind $pullup_q_kind
+            set up_l $pullup_q_l
+        } else {
+            set up_kind $pullup_kind
+            set up_l $pullup_l
+        }
         set bl_x [expr {$wbl_x + $half * $half_pitch}]
         set pass_x [expr {$bl_x + $c2g + $pass_l / 2.0}]
         set node_x [expr {$bl_x + $pitch + $pass_l}]
         set gate_x($half) [expr {$node_x + $c2g + $pulldown_l / 2.0}]
         set vss_x [expr {$node_x + $pitch + $pulldown_l}]
-        set pullup_node_x [expr {$gate_x($half) - $c2g - $pullup_l / 2.0}]
-        set vcs_x($half) [expr {$gate_x($half) + $c2g + $pullup_l / 2.0}]
+        set pullup_node_x [expr {$gate_x($half) - $c2g - $up_l / 2.0}]
+        set vcs_x($half) [expr {$gate_x($half) + $c2g + $up_l / 2.0}]
         set node_left [tcl::mathfunc::min $node_x $pullup_node_x]
         set node_right [tcl::mathfunc::max $node_x $pullup_node_x]
         set gate_contact_x($half) [expr {$node_right + 0.42}]
@@ -130,7 +139,7 @@ proc bitcell_draw {} {
 
         mos nfet_01v8 $pass_w $pass_l $pass_x $core_y
         mos nfet_01v8 $pulldown_w $pulldown_l $gate_x($half) $core_y
-        mos $pullup_kind $pullup_w $pullup_l $gate_x($half) $pullup_y
+        mos $up_kind $pullup_w $up_l $gate_x($half) $pullup_y
 
         # bitline, moved along met1 to its track
         mcon $bl_x $core_y y
@@ -148,7 +157,7 @@ proc bitcell_draw {} {
         # inverter gate, up to the pull-up and out to its contact
         set gx $gate_x($half)
         rect poly [expr {$gx - $pulldown_l / 2.0}] $core_top [expr {$gx + $pulldown_l / 2.0}] $cross_y
-        rect poly [expr {$gx - $pullup_l / 2.0}] $cross_y [expr {$gx + $pullup_l / 2.0}] $pullup_bottom
+        rect poly [expr {$gx - $up_l / 2.0}] $cross_y [expr {$gx + $up_l / 2.0}] $pullup_bottom
         rect poly $gx [expr {$cross_y - 0.165}] $gate_contact_x($half) [expr {$cross_y + 0.165}]
         polycontact $gate_contact_x($half) $cross_y y x
 

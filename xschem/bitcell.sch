@@ -12,12 +12,12 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=RBL}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=VCS}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=VBOOST}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.22 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VCS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=Q}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=QB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VBOOST}
-T {pull-up, minimum so the boosted pass gate overpowers it, high threshold against retention leakage (0.1 nA a cell at ff, 125 C, against 6 nA at standard threshold), and the rising node still reaches 90 % within 5 ns at ss_cold} 60 -20 0 0 0.2 0.2 {}
+T {pull-up of Q, standard threshold and 0.22 um long: Q carries the read driver's gate and finishes its rise through this device alone, which at ss_cold and 1.2 V drives about 40 % more than a minimum high-threshold device, and leaks 0.54 nA at ff, 125 C against 0.12 nA} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=VSS}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VCS}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=Q}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VBOOST}
-T {pull-up, as M1} 460 -20 0 0 0.2 0.2 {}
+T {pull-up of QB, minimum with high threshold against retention leakage (0.12 nA at ff, 125 C), since QB carries no read gate and settles within 2 ns at 1.35 V} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l13 lab=QB}
 C {lab_pin.sym} 420 230 0 0 {name=l14 lab=VSS}
