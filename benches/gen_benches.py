@@ -680,7 +680,7 @@ SWITCH_MODELS = {"vboost": "sky130_fd_pr__pfet_01v8_hvt", "vcc": "sky130_fd_pr__
 # two 2 um fingers of each PMOS. Magic numbers the extracted devices, so a change of the
 # layout can rename them. The deck checks that every probe is a 2 um by 0.15 um PMOS and
 # voids the split if one is not.
-SUPPLY_SWITCH_FINGERS = {"vboost": ("x8", "x52"), "vcc": ("x40", "x131")}
+SUPPLY_SWITCH_FINGERS = {"vboost": ("x7", "x59"), "vcc": ("x42", "x134")}
 SUPPLY_SWITCH_W = 2e-6
 SUPPLY_SWITCH_L = 0.15e-6
 VCS_SWITCHES = {rail: [(f"xdut.xcol{column}.{finger}", rail, f"xdut.xcol{column}.vcs")

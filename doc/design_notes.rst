@@ -1457,3 +1457,26 @@ gives a settling time of 0, and the bench checks that VNW was inside the band at
 start or crossed into it and is inside at the end, or else prints a word. The measures
 are listed in the bench's ``may_fail``. The generator's tests
 (``tests/test_rail_off_measures.py``) run each case on synthetic signals.
+
+Model fault caught only as a refused read
+-----------------------------------------
+
+The planted fault that must move a figure of the model made the output latch's
+pull-up 1.8 um long instead of 0.18 um. At ss_cold the transistor read then took
+7.37 ns at 1.35 V, the model's VMIN (from its own timing against the 6 ns access) moved
+to 1.41 V, and the model refused the read and printed ``no_read``. The row failed
+without a value, as it would on a crash of the model bench. No slip can leave the
+model reading and push its read delay past 6 ns, since a read slower than 6 ns at
+1.35 V puts the model's VMIN above 1.35 V. Device-flavour slips on the read path
+(high-threshold PMOS in the output latch, REN's driver or the wordline driver's input
+stage) and a tenfold narrower output pull-up were all tracked by the model within
+60 ps down to 1.23 V, and tenfold longer PMOS missed 6 ns outright. The kept slip makes
+the precharge clock's PRE_N pull-up 0.5 um wide instead of 5.0 um. PRE_N then rises
+2.6 ns after the clock instead of 0.4 ns, after RWL (0.6 ns), so the precharge fights
+the read cell. The model's column deck releases the precharge from its own buffer, so
+the model keeps its VMINs (1.23 V and 1.33 V) while the bisection on transistors rises
+to 1.26 V and 1.36 V, and ``model.vmin_agreement_mv`` reads 30 mV against its 10 mV
+limit (``signoff sim signoff/subdra.toml model --corner ss_cold`` in a patched copy,
+extracted column). The model still reads at 1.35 V (4.39 ns). The fault shows the
+model's blind spot for a late precharge, which only the comparison with the
+transistors covers.
