@@ -446,6 +446,96 @@ wordline rail draws 0.18 uA and the cell supplies 0.02 uA. Most of the rest is t
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
 
+Boost rail off mode
+-------------------
+
+With CE low the system may raise RAIL_OFF and then switch VBOOST off, to 0 V or open,
+while the cells keep their data on VCC. RAIL_OFF high holds every cell supply and the
+wordline rail on VCC through their VCC switches, holds every VBOOST switch off with its
+gate at VNW, and moves VNW from VBOOST to VCC. The same state is entered by itself when
+VBOOST is lost with RAIL_OFF low, through the boost-absent detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Condition
+   * - Enter
+     - CE low, then RAIL_OFF high, then VBOOST may go to 0 V or be left open
+   * - Leave
+     - VBOOST back at VCC + 150 mV and settled, then RAIL_OFF low, then at least the
+       wake-up time of 1 us before CE rises
+   * - RAIL_OFF high with VBOOST still up
+     - a transition on the way in and out, tested for 20 us each way
+
+The wake-up time is a limit of the sequence, far above the measured settling: after
+RAIL_OFF falls, VNW is within 50 mV and the wordline rail within 20 mV of VBOOST in
+WAKE_SS at ss_cold and WAKE_FF at ff_hot (``boost_rail_off``). An access in the mode or
+inside the wake-up time is not defined, and the model refuses it.
+
+Retention current at ff, 125 C and VCC 1.35 V, the worse of all ones and all zeros
+stored (``leakage``, whole macro):
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - VCC
+     - VBOOST
+     - Together
+   * - BOOST_OFF high, RAIL_OFF low (normal retention)
+     - LEAK_N_VCC
+     - LEAK_N_VB
+     - LEAK_N
+   * - RAIL_OFF high, VBOOST still up (transition)
+     - LEAK_T_VCC
+     - LEAK_T_VB
+     - LEAK_T
+   * - RAIL_OFF high, VBOOST at 0 V
+     - LEAK_M_VCC
+     - LEAK_M_VB
+     - LEAK_M
+   * - RAIL_OFF high, VBOOST open
+     - LEAK_O_VCC
+     - 0 (floats at LEAK_O_V)
+     - LEAK_O
+
+A negative VBOOST current flows into the rail held at 0 V, and the total then counts
+VCC alone. The mode's aim is 2 uA or less.
+
+Power-up
+~~~~~~~~
+
+The rails may come up in any order. The ``boost_rail_off`` bench ramps each rail in
+2 us and runs three orders: VCC first with VBOOST held at 0 V for 20 us, VBOOST first
+with VCC at 0 V for 10 us, and both together. Each is followed by a write and a read of
+a 1 and a 0, because the contents after power-up are not defined. VNW is within 50 mV
+of the higher rail by the end of every ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold (1.35 V)
+     - ff_hot (1.8 V)
+   * - Peak current from VCC, VBOOST at power-up
+     - PEAK_SS
+     - PEAK_FF
+   * - Lowest VNW - VCC, while VBOOST ramps through the detector's window
+     - BELOW_SS
+     - BELOW_FF
+   * - VCS and VWL below VCC with the boost rail off
+     - DROOP_SS
+     - DROOP_FF
+   * - VNW below VBOOST while a read lifts the cell supplies
+     - ACC_SS
+     - ACC_FF
+
+Figures from ``boost_rail_off`` (the critical column, extracted, with its row path,
+control, well selector, rail switch and split shifter, the other rows and columns as
+loads). The same bench passed at the crossings of the supply and temperature ranges
+(``doc/crossings.rst``).
+
 Model
 -----
 

@@ -1480,3 +1480,17 @@ limit (``signoff sim signoff/subdra.toml model --corner ss_cold`` in a patched c
 extracted column). The model still reads at 1.35 V (4.39 ns). The fault shows the
 model's blind spot for a late precharge, which only the comparison with the
 transistors covers.
+
+Held cell flipped by the integration method
+-------------------------------------------
+
+Run once at the crossings, ``boost_rail_off`` lost a bit at fs_hot: the stored 1 of
+row 0 read back as 0 after the transition case, and again in the next case. Saved
+waveforms showed the cell's Q fall from 1.8 V to 0.09 V within 1.9 ns as RAIL_OFF
+fell, with both wordlines at 0 V, VCS within 5 mV of VCC and nothing else moving, and
+then ring from point to point by 50 mV around 0 V. The bench's 10 ns steps through the
+long holds let the trapezoidal rule land the bistable cell on its other state in one
+step, and the ringing after it is that rule's own. The same deck with Gear integration
+(``.options method=gear``) read every bit at fs_hot in 129 s, and so did the same deck
+with 2 ns steps at far longer run time. The bench now integrates by Gear, and its rows
+run at fs_hot too, where the case was met.
