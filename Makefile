@@ -93,9 +93,9 @@ vmin-wide-stack: netlists layout
 
 # Write VMIN with the write wordline boosted and with BOOST_OFF, over five fixed-seed
 # samples at ss_cold. A write counts once the cell has flipped as the write wordline
-# falls and both nodes settle within 10 ns; the VMIN with both nodes settled inside the
-# 6 ns high phase is printed beside it. One sample at a time, since each already runs
-# its two searches side by side.
+# falls and both nodes settle within 10 ns. The VMIN with both nodes settled inside the
+# 6 ns high phase is printed beside it. One sample runs at a time, since each already
+# runs its two searches side by side.
 write-vmin: netlists layout
 	signoff sim $(CONFIG) write_vmin --corner ss_cold --samples 5 -j 1 | tee build/write_vmin.txt
 
