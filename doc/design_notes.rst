@@ -1494,3 +1494,75 @@ step, and the ringing after it is that rule's own. The same deck with Gear integ
 (``.options method=gear``) read every bit at fs_hot in 129 s, and so did the same deck
 with 2 ns steps at far longer run time. The bench now integrates by Gear, and its rows
 run at fs_hot too, where the case was met.
+
+Write VMIN by the flip and the 10 ns settling
+---------------------------------------------
+
+``make write-vmin`` now counts a write when the cell has flipped as the write wordline
+falls through half its level (Q above QB for a 1, QB above Q for a 0), keeps the value,
+and has both storage nodes past 90 % of the rail within 10 ns of the clock edge, as
+the write row asks. The old count, with both nodes at 90 % inside the 6 ns high phase,
+runs beside it on the same simulations. On the cell as it was, over 5 samples at
+ss_cold (extracted column), the new count gave 1.19 V to 1.25 V with the write wordline
+boosted and 1.20 V to 1.25 V with BOOST_OFF, and the old count reproduced 1.25 V to
+1.31 V and 1.26 V to 1.30 V. Every miss was the write of 1 settling late, never the
+flip. The write driver lifts WBL only to about 0.47 V at VCC 1.18 V, so while the
+boosted wordline is high its pass gate holds Q toward that level, and Q finishes its
+rise through the cell pull-up alone after the wordline falls, 8.6 ns to 9.9 ns after
+the edge between 1.20 V and 1.12 V.
+
+Q-side pull-up, two attempts
+----------------------------
+
+The cell pull-up that drives Q carries the read driver's gate and sets the write VMIN,
+so it was weighed against retention. Write VMIN over 5 samples at ss_cold, extracted
+column, new count, boosted and with BOOST_OFF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q-side pull-up
+     - Boosted
+     - BOOST_OFF
+     - Gain
+   * - 0.42/0.15 high threshold (as it was)
+     - 1.19 V to 1.25 V
+     - 1.20 V to 1.25 V
+     - 0 mV to 20 mV
+   * - 0.42/0.25 standard threshold
+     - 1.15 V to 1.21 V
+     - 1.17 V to 1.21 V
+     - 0 mV to 30 mV
+   * - 0.42/0.22 standard threshold (kept)
+     - 1.13 V to 1.18 V
+     - 1.16 V to 1.19 V
+     - 10 mV to 30 mV
+
+At ss_cold and 1.18 V the 0.25 um device drives only about 16 % more than the
+high-threshold one near the top of the rise, and one sample stayed at 1.21 V. The
+0.22 um device drives about 38 % more and meets the 1.20 V aim on every sample, with
+the BOOST_OFF write well under the 1.30 V it had. It leaks 0.54 nA at ff, 125 C and
+1.35 V against 0.12 nA. The QB-side pull-up stays minimum and high-threshold, because
+QB carries no read gate and settles within 2 ns at 1.35 V, so the two inverters are no
+longer alike. Only the device differs, and both halves keep their place and their
+distance to the well edge. With the kept cell: ``write`` 3.04 ns to 3.40 ns over
+10 samples (3.45 ns to 4.34 ns before), ``read`` 4.41 ns at ss_cold and 4.83 ns at ss
+and 125 C (unchanged), ``vmin`` gain 100 mV to 110 mV, ``energy`` 4.17 pJ (4.15 pJ),
+``leakage`` 0.71 uA with all zeros now the worse pattern (0.66 uA), the array at
+fs_hot and 1.35 V 512 of 512 bits, and the column signed off again. A stronger pull-up
+makes the write of 0 harder, which the fs corner shows first, and the array there read
+every bit. In a DC sweep of one cell with its wordlines low (schematic, no mismatch)
+the stored state holds down to 0.58 V at ss_cold and 0.575 V at sf_cold before and
+after, and down to 0.375 V at fs_hot against 0.285 V before, where the stored 0 is now
+lost first. That is far below the 1.35 V lowest VCC. A 10 us hold at -40 C moves
+nothing measurable at any VCC, so the DC sweep is the figure given.
+
+Bench checks run without the sign-off's start-up file
+-----------------------------------------------------
+
+Single decks run by hand for the write attempts, and a rerun of a ``boost_rail_off``
+deck, gave other answers than the bench (a write of 1 settling in 6.55 ns against
+10.7 ns). ngspice run by hand skips the start-up file that signoff writes into each
+run's ``spice/`` folder, which sets how the kit's mismatch and model options apply.
+Pointing ``SPICE_USERINIT_DIR`` at that folder made the hand runs agree. Figures in
+these notes come from ``signoff sim`` unless a note says otherwise.
