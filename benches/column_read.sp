@@ -13,6 +13,9 @@ vvcc vcc_source 0 {vdd}
 rvcc vcc_source VCC 0.5
 vvbst vbst_source 0 {vbst}
 rvbst vbst_source VBOOST 1
+* The well rail is fed by a switch whose gate comes from gates on that rail, which
+* took the operating point five times the Newton iterations, so it gets its level.
+.nodeset v(VNW)={vbst} v(ROFF)=0 v(ROFF_N)={vbst}
 vvwl vwl_source 0 {vwl}
 rvwl vwl_source VWL 1
 

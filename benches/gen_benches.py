@@ -352,10 +352,26 @@ def saves(extra=(), outputs=BITS):
 
 # decks
 
+# The well rail is fed by a switch whose gate comes from gates on that rail, which took
+# the operating point five times the Newton iterations, so it gets its level: VBOOST,
+# or VCC with RAIL_OFF high, where mode is the leakage deck's parameter for it.
+BOOST_LEVEL = "min(vdd+boost, 1.95)"
+
+
+def well_nodeset(prefix="xdut.", mode=False):
+    if mode:
+        level = f"mode*vdd+(1-mode)*{BOOST_LEVEL}"
+        roff, roff_n = "mode*vdd", f"(1-mode)*{BOOST_LEVEL}"
+    else:
+        level, roff, roff_n = BOOST_LEVEL, "0", BOOST_LEVEL
+    return [f".nodeset v({prefix}vnw)={{{level}}} v({prefix}roff)={{{roff}}} v({prefix}roff_n)={{{roff_n}}}"]
+
+
 # ngspice never steps further than the print step, which set the run time of the long
 # decks; edges are still resolved by its own error control.
 def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_saves=(), stop=None,
-         circuit=None, bits=BITS, outputs=BITS, initial=(), step=0.5, rail_off="0", rails=RAIL_LINES):
+         circuit=None, bits=BITS, outputs=BITS, initial=(), step=0.5, rail_off="0", rails=RAIL_LINES,
+         nodeset=None):
     stop = stop if stop is not None else edge_time(len(cycles))
     circuit = circuit if circuit is not None else MACRO_LEVELS + [""] + macro_lines()
     lines = [
@@ -364,7 +380,9 @@ def deck(title, cycles, control, launch=0.0, garbage=False, boost_off=0, extra_s
         "",
     ]
     lines += stimulus(cycles, launch, garbage, boost_off, bits, rail_off, rails)
-    lines += [""] + circuit + [""] + list(initial) + ["", f".tran {step:g}n {stop:g}n", "", ".control", "set num_threads=1"]
+    nodeset = nodeset if nodeset is not None else well_nodeset()
+    lines += [""] + circuit + [""] + list(initial) + nodeset
+    lines += ["", f".tran {step:g}n {stop:g}n", "", ".control", "set num_threads=1"]
     lines += saves(extra_saves, outputs)
     lines += ["run", ""] + control + [".endc", ".end", ""]
     return "\n".join(lines)
@@ -865,7 +883,8 @@ def leakage_deck():
     initial = [f".param ones={ones} mode={mode} unboosted={unboosted} open={opened}", wrap(".ic " + " ".join(terms))]
     return deck("Subdra leakage bench: retention with CE low, BOOST_OFF high and the clock stopped, and in and into the boost rail off mode",
                 cycles, leakage_control(stop - 20.0, stop), boost_off=1, extra_saves=leakage_probes(),
-                stop=stop, initial=initial, rail_off="{mode*vdd}", rails=LEAKAGE_RAILS)
+                stop=stop, initial=initial, rail_off="{mode*vdd}", rails=LEAKAGE_RAILS,
+                nodeset=well_nodeset(mode=True))
 
 
 def write_after_write_deck():
@@ -976,7 +995,8 @@ def write_deck():
     nodes = [cell_node(row, node) for row in range(WORDS) for node in ("q", "qb")]
     return deck("Subdra write bench: one column writes 1 and then 0 into all 16 cells",
                 cycles, control, garbage=True, extra_saves=nodes, circuit=column_circuit(),
-                bits=1, outputs=1, initial=complement_presets(cycles, macro=False), step=0.25)
+                bits=1, outputs=1, initial=complement_presets(cycles, macro=False), step=0.25,
+                nodeset=well_nodeset(prefix=""))
 
 
 # March C- self-test on the whole macro, the self-test's RTL co-simulated in Icarus
@@ -1102,6 +1122,7 @@ def segment_deck():
         *circuit,
         "",
         *initial,
+        *well_nodeset(),
         "",
         f".tran 0.5n {stop:g}n",
         "",

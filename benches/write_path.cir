@@ -13,6 +13,10 @@ Rvcc vcc_src vcc 1
 Vvboost vboost_src 0 {vbw}
 Rvboost vboost_src vboost 1
 
+* The well rail is fed by a switch whose gate comes from gates on that rail, which
+* took the operating point five times the Newton iterations, so it gets its level.
+.nodeset v(vnw)={vbw} v(roff)=0 v(roff_n)={vbw}
+
 * clock, 6 ns high; inputs move on the falling edge
 Vclk clk_src 0 pwl(0 0 10n 0 '10n+tr' {vwrite} 16n {vwrite} '16n+tr' 0 30n 0 '30n+tr' {vwrite} 36n {vwrite} '36n+tr' 0)
 Rclk clk_src clk 100

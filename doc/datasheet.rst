@@ -335,9 +335,12 @@ Write VMIN
 ~~~~~~~~~~
 
 Write VMIN is the lowest VCC, by 10 mV bisection, at which the critical column writes
-1 over 0 and 0 over 1 with both storage nodes of each cell settled (90 % or 10 % of
-VCC) within a 6 ns high phase. It is a recorded run (``make write-vmin``, ss_cold,
-5 fixed-seed samples, extracted column, final design), not a row of the sign-off.
+1 over 0 and 0 over 1 so that each cell has flipped as the write wordline falls in a
+6 ns high phase, keeps the value, and has both storage nodes past 90 % of the rail
+within 10 ns of the clock edge, as the write row asks. The VMIN with both nodes settled
+inside the 6 ns high phase is given beside it. It is a recorded run (``make
+write-vmin``, ss_cold, 5 fixed-seed samples, extracted column, final design), not a
+row of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -345,31 +348,46 @@ VCC) within a 6 ns high phase. It is a recorded run (``make write-vmin``, ss_col
    * - Sample
      - Write wordline boosted
      - BOOST_OFF
+     - Gain
+     - Settled in the high phase, boosted and BOOST_OFF
      - Write of 1 at 1.35 V
    * - 1
-     - 1.26 V
-     - 1.26 V
-     - 3.31 ns
+     - 1.12 V
+     - 1.15 V
+     - 30 mV
+     - 1.19 V, 1.22 V
+     - 2.65 ns
    * - 2
-     - 1.31 V
-     - 1.30 V
-     - 4.34 ns
+     - 1.15 V
+     - 1.17 V
+     - 20 mV
+     - 1.21 V, 1.23 V
+     - 2.94 ns
    * - 3
-     - 1.26 V
-     - 1.27 V
-     - 3.27 ns
+     - 1.15 V
+     - 1.16 V
+     - 10 mV
+     - 1.21 V, 1.22 V
+     - 3.03 ns
    * - 4
-     - 1.25 V
-     - 1.27 V
-     - 3.14 ns
+     - 1.16 V
+     - 1.18 V
+     - 20 mV
+     - 1.23 V, 1.25 V
+     - 3.11 ns
    * - 5
-     - 1.29 V
-     - 1.30 V
-     - 3.97 ns
+     - 1.16 V
+     - 1.17 V
+     - 10 mV
+     - 1.22 V, 1.24 V
+     - 3.14 ns
 
-In every case the write of 1 misses first, at its 90 % crossing, which the unboosted
-cell pull-up sets. The boosted write wordline therefore gains little, and the worst
-sample writes within 6 ns down to 40 mV below the lowest VCC.
+Below VMIN the write of 1 misses first, by settling late, never by failing to flip. The
+write driver lifts the bitline only part of the way, so Q finishes its rise through the
+cell's own Q-side pull-up after the wordline falls. That pull-up is a 0.42/0.22
+standard-threshold device, stronger than the cell's other pull-up (design notes). The
+boosted wordline gains 10 mV to 30 mV, and the worst sample writes down to 190 mV below
+the lowest VCC, 180 mV with BOOST_OFF.
 
 Energy and leakage
 ------------------
@@ -467,6 +485,9 @@ VBOOST is lost with RAIL_OFF low, through the boost-absent detector.
        wake-up time of 1 us before CE rises
    * - RAIL_OFF high with VBOOST still up
      - a transition on the way in and out, tested for 20 us each way
+   * - VBOOST lost with RAIL_OFF low
+     - the macro holds its data as in the mode; once VBOOST is back and settled,
+       the wake-up time before CE rises
 
 The wake-up time is a limit of the sequence, far above the measured settling: after
 RAIL_OFF falls, VNW is within 50 mV and the wordline rail within 20 mV of VBOOST in

@@ -20,6 +20,10 @@ Vvcc_drv vcc_drv_src 0 {vread}
 Rvcc_drv vcc_drv_src vcc_drv 1
 Vvboost_drv vboost_drv_src 0 {vbr}
 Rvboost_drv vboost_drv_src vboost_drv 1
+
+* The well rail is fed by a switch whose gate comes from gates on that rail, which
+* took the operating point five times the Newton iterations, so it gets its level.
+.nodeset v(vnw)={vbr} v(roff)=0 v(roff_n)={vbr}
 Vvwl vwl_src 0 {vwl_level}
 Rvwl vwl_src vwl 1
 

@@ -12,6 +12,10 @@ Rvcc vcc_src vcc 1
 Vvboost vboost_src 0 {vbr}
 Rvboost vboost_src vboost 1
 
+* The well rail is fed by a switch whose gate comes from gates on that rail, which
+* took the operating point five times the Newton iterations, so it gets its level.
+.nodeset v(vnw)={vbr} v(roff)=0 v(roff_n)={vbr}
+
 * clock, 10 ns high; inputs move 0.5 ns after the falling edge
 Vclk clk_src 0 pwl(0 0 10n 0 '10n+tr' {vread} 20n {vread} '20n+tr' 0 30n 0 '30n+tr' {vread}
 + 40n {vread} '40n+tr' 0 50n 0 '50n+tr' {vread} 60n {vread} '60n+tr' 0 70n 0 '70n+tr' {vread}
