@@ -1566,3 +1566,26 @@ deck, gave other answers than the bench (a write of 1 settling in 6.55 ns agains
 run's ``spice/`` folder, which sets how the kit's mismatch and model options apply.
 Pointing ``SPICE_USERINIT_DIR`` at that folder made the hand runs agree. Figures in
 these notes come from ``signoff sim`` unless a note says otherwise.
+
+Operating point slowed by the well rail
+---------------------------------------
+
+The first ``.ci/run`` with the well rail timed out on the ``array`` bench at sf_cold
+(60 minutes) and on ``leakage`` (30 minutes), and every other bench took two to three
+times its earlier time. ngspice's statistics of one ``read`` run at tt and -40 C gave
+the same 580 transient time points and 1,899 transient iterations as the design before
+the well rail, but 3,559 Newton iterations in all against 2,222: the operating point
+alone took about 1,660 iterations instead of 325. VNW is fed by a switch whose gate
+comes from the mode gates that VNW itself supplies, and from an initial guess of 0 V
+every PMOS body on it starts forward-biased. At sf_cold the whole macro's operating
+point failed dynamic gmin stepping and never finished true gmin stepping. Every deck
+with the well selector now gives VNW, ROFF and ROFF_N their level as a ``.nodeset``
+(VBOOST, 0 V and VBOOST, or VCC in the leakage deck's mode states). The ``read`` run
+then took 2,306 iterations, and the macro's operating point at sf_cold completed in
+600 s (the design before the well rail took 420 s on the same machine).
+
+The machine that ran these benches was itself slower than the one of the last landed
+run. The design before the well rail ran one ``array_short`` run at ff_hot in 6.7 min
+with one other job beside it, against about 4 min a run with six others beside it in
+that run's table. The run-time table in the README comes from the final ``.ci/run``
+on this machine.
