@@ -6,6 +6,11 @@
 * Write of 0 into row 1: Q1 falls from vwrite to 0 between 31 ns and 33 ns, QB1 climbs
 * from 0 to vwrite between 31 ns and 35 ns, WWL1 is at wwl_top from 31.2 ns to 38.9 ns.
 
+* the well rail and its mode signals, which the deck gives a nodeset
+Rvnw vnw 0 1k
+Rroff roff 0 1k
+Rroff_n roff_n 0 1k
+
 Vwwl0 wwl0 0 pwl(0 0 11n 0 11.2n {wwl_top} 18.9n {wwl_top} 19.1n 0)
 Vwwl1 wwl1 0 pwl(0 0 31n 0 31.2n {wwl_top} 38.9n {wwl_top} 39.1n 0)
 

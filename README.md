@@ -10,6 +10,11 @@ stays on VCC, so the boosted pass gates easily overpower the cell pull-ups. The 
 read VMIN: the specification asks for at least 80 mV lower VMIN with boost than with the
 boost held off, and the design aims at 100 mV.
 
+The PMOS wells sit on a well rail VNW that a well selector keeps on the higher of VCC
+and VBOOST, so the rails may come up in any order. A static pin RAIL_OFF lets the system
+switch VBOOST off in retention while the cells keep their data on VCC, and a
+boost-absent detector takes the macro into the same state by itself when VBOOST is lost.
+
 ## Block diagram
 
 ```
@@ -39,6 +44,9 @@ boost held off, and the design aims at 100 mV.
                                     |          16 x output_latch (REN)
                                     |                   |
                                     |                Q[15:0]
+
+  VCC, VBOOST, RAIL_OFF --> well_selector --> VNW: wells of cells, switches, shifters
+                                          --> ROFF, ROFF_N: every split_shifter
 ```
 
 Leaf cells are xschem schematics in `xschem/`. The column, row decoder, control and macro
