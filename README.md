@@ -113,13 +113,17 @@ reason and its best figure. It is empty.
 The column is drawn by the Magic scripts in `layout/` with the kit's device generators,
 and `signoff/column.toml` signs it off as a drawn block: both DRC decks clean, LVS
 matched (141 devices), one mismatch row and two planted faults (a missing RBL via and a
-read driver gated by QB in the schematic), all caught by LVS.
+read driver gated by QB in the schematic), all caught by LVS. Every n-well of the column
+sits on the well rail VNW, which has its own port, and the VBOOST switch of the cell
+supply is a high-threshold device on its own VBOOST line. The pull-up that drives Q is a
+standard-threshold 0.42/0.22 device and the one that drives QB a high-threshold
+0.42/0.15 device, in the same place in both halves.
 
 | Figure | Value |
 |---|---|
 | Bitcell pitch | 5.80 um by 3.495 um, 20.3 um2 (`layout/bitcell.tcl`) |
 | Column, 16 cells with sense, supply switches and write driver | 5.80 um by 70.9 um (6.16 um by 71.87 um with the well and dummy poly, 442.7 um2, `column.area_um2` of `signoff run signoff/column.toml`) |
-| Extracted wire of one column | RBL 9.34 fF, WBL 19.95 fF, WBLB 16.50 fF, VCS 24.90 fF, SO 2.54 fF, RWL 1.47 fF and WWL 1.92 fF a row (`signoff extract signoff/column.toml column`) |
+| Extracted wire of one column | RBL 9.34 fF, WBL 19.99 fF, WBLB 16.50 fF, VCS 24.76 fF, SO 2.57 fF, VNW 47.77 fF (15.06 fF of it the n-well), VBOOST 2.02 fF, RWL 1.47 fF and WWL 1.92 fF a row (`signoff extract signoff/column.toml column`) |
 
 ![Column layout](doc/column_layout.png)
 
