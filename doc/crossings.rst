@@ -4,9 +4,10 @@ Crossings
 The sign-off corners put the ends of the specification's ranges together: slow
 devices cold at VCC 1.35 V (ss_cold, sf_cold) and fast devices hot at 1.8 V
 (ff_hot, fs_hot). The ranges also allow the other combinations, so each block's
-shortest bench was run once at those crossings too, outside CI. Every figure here is
-from the schematic (kit devices with junction areas and estimated wire loads), and
-nothing is extracted.
+shortest bench was run once at those crossings too, outside CI. Every figure of the
+block benches here is from the schematic (kit devices with junction areas and
+estimated wire loads), and nothing of them is extracted; the boost rail off bench, last,
+simulates its column from the extraction.
 
 Benches and what passes
 -----------------------
@@ -57,7 +58,7 @@ decoupling, the copy scaled by 0.7 was also run at ff_hot.
 Results
 -------
 
-Every line passed. The ``read`` lines at the 1.8 V crossings ran at VCC 1.35 V, and
+Every line of the two tables below passed. The ``read`` lines at the 1.8 V crossings ran at VCC 1.35 V, and
 the second table repeats them at 1.8 V.
 
 .. list-table::
@@ -403,11 +404,77 @@ ss_cold --at vdd=1.8 --schematic``, and the same with ``--corner ff_hot --at vdd
 and ``--corner ss_cold --at vdd=1.35``). These three runs were made before the final
 decoupling and split shifter sizes, which do not touch the wordline fall.
 
+The boost rail off bench
+------------------------
+
+``boost_rail_off`` (the critical column from its extraction, its bit slice and split
+shifter, the row path, control, well selector and rail switch, the other rows and
+columns as loads) ran once at each crossing on the final design, outside CI. Unlike the
+tables above, its column is extracted. The bits are those read back in the cases mode,
+transition, lost_boost, vcc_first, boost_first and together, 2 each; the wake-up is
+the latest from RAIL_OFF falling until VNW and VWL settle on VBOOST; the last figure is
+the lowest VNW - VCC while VBOOST ramps through the detector's window. Every run
+settled VNW by the end of each ramp (startup 0 ns) and kept VCS and VWL within 0.1 mV
+of VCC in the holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bits per case
+     - Wake-up
+     - VNW below VCC
+     - Result
+     - Command
+   * - ss, -40 C, VCC 1.8 V
+     - 2, 2, 1, 2, 2, 2
+     - 10.3 ns
+     - 598 mV
+     - miss: lost_boost read the stored 1 as 0
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner ss_cold --at vdd=1.8 --samples 0``
+   * - ss, 125 C, VCC 1.35 V
+     - 2, 2, 2, 2, 2, 2
+     - 12.3 ns
+     - 353 mV
+     - pass
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner ss_cold --at temp=125 --samples 0``
+   * - ff, 125 C, VCC 1.35 V
+     - 2, 2, 2, 2, 2, 2
+     - 10.9 ns
+     - 220 mV
+     - pass
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner ff_hot --at vdd=1.35 --samples 0``
+   * - ff, -40 C, VCC 1.8 V
+     - 2, 2, 2, 2, 2, 2
+     - 9.9 ns
+     - 569 mV
+     - pass
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner ff_hot --at temp=-40 --samples 0``
+   * - sf, -40 C, VCC 1.35 V (sf_cold)
+     - 2, 2, 2, 2, 2, 2
+     - 15.6 ns
+     - 435 mV
+     - pass
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner sf_cold --samples 0``
+   * - fs, 125 C, VCC 1.8 V (fs_hot)
+     - 2, 2, 2, 2, 2, 2
+     - 8.0 ns
+     - 274 mV
+     - pass
+     - ``signoff sim signoff/subdra.toml boost_rail_off --corner fs_hot --samples 0``
+
+The miss at ss, -40 C and 1.8 V is in the pending list and the design notes ("Stored 1
+lost as VBOOST returns, cold at the top of VCC"): as VBOOST came back with RAIL_OFF
+low, the detector handed VNW to VBOOST while VBOOST was still about 600 mV below VCC,
+and the cell's stored 1 flipped. The bench's rows at ss_cold, ff_hot and fs_hot are met
+in CI.
+
 Mended
 ------
 
 With 30 % less decoupling and fast devices at 1.8 V, one read pulled VWL down by
 50.9 mV (``row_path``), over the 50 mV that the rail switch is sized for. The
 decoupling went from W 80 um to 100 um (about 4.4 pF), and the same crossing now
-droops 44.4 mV. No other block stopped working or missed a row at any crossing, so no
-row was added to ``signoff/subdra.toml``.
+droops 44.4 mV. No other block of the tables above stopped working or missed a row at
+any crossing, so no row was added to ``signoff/subdra.toml``. The boost rail off
+bench's miss is not mended yet.

@@ -1429,7 +1429,8 @@ and the core's collapsed node turns on the PMOS behind it. Seventeen of these
 minimum-length 2 um devices leaked about 0.7 uA. The pair device from VBOOST to VNW did
 the same into the dead rail (75 nA). The series PMOS is now 0.25 um long, as are both
 pair devices, which stay alike. The mode then drew 0.69 uA from VCC and 8 nA flowed back
-into VBOOST. The read energy and delay do not see the change, since the series PMOS
+into VBOOST (all ones). The final ``.ci/run``, after the Q-side pull-up change, gives
+0.78 uA for the worse pattern, all zeros. The read energy and delay do not see the change, since the series PMOS
 only turns the VCC switch off in the low phase.
 
 Boost rail off bench measured VNW while a read lifted the cell supplies
@@ -1589,3 +1590,63 @@ run. The design before the well rail ran one ``array_short`` run at ff_hot in 6.
 with one other job beside it, against about 4 min a run with six others beside it in
 that run's table. The run-time table in the README comes from the final ``.ci/run``
 on this machine.
+
+Leakage bench past its time-out
+-------------------------------
+
+With the mode's two states the ``leakage`` deck runs eight transients of the whole macro
+(four states, each with all ones and all zeros), the runs after the first started by
+``alterparam`` and ``reset``. A ``.ci/run`` stopped it at its 30-minute time-out at ff,
+125 C and 1.35 V, after 29.9 minutes. Run alone at that corner (``signoff sim
+signoff/subdra.toml leakage --corner ff_hot --at vdd=1.35``) it printed all eight runs
+in 29.7 minutes, with up to four other ngspice runs beside it, and the times at which its log grew showed where the time goes: each run spent about
+1.5 minutes setting the circuit up again after ``reset``, about 1.5 minutes in the
+operating point (dynamic gmin stepping, which converged) and half a minute in the
+120 ns transient. Reading and expanding the deck alone, with no analysis, took 272 s,
+where the ``write`` deck (the critical column and its periphery) took 18 s: the cost
+grows faster than the device count, and a ``perf`` profile of it spent 54 % of its
+samples in ``strncmp``, a linear search over names in ngspice's set-up. The bench's
+time-out is now 60 minutes. Setting the states by ``alter`` on the VBOOST and RAIL_OFF
+sources instead of ``alterparam`` and ``reset`` would save the set-up of six runs; it
+was not tried.
+
+The same run printed the mode's VCS and VWL droops (``boost_rail_off``) and the VNW
+offset (``leakage``) as some microvolts, which the sign-off took for figures without
+their unit's prefix. They are in mV, and the benches list them as printed.
+
+CI run time against its budget
+------------------------------
+
+The fresh-clone ``.ci/run`` with an empty HOME that signed off this design took 57.8
+minutes of wall time and 314.6 CPU-minutes (18,657 s user, 222 s system) under
+``/usr/bin/time -v``, against the budget of 200. Its simulations took 320.2 minutes
+(README). The run that landed the design before the well rail took 134.7 CPU-minutes
+on another machine. Both designs' ``write`` bench (10 samples at ss_cold) were run side
+by side on this machine: 1,518 s of CPU before the well rail and 1,628 s after it
+(+7 %), where the landed run's table gave 9.0 minutes for it. One ``write`` run took
+141 s alone, 146 s to 166 s with three others beside it and 179 s to 212 s with seven,
+so the load of eight jobs adds about a third and the rest is the machine. The new runs
+add about 25 minutes here: ``boost_rail_off`` (6.7 minutes) and the leakage deck's six
+further runs (about 18 minutes of its 24.9). The budget stays in the pending list as
+unmet. Setting the leakage deck's states by ``alter`` instead of ``reset``, and the set-up
+cost of the whole-macro decks (previous note), are the levers not yet tried.
+
+Stored 1 lost as VBOOST returns, cold at the top of VCC
+-------------------------------------------------------
+
+``boost_rail_off`` run once at the crossings on the final design read 2 of 2 bits in
+every case at ss at 1.8 V, ss at 125 C, ff at 1.35 V, ff at -40 C, sf_cold and fs_hot,
+except one: at ss, -40 C and VCC 1.8 V the case in which VBOOST is lost with RAIL_OFF
+low read the stored 1 as 0. The deck rerun by hand with the sign-off's start-up file
+and the cell's nodes saved shows the cell held through the 20 us with VBOOST at 0 V,
+and flipped at 101.05 us, while VBOOST came back: the detector trips about 600 mV
+below VCC when cold (note above), the VBOOST switch joins VNW to a rail that is still
+at about 1.2 V, and VNW fell from 1.80 V to 1.20 V. With the well 600 mV below the cell
+supply, the stored 1 fell through 0 (lowest Q -2.8 mV) while VCS dipped only to
+1.793 V. The same crossing read 2 of 2 bits in a run earlier in the work, before the
+bench took Gear integration; what moved it between the two runs was not traced. The
+mode's exit, where RAIL_OFF holds the switch off until VBOOST has settled, passes. The rows of the bench, at ss_cold, ff_hot and fs_hot, are met; the
+miss is in the pending list. The fix wants the VBOOST switch to conduct only once
+VBOOST is above VNW (its gate from the cross-coupled pair rather than from the mode
+signal), or a detector whose trip point follows VCC; neither is built yet. Until then
+the datasheet asks for RAIL_OFF high while VBOOST returns.

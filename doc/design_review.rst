@@ -302,7 +302,9 @@ which closed them.
        CI run listed with its measured time.
      - The README's run-time table, from one fresh-clone ``.ci/run`` under
        ``/usr/bin/time -v`` and ``scripts/run_times.py``. Done for the runs
-       that exist.
+       that exist. The final run took 314.6 CPU-minutes on a machine about 2.8
+       times slower than the one before, over the 200 of the budget, which stays
+       in ``signoff/pending``.
    * - 23
      - serious
      - One energy per cycle type cannot match the energy bench on both of its
@@ -340,7 +342,11 @@ column before it was taken.
      - The internal mode signal is RAIL_OFF ORed with a boost-absent detector on
        VCC, and it drives the selector and every output stage.
      - ``boost_rail_off``: VCC first with VBOOST at 0 V for 20 us and VBOOST lost
-       for 20 us with RAIL_OFF low, rows on the reads and on VCS and VWL. Done.
+       for 20 us with RAIL_OFF low, rows on the reads and on VCS and VWL. Done at
+       ss_cold, ff_hot and fs_hot. Open at one crossing run outside CI: at ss,
+       -40 C and VCC 1.8 V a stored 1 flipped as VBOOST came back with RAIL_OFF
+       low, because the detector hands VNW to VBOOST about 600 mV below VCC
+       (``doc/crossings.rst``, ``signoff/pending``).
    * - 25
      - serious
      - RAIL_OFF high with VBOOST still up, on entry and exit, holds VNW at VCC
@@ -360,7 +366,8 @@ column before it was taken.
        the selector's pair are 0.25 um long (design notes).
      - ``leakage`` at ff, 125 C, 1.35 V in the mode with VBOOST at 0 V and open,
        rows ``rail_off_retention`` and ``rail_off_retention_open`` (at most
-       2 uA). Done: 0.69 uA with VBOOST at 0 V.
+       2 uA). Done: 0.78 uA with VBOOST at 0 V and 1.15 uA with it open (final
+       ``.ci/run``).
    * - 27
      - serious
      - Extraction is of capacitance only, so no bench sees a strap's resistance.
