@@ -200,7 +200,7 @@ every bit toggling, VCC 1.35 V) and, at 1.8 V, from the transistor read path tha
      -
    * - ss
      - 4.41 ns
-     - 4.83 ns
+     - 4.84 ns
      - 1.33 ns, 0.89 ns
      -
    * - sf
@@ -209,10 +209,10 @@ every bit toggling, VCC 1.35 V) and, at 1.8 V, from the transistor read path tha
      - 1.28 ns, 0.74 ns
      -
    * - ff
-     - 2.79 ns
-     - 3.23 ns
+     - 2.81 ns
+     - 3.24 ns
      - 0.85 ns, 0.62 ns
-     - 2.44 ns (125 C)
+     - 2.45 ns (125 C)
    * - fs
      - 3.63 ns
      - 4.13 ns
@@ -221,7 +221,7 @@ every bit toggling, VCC 1.35 V) and, at 1.8 V, from the transistor read path tha
 
 The long read stack loses current with mobility when hot, while the periphery speeds
 up, so every corner reads slowest at 125 C. At ss and 125 C the discharge takes
-3.93 ns and the periphery 0.90 ns.
+3.94 ns and the periphery 0.90 ns.
 
 Timing and function
 -------------------
@@ -235,13 +235,13 @@ Timing and function
      - Bench, corner
    * - Read delay, CLK to Q
      - 6 ns
-     - 4.83 ns at ss and 125 C (worst of five corners at -40 C and 125 C);
-       over 10 fixed-seed samples at ss, 4.31 ns to 4.52 ns at -40 C and
-       4.75 ns to 4.98 ns at 125 C
+     - 4.84 ns at ss and 125 C (worst of five corners at -40 C and 125 C);
+       over 10 fixed-seed samples at ss, 4.31 ns to 4.46 ns at -40 C and
+       4.76 ns to 4.92 ns at 125 C
      - ``read``, VCC 1.35 V
    * - Write, CLK to 90 % of the rail
      - 10 ns
-     - 3.45 ns to 4.34 ns over 10 samples, 6 ns and 10 ns high phases
+     - 2.99 ns to 3.41 ns over 10 samples, 6 ns and 10 ns high phases
      - ``write``, ss_cold, VCC 1.35 V
    * - Checkerboard and inverse, whole macro
      - 512 bits
@@ -262,13 +262,13 @@ VCC + 150 mV in both searches, and the boost-off search asserts BOOST_OFF.
    * - Figure
      - Value over 5 fixed-seed samples
    * - VMIN with boost
-     - 1.23 V to 1.24 V
+     - 1.23 V
    * - VMIN with the boost held off
-     - 1.33 V to 1.35 V
+     - 1.33 V to 1.34 V
    * - Gain (limit at least 80 mV)
      - 100 mV to 110 mV
    * - Periphery share of the access at the boosted VMIN
-     - 23.9 % to 25.9 %
+     - 25.1 % to 25.7 %
 
 Each sample, from the ``vmin`` bench of the final ``.ci/run`` (extracted column,
 10 mV bisection):
@@ -283,29 +283,29 @@ Each sample, from the ``vmin`` bench of the final ``.ci/run`` (extracted column,
      - Periphery share
    * - 1
      - 1.23 V
+     - 1.34 V
+     - 110 mV
+     - 25.1 %
+   * - 2
+     - 1.23 V
      - 1.33 V
      - 100 mV
-     - 25.9 %
-   * - 2
-     - 1.24 V
-     - 1.34 V
-     - 100 mV
-     - 23.9 %
+     - 25.5 %
    * - 3
      - 1.23 V
      - 1.34 V
      - 110 mV
-     - 25.4 %
+     - 25.7 %
    * - 4
+     - 1.23 V
+     - 1.34 V
+     - 110 mV
+     - 25.2 %
+   * - 5
      - 1.23 V
      - 1.33 V
      - 100 mV
-     - 25.6 %
-   * - 5
-     - 1.24 V
-     - 1.35 V
-     - 110 mV
-     - 24.4 %
+     - 25.5 %
 
 .. image:: vmin_samples.png
 
@@ -401,16 +401,16 @@ Energy and leakage
      - Bench, corner
    * - Read energy, both rails, one clock period
      - 5 pJ
-     - 4.15 pJ (read after a write, from the write's falling edge); 2.73 pJ (all
-       bits discharging after a read); 2.07 pJ (all bits holding after a read)
+     - 4.25 pJ (read after a write, from the write's falling edge); 2.74 pJ (all
+       bits discharging after a read); 2.08 pJ (all bits holding after a read)
      - ``energy``, tt, VCC 1.35 V, 50 MHz
    * - Read energy with WE pulsed in the low phase before it
      - none
-     - 6.53 pJ
+     - 6.67 pJ
      - ``energy``, tt, VCC 1.35 V
    * - Retention current, boost off, clock stopped (stretch)
      - 2 uA
-     - 0.66 uA (VCC 0.20 uA, VBOOST 0.46 uA), met
+     - 0.75 uA (VCC 0.73 uA, VBOOST 0.02 uA), met
      - ``leakage``, ff_hot, VCC 1.35 V
 
 The read energy holds for inputs that change once a cycle, on the falling edge, as the
@@ -420,7 +420,8 @@ ones, taken from the write's falling edge so that it holds the cell supplies ris
 to VBOOST. The cell supplies follow the mode pins through the low phase, so a WE
 pulse there moves them down and up again. The second row pulses WE high from 3 ns to
 5 ns after the read's inputs are launched, which costs 2.4 pJ more, most of it in the
-split shifters (2.04 pJ against 0.78 pJ).
+split shifters and the well selector (2.09 pJ against 0.75 pJ) and the control
+(1.06 pJ against 0.62 pJ).
 
 The ``energy`` bench splits the locked window by block through supply meters, and the
 parts add up to the rail totals (final ``.ci/run``, tt):
@@ -431,15 +432,17 @@ parts add up to the rail totals (final ``.ci/run``, tt):
    * - Part
      - Energy
    * - Cell supplies, through both supply switches
-     - 0.99 pJ
-   * - Split shifters of the 16 columns
-     - 0.78 pJ
+     - 1.11 pJ
    * - Output latches, with Q and the load's gate
      - 0.74 pJ
    * - Control (clocks, PRE_N, latch enables, mode select, latches)
      - 0.62 pJ
+   * - Split shifters of the 16 columns
+     - 0.44 pJ
+   * - Well selector (VNW and its stages)
+     - 0.31 pJ
    * - Sense, bitlines and write drivers
-     - 0.29 pJ
+     - 0.28 pJ
    * - REN's driver
      - 0.28 pJ
    * - Read wordline pull-ups
@@ -453,14 +456,15 @@ parts add up to the rail totals (final ``.ci/run``, tt):
    * - Output loads' own supply
      - -0.03 pJ
    * - VCC, VBOOST
-     - 2.14 pJ, 2.01 pJ
+     - 2.15 pJ, 2.10 pJ
 
 The data latches stay shut in a low phase ahead of a read, so a read does not flip
 them and the write drivers behind them. That took the figure from 4.77 pJ to 4.15 pJ
-(design notes, and the final ``.ci/run``).
+before the well rail (design notes). With the well selector, and the split shifters'
+output stages on VNW, the final ``.ci/run`` gives 4.25 pJ.
 
 The retention current is the worse of all ones and all zeros stored. Of it, the
-wordline rail draws 0.18 uA and the cell supplies 0.02 uA. Most of the rest is the
+wordline rail draws 0.18 uA and the cell supplies 0.07 uA (all zeros). Most of the rest is the
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
 
@@ -487,11 +491,13 @@ VBOOST is lost with RAIL_OFF low, through the boost-absent detector.
      - a transition on the way in and out, tested for 20 us each way
    * - VBOOST lost with RAIL_OFF low
      - the macro holds its data as in the mode; once VBOOST is back and settled,
-       the wake-up time before CE rises
+       the wake-up time before CE rises. At the slow corner, -40 C and VCC 1.8 V a
+       stored 1 was lost as VBOOST came back with RAIL_OFF low (design notes), so a
+       system that can raise RAIL_OFF keeps it high while VBOOST returns
 
 The wake-up time is a limit of the sequence, far above the measured settling: after
 RAIL_OFF falls, VNW is within 50 mV and the wordline rail within 20 mV of VBOOST in
-WAKE_SS at ss_cold and WAKE_FF at ff_hot (``boost_rail_off``). An access in the mode or
+15.7 ns at ss_cold and 8.7 ns at ff_hot (``boost_rail_off``). An access in the mode or
 inside the wake-up time is not defined, and the model refuses it.
 
 Retention current at ff, 125 C and VCC 1.35 V, the worse of all ones and all zeros
@@ -505,21 +511,21 @@ stored (``leakage``, whole macro):
      - VBOOST
      - Together
    * - BOOST_OFF high, RAIL_OFF low (normal retention)
-     - LEAK_N_VCC
-     - LEAK_N_VB
-     - LEAK_N
+     - 0.73 uA
+     - 0.02 uA
+     - 0.75 uA
    * - RAIL_OFF high, VBOOST still up (transition)
-     - LEAK_T_VCC
-     - LEAK_T_VB
-     - LEAK_T
+     - 0.72 uA
+     - 0.12 uA
+     - 0.84 uA
    * - RAIL_OFF high, VBOOST at 0 V
-     - LEAK_M_VCC
-     - LEAK_M_VB
-     - LEAK_M
+     - 0.78 uA
+     - -0.008 uA
+     - 0.78 uA
    * - RAIL_OFF high, VBOOST open
-     - LEAK_O_VCC
-     - 0 (floats at LEAK_O_V)
-     - LEAK_O
+     - 1.15 uA
+     - 0 (floats at 0.89 V)
+     - 1.15 uA
 
 A negative VBOOST current flows into the rail held at 0 V, and the total then counts
 VCC alone. The mode's aim is 2 uA or less.
@@ -540,17 +546,17 @@ of the higher rail by the end of every ramp.
      - ss_cold (1.35 V)
      - ff_hot (1.8 V)
    * - Peak current from VCC, VBOOST at power-up
-     - PEAK_SS
-     - PEAK_FF
+     - 0.82 mA, 0.17 mA
+     - 3.77 mA, 0.98 mA
    * - Lowest VNW - VCC, while VBOOST ramps through the detector's window
-     - BELOW_SS
-     - BELOW_FF
+     - 441 mV
+     - 244 mV
    * - VCS and VWL below VCC with the boost rail off
-     - DROOP_SS
-     - DROOP_FF
+     - 0.6 uV, 0.02 uV
+     - 10 uV, 7 uV
    * - VNW below VBOOST while a read lifts the cell supplies
-     - ACC_SS
-     - ACC_FF
+     - 31 mV
+     - 70 mV
 
 Figures from ``boost_rail_off`` (the critical column, extracted, with its row path,
 control, well selector, rail switch and split shifter, the other rows and columns as
@@ -575,29 +581,29 @@ it with the whole read path on transistors at the corner's own supply and at 1.3
      - Error (limit 15 %)
      - VMIN, model (transistors), boost and off
    * - tt
-     - 3.710 ns
-     - 3.726 ns
-     - 0.43 %
+     - 3.708 ns
+     - 3.727 ns
+     - 0.52 %
      - 1.13 V (1.13 V), 1.25 V (1.25 V)
    * - ss_cold
-     - 4.388 ns
-     - 4.410 ns
-     - 0.49 %
+     - 4.389 ns
+     - 4.412 ns
+     - 0.53 %
      - 1.23 V (1.23 V), 1.33 V (1.34 V)
    * - ff_hot
-     - 2.435 ns
-     - 2.442 ns
-     - 0.55 %
+     - 2.431 ns
+     - 2.449 ns
+     - 1.09 %
      - 1.02 V (0.96 V), 1.10 V (1.12 V)
    * - sf_cold
-     - 3.532 ns
-     - 3.547 ns
-     - 0.41 %
+     - 3.528 ns
+     - 3.548 ns
+     - 0.55 %
      - 1.18 V (1.18 V), 1.25 V (1.25 V)
    * - fs_hot
-     - 2.917 ns
-     - 2.925 ns
-     - 1.32 %
+     - 2.914 ns
+     - 2.924 ns
+     - 1.41 %
      - 1.09 V (1.11 V), 1.32 V (1.33 V)
 
 Figures from the ``model`` bench of the final ``.ci/run``. At ff_hot and fs_hot the
@@ -623,8 +629,8 @@ to VBOOST or falling to VCC with a part per stored 1, and a part per address pin
 per data bit that an open latch takes (``model/README.rst``). The parts are fitted at
 tt from a whole-macro run whose first cycles replay the ``energy`` bench and whose
 other cycles and words give the fit. Against the replayed windows the model reads
-2.72 pJ (bench 2.71 pJ) for a discharging read after a read, 2.12 pJ (2.04 pJ) for a
-holding one, and 4.17 pJ (4.12 pJ) for the read after a write, 3.9 % at most (project
+2.72 pJ (bench 2.71 pJ) for a discharging read after a read, 2.14 pJ (2.04 pJ) for a
+holding one, and 4.25 pJ (4.19 pJ) for the read after a write, 4.8 % at most (project
 row ``model_energy``, final ``.ci/run``).
 
 Self-test

@@ -70,17 +70,26 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 | function_typical, checkerboard | 512 bits | 512 bits at all five corners, never more than one wordline above VCC/2 | `array`, every corner, VCC 1.35 V |
 | checkerboard_high_supply (own row) | 128 bits | 128 bits at ff_hot and fs_hot | `array_short` (rows 0, 1, 14 and 15, both patterns), VCC 1.8 V, VBOOST 1.95 V |
 | checkerboard_slow_hot (own row) | 128 bits | 128 bits | `array_short`, ss at 125 C, VCC 1.35 V |
-| read_delay | at most 6 ns | 4.83 ns at ss and 125 C, the worst of five corners at -40 C and 125 C (4.41 ns at ss_cold, 2.79 ns at ff and -40 C) | `read`, every corner at both temperatures, VCC 1.35 V |
-| read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.52 ns at -40 C, 4.75 ns to 4.98 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
-| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V to 1.24 V with boost, 1.33 V to 1.35 V with the boost held off), periphery 23.9 % to 25.9 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
-| write_settle | at most 10 ns | 3.45 ns to 4.34 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.15 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.53 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
-| retention_leakage (stretch) | at most 2 uA | 0.66 uA (0.20 uA from VCC, 0.46 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
-| column_read_mismatch (column) | at most 4.5 ns | 3.33 ns to 3.51 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
-| model_read_delay | within 15 % | 0.41 % to 1.32 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
+| read_delay | at most 6 ns | 4.84 ns at ss and 125 C, the worst of five corners at -40 C and 125 C (4.41 ns at ss_cold, 2.81 ns at ff and -40 C) | `read`, every corner at both temperatures, VCC 1.35 V |
+| read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.46 ns at -40 C, 4.76 ns to 4.92 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
+| vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V with boost, 1.33 V to 1.34 V with the boost held off), periphery 25.1 % to 25.7 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
+| write_settle | at most 10 ns | 2.99 ns to 3.41 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
+| read_energy | at most 5 pJ | 4.25 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.67 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
+| retention_leakage (stretch) | at most 2 uA | 0.75 uA (0.73 uA from VCC, 0.02 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| rail_off_mode_retained, rail_off_transition_retained, lost_boost_retained (own rows) | 2 bits each | 2 bits in each case at all three corners: RAIL_OFF high with VBOOST at 0 V and still up, and VBOOST lost with RAIL_OFF low, each held 20 us | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| power_up_vcc_first, power_up_boost_first, power_up_together (own rows) | 2 bits each | 2 bits, the first write and read after each order of power-up, at all three corners | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| well_selector_startup (own row) | at most 1 us | 0 ns: VNW within 50 mV of the higher rail by the end of every ramp | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| rail_off_wake_up (own row) | at most 1 us | 7.96 ns to 15.7 ns (15.7 ns at ss_cold) | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| rail_off_cell_supply, rail_off_wordline_rail (own rows) | at most 20 mV | VCS at most 0.022 mV and VWL at most 0.007 mV below VCC | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| rail_off_wordlines_low (own row) | at most 0.1 V | 0.77 mV | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
+| well_rail_boost_off (own row) | at most 50 mV | 0.014 mV of VNW below VBOOST with BOOST_OFF high | `leakage`, ff_hot, VCC 1.35 V |
+| rail_off_retention (own row) | at most 2 uA | 0.78 uA in the mode with VBOOST at 0 V | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| rail_off_retention_open (own row) | at most 2 uA | 1.15 uA in the mode with VBOOST open (it floats at 0.89 V) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| column_read_mismatch (column) | at most 4.5 ns | 3.25 ns to 3.45 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
+| model_read_delay | within 15 % | 0.52 % to 1.41 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
 | model_read_access (own row) | at most 6 ns | 4.39 ns, the model's read delay | `model`, ss_cold |
 | model_vmin_agreement (own row) | within 10 mV | 10 mV (model 1.23 V and 1.33 V, transistors 1.23 V and 1.34 V), the VMINs from the model's own timing | `model`, ss_cold |
-| model_energy (own row) | within 10 % | 3.9 %, the worst of the discharging read, the holding read and the read after a write | `model`, tt, parts fitted from other cycles of the same whole-macro run |
+| model_energy (own row) | within 10 % | 4.8 %, the worst of the discharging read, the holding read and the read after a write | `model`, tt, parts fitted from other cycles of the same whole-macro run |
 | bist_bench | 0 failures | 0: full march on the model, a stuck cell found at its address, every operation as March C- | `bist`, model characterised at tt in the same run |
 | bist_reset | 0 unknown outputs | 0 | `reset`, Icarus |
 | march_segment | passed | passed, 4 words in 44 cycles on the whole macro as transistors | `segment`, tt, VCC 1.35 V, self-test in Icarus through ngspice's `d_cosim` |
@@ -90,7 +99,7 @@ The array bench writes the checkerboard with a 6 ns high phase and its inverse w
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
 1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
 also splits the retention current: the wordline rail draws 0.18 uA, the cell supplies
-0.02 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.44 uA. The energy bench splits
+0.07 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.47 uA (all zeros stored). The energy bench splits
 its read by block (datasheet). The design notes (`doc/design_notes.rst`) keep every
 design step with its figures, among them the three leakage attempts that took the
 retention current from 28.3 uA, the two-device keeper that took the hot read from
@@ -98,15 +107,22 @@ retention current from 28.3 uA, the two-device keeper that took the hot read fro
 4.15 pJ. `doc/crossings.rst` keeps the runs of each block's shortest bench at the
 crossings of the specification's ranges.
 
-Recorded runs outside CI, on the final design with the extracted column: `vmin` at ss
-and 125 C bisects 1.21 V with boost and 1.39 V without (no mismatch); `make
-vmin-wide-stack` bisects the boosted VMIN 110 mV lower with a read stack four times
-wider (1.12 V against 1.23 V, no mismatch); `make write-vmin` gives a write VMIN of
-1.25 V to 1.31 V with the write wordline boosted and 1.26 V to 1.30 V with BOOST_OFF
-over 5 samples at ss_cold, each write within a 6 ns high phase.
+Recorded runs outside CI, with the extracted column: `make write-vmin` on the final
+design gives a write VMIN of 1.12 V to 1.16 V with the write wordline boosted and
+1.15 V to 1.18 V with BOOST_OFF over 5 samples at ss_cold, counting a write once the
+cell has flipped as the write wordline falls and both nodes settle within 10 ns (1.19 V
+to 1.23 V and 1.22 V to 1.25 V with both nodes settled inside the 6 ns high phase).
+`vmin` at ss and 125 C on the final design bisects 1.21 V with boost and 1.39 V without
+(no mismatch, `signoff sim signoff/subdra.toml vmin --corner ss_cold --at temp=125 --samples 0`). On the design before the well rail, `make vmin-wide-stack` bisected the
+boosted VMIN 110 mV lower with a read stack four times wider (1.12 V against 1.23 V, no
+mismatch).
 
 The pending list `signoff/pending` names every row and part that is not met, with its
-reason and its best figure. It is empty.
+reason and its best figure. It holds the straps' IR drop and the drawn macro with its
+LEF (not built yet, only the column is drawn), the CI run's CPU budget (Run time,
+below), and one miss of `boost_rail_off` at a crossing outside CI: at ss, -40 C and VCC
+1.8 V a stored 1 flipped as VBOOST came back with RAIL_OFF low (`doc/crossings.rst`,
+design notes).
 
 ## Column layout
 
@@ -158,10 +174,15 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 ## Run time
 
 The final `.ci/run` ran in a fresh clone with an empty HOME on eight cores
-(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 22.6 minutes of wall
-time and 134.7 CPU-minutes (7,890 s user and 190 s system), inside the budget of
-200 CPU-minutes, and no process went above 2.65 GB. 251 tests passed, and both
-configurations ended SIGNOFF PASS (column and subdra).
+(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 57.8 minutes of wall
+time and 314.6 CPU-minutes (18,657 s user and 222 s system), and no process went
+above 2.79 GB. 302 tests passed, and both configurations ended SIGNOFF PASS (column and
+subdra). That is over the budget of 200 CPU-minutes, which stays in the pending list:
+the design before the well rail took 134.7 CPU-minutes in its own final run on another
+machine, and its `write` bench, run side by side with this design's on this machine,
+took 1,518 s of CPU against 1,628 s (+7 %), where that run's table gave it 9.0 minutes.
+The machine of this run is therefore about 2.8 times slower on the same decks, and the
+new benches add about 25 minutes (design notes, "CI run time against its budget").
 
 Every simulation that CI runs is listed below with its minutes, as
 `scripts/run_times.py` printed them in that run. Each ngspice run is single-threaded
@@ -169,30 +190,31 @@ and CI never runs more jobs than cores, so a run's wall time bounds its CPU time
 
 | Configuration | Bench or fault | Runs | Minutes |
 |---|---|---|---|
-| column | `column_mismatch` | 10 | 0.6 |
-| subdra | `array` (five corners) | 5 | 64.4 |
-| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 11.9 |
-| subdra | `write` (10 samples) | 10 | 9.0 |
-| subdra | `model` (five corners; energy fit at tt) | 185 | 18.4 |
-| subdra | `vmin` (5 samples) | 90 | 6.7 |
-| subdra | `segment` | 1 | 7.1 |
-| subdra | `energy` | 1 | 4.7 |
-| subdra | `leakage` | 1 | 2.2 |
-| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 1.8 |
-| subdra | `bist` | 36 | 1.9 |
-| subdra | fault `read_enable_driver_long` | 10 | 1.3 |
-| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 1.3 |
-| subdra | fault `output_latch_pullup_long` | 36 | 2.2 |
-| subdra | fault `march_down_skips_word_zero` | 36 | 2.0 |
-| all | | 464 | 135.5 |
+| column | `column_mismatch` | 10 | 1.3 |
+| subdra | `array` (five corners) | 5 | 127.0 |
+| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 24.5 |
+| subdra | `write` (10 samples) | 10 | 26.4 |
+| subdra | `model` (five corners; energy fit at tt) | 185 | 41.1 |
+| subdra | `vmin` (5 samples) | 90 | 21.4 |
+| subdra | `leakage` (four states, all ones and all zeros) | 1 | 24.9 |
+| subdra | `segment` | 1 | 12.7 |
+| subdra | `energy` | 1 | 10.2 |
+| subdra | `boost_rail_off` (ss_cold, ff_hot, fs_hot) | 3 | 6.7 |
+| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 5.2 |
+| subdra | `bist` | 36 | 4.0 |
+| subdra | fault `read_enable_driver_long` | 10 | 3.2 |
+| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 3.2 |
+| subdra | fault `precharge_pullup_narrow` | 35 | 4.4 |
+| subdra | fault `march_down_skips_word_zero` | 36 | 4.1 |
+| all | | 466 | 320.2 |
 
 The rest of the CPU time is the tests, the netlists, the layout, DRC, LVS and
-extraction of the column, and the `flow` (about 3 CPU-minutes). An earlier sign-off
-run limited to two cores (`taskset -c 0,1`) took 59 minutes of wall time for
-117 CPU-minutes, so the present 135 CPU-minutes should fit in about 70 minutes on two
-cores (an estimate, not run).
+extraction of the column, and the `flow`. Reading and setting up one whole-macro deck
+takes about 4.5 minutes of each such run on this machine (design notes, "Leakage bench
+past its time-out").
 
-One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) takes 10 to 16 minutes.
+One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) took 10 to 16 minutes on the
+earlier machine and about 25 minutes in this run.
 A 1 ns print step saved 2 % on `array`, and a 0.5 ns step on `write` moved its
 settling time by 1.6 %, so neither was taken. The 1.8 V and the hot rows run four words
 (`array_short`) instead of the whole array.
