@@ -176,7 +176,7 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 The final `.ci/run` ran in a fresh clone with an empty HOME on eight cores
 (`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 57.8 minutes of wall
 time and 314.6 CPU-minutes (18,657 s user and 222 s system), and no process went
-above 2.79 GB. 302 tests passed, and both configurations ended SIGNOFF PASS (column and
+above 2.65 GiB (2,781,204 kB of resident memory). 302 tests passed, and both configurations ended SIGNOFF PASS (column and
 subdra). That is over the budget of 200 CPU-minutes, which stays in the pending list:
 the design before the well rail took 134.7 CPU-minutes in its own final run on another
 machine, and its `write` bench, run side by side with this design's on this machine,
