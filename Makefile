@@ -11,7 +11,7 @@ CONFIG := signoff/subdra.toml
 CORNER ?= tt
 JOBS ?= 6
 
-.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-vmin write-after-write clean rtl-lint flow
+.PHONY: all setup setup-test setup-sim setup-layout netlists layout render decks sim test signoff vmin-wide-stack write-vmin write-after-write retention clean rtl-lint flow
 
 all: netlists layout
 
@@ -101,6 +101,11 @@ write-vmin: netlists layout
 
 write-after-write: netlists layout
 	signoff sim $(CONFIG) write_after_write --corner ff_hot,ss_cold --at vdd=1.35 -j 2 | tee build/write_after_write.txt
+
+# Data retention voltage at every corner of the lock: the lowest VCC at which every cell
+# keeps a checkerboard and its inverse through 10 us in retention, and the current there.
+retention: netlists layout
+	signoff sim $(CONFIG) retention --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1 | tee build/retention.txt
 
 # self-test logic: lint in each tool that reads it, and the stock OpenROAD flow
 rtl-lint:
