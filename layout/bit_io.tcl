@@ -1,0 +1,336 @@
+# Subdra bit slice below one column: input latch, split shifter and output latch, into
+# build/layout/bit_io.gds. Top edge at y = 0, to be placed at the column's periphery
+# bottom; x as in the column.
+
+set here [file dirname [info script]]
+source [file join $here shapes.tcl]
+source [file join $here bitcell.tcl]
+source [file join $here periphery.tcl]
+
+drc off
+bitcell_draw
+bitcell_edge_draw
+periphery_draw
+
+# device sizes, read from the netlists of the xschem leaves
+proc read_sizes {cell} {
+    global sizes
+    set file [open build/netlist/$cell.spice]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^x(\S+)\s.*sky130_fd_pr__(\S+)\s.*\mL=(\S+)\s+W=(\S+)} $line -> name kind l w]} {
+            continue
+        }
+        set sizes($cell,[string toupper $name]) [list $kind $w $l]
+    }
+}
+foreach cell {input_latch split_shifter output_latch} {
+    read_sizes $cell
+}
+
+# One device of a leaf, gate centred at x, diffusion top edge at top. A device drawn in
+# fingers takes its width divided among them, each finger placed by its own call.
+proc device {cell name x top {fingers 1}} {
+    global sizes
+    lassign $sizes($cell,$name) kind w l
+    set finger_w [expr {$w / double($fingers)}]
+    mos $kind $finger_w $l $x [expr {$top - $finger_w / 2.0}]
+    return [list $finger_w $l]
+}
+
+proc length {cell name} {
+    global sizes
+    return [lindex $sizes($cell,$name) 2]
+}
+
+proc width {cell name} {
+    global sizes
+    return [lindex $sizes($cell,$name) 1]
+}
+
+# gate pad: poly from the device edge at edge_y to a contact at (x, y), li on it, and
+# optionally mcon; gate_x is the gate's centre, x may sit beside it
+proc gate_pad {gate_x l edge_y x y {metal 1}} {
+    set half [expr {$l / 2.0}]
+    rect poly [expr {$gate_x - $half}] [tcl::mathfunc::min $edge_y $y] \
+        [expr {$gate_x + $half}] [tcl::mathfunc::max $edge_y $y]
+    polycontact $x $y y y
+    if {$metal} {
+        mcon $x $y y
+    }
+}
+
+proc hwire {layer y x1 x2 {w 0.23}} {
+    set half [expr {$w / 2.0}]
+    rect $layer [tcl::mathfunc::min $x1 $x2] [expr {$y - $half}] [tcl::mathfunc::max $x1 $x2] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {w 0.23}} {
+    set half [expr {$w / 2.0}]
+    rect $layer [expr {$x - $half}] [tcl::mathfunc::min $y1 $y2] [expr {$x + $half}] [tcl::mathfunc::max $y1 $y2]
+}
+
+# met1 up to met3
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+set width $bitcell(width)
+set so_x $periphery(so_x)
+set ld_x $periphery(d_x)
+set gbst_x $periphery(gbst_x)
+set gcc_x $periphery(gcc_x)
+
+cellname create bit_io
+load bit_io
+
+# ---------------------------------------------------------------------------
+# split shifter: NMOS row under the top VSS tap, PMOS row in the VNW well below
+set s split_shifter
+
+set vss_top_y -0.35
+rect psd 0.2 [expr {$vss_top_y - 0.145}] [expr {$width - 0.2}] [expr {$vss_top_y + 0.145}]
+rect li 0.2 [expr {$vss_top_y - 0.085}] [expr {$width - 0.2}] [expr {$vss_top_y + 0.085}]
+rect m1 0 [expr {$vss_top_y - 0.17}] $width [expr {$vss_top_y + 0.17}]
+for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
+    square psc $x $vss_top_y 0.17
+    square mcon $x $vss_top_y 0.17
+}
+via12 0.6 $vss_top_y
+hwire m3 $vss_top_y 0 $width 0.3
+
+# NMOS row, left to right: M18 (GCC, ROFF, VSS); M14 and M13 (VSS, GBST, NC, XB,
+# GCC); M16, M10 and M9 (VSS, ROFF_N, NB2, GCC, NB, X, GBST); M6 and M5 (X, INB,
+# VSS, IN, XB), lower down to leave room for INB's contact above them
+set n_top -0.8
+set m18_x 0.52
+set m14_x 1.52
+set m13_x 1.96
+set m16_x 2.96
+set m10_x 3.40
+set m9_x 3.84
+set m6_x 4.84
+set m5_x 5.28
+set core_top -1.45
+device $s M18 $m18_x $n_top
+device $s M14 $m14_x $n_top
+device $s M13 $m13_x $n_top
+device $s M16 $m16_x $n_top
+device $s M10 $m10_x $n_top
+device $s M9 $m9_x $n_top
+device $s M6 $m6_x $core_top
+device $s M5 $m5_x $core_top
+set m18_bottom [expr {$n_top - [width $s M18]}]
+set pair_bottom [expr {$n_top - [width $s M14]}]
+set stack_bottom [expr {$n_top - [width $s M9]}]
+set core_bottom [expr {$core_top - [width $s M5]}]
+set m18_gcc_x [expr {$m18_x - 0.22}]
+set m13_gcc_x [expr {$m13_x + 0.22}]
+set stack_gbst_x [expr {$m9_x + 0.22}]
+set core_x_x [expr {$m6_x - 0.22}]
+set core_xb_x [expr {$m5_x + 0.22}]
+
+# VSS straight up to the tap
+foreach x [list [expr {$m18_x + 0.22}] [expr {$m14_x - 0.22}] [expr {$m16_x - 0.22}]] {
+    rect li [expr {$x - 0.085}] [expr {$n_top - 0.1}] [expr {$x + 0.085}] $vss_top_y
+}
+set core_vss_x [expr {$m6_x + 0.22}]
+rect li [expr {$core_vss_x - 0.085}] [expr {$core_top - 0.1}] [expr {$core_vss_x + 0.085}] $vss_top_y
+
+# PMOS row: M17 in two fingers with M12, M11, M15, M8 and M7 on one diffusion
+# (VNW, ROFF, PC, GBST, GCC, XB, PC, ROFF, VNW, ROFF_N, GBST, GCC, VNW, X, GBST);
+# then M4 and M3 (X, XB, VBOOST, X, XB)
+set p_top -3.6
+set x 0.58
+set p_contacts [list $x]
+set p_gates {}
+foreach name {M17 M12 M11 M17 M15 M8 M7} fingers {2 1 1 2 1 1 1} {
+    set l [length $s $name]
+    set gate [expr {$x + 0.145 + $l / 2.0}]
+    device $s $name $gate $p_top $fingers
+    lappend p_gates $gate
+    set x [expr {$x + 0.29 + $l}]
+    lappend p_contacts $x
+}
+set p_bottom [expr {$p_top - [width $s M7]}]
+lassign $p_contacts p_vnw_x pc_left_x p_gcc_x pc_right_x p_vnw_mid_x p_gbst_x p_vnw_right_x p_gbst_right_x
+lassign $p_gates roff_left_x p_gbst_gate_x p_xb_gate_x roff_right_x
+foreach k {4 5 6} x [list $m16_x $m10_x $m9_x] {
+    if {abs($x - [lindex $p_gates $k]) > 1e-6} {
+        error "bit_io: shifter gate column $k misses its NMOS"
+    }
+}
+
+set cross_x_x [expr {$p_gbst_right_x + 0.56}]
+set m4_x [expr {$cross_x_x + 0.145 + [length $s M4] / 2.0}]
+set cross_vbst_x [expr {$cross_x_x + 0.29 + [length $s M4]}]
+set m3_x [expr {$cross_vbst_x + 0.145 + [length $s M3] / 2.0}]
+set cross_xb_x [expr {$cross_vbst_x + 0.29 + [length $s M3]}]
+device $s M4 $m4_x $p_top
+device $s M3 $m3_x $p_top
+set cross_bottom [expr {$p_top - [width $s M3]}]
+if {abs($cross_x_x - $core_x_x) > 1e-6} {
+    error "bit_io: the cross-coupled pair's X misses the pull-down's"
+}
+
+# gate columns: M16, M10 and M9 share their PMOS's; the pairs M18 and M17, M14 and M12,
+# M13 and M11 join through blocks of poly clear of both diffusions
+foreach x [list $m16_x $m10_x $m9_x] {
+    vwire poly $x $stack_bottom $p_top 0.15
+}
+set block_bottom [expr {$p_top + 0.1}]
+set gbst_pad_x 1.43
+set xb_pad_x $m13_x
+foreach n_x [list $m18_x $m14_x $m13_x] p_x [list $roff_left_x $p_gbst_gate_x $p_xb_gate_x] \
+        pad_x [list $m18_x $gbst_pad_x $xb_pad_x] n_bottom [list $m18_bottom $pair_bottom $pair_bottom] {
+    set block_top [expr {$n_bottom - 0.15}]
+    vwire poly $n_x $n_bottom $block_top 0.15
+    set left [tcl::mathfunc::min [expr {$n_x - 0.075}] [expr {$p_x - 0.125}] [expr {$pad_x - 0.135}]]
+    set right [tcl::mathfunc::max [expr {$n_x + 0.075}] [expr {$p_x + 0.125}] [expr {$pad_x + 0.135}]]
+    rect poly $left $block_bottom $right $block_top
+}
+
+# PC: the two M17 drains joined in li above the row
+set pc_y -3.3
+vwire li $pc_left_x $pc_y $p_top 0.17
+vwire li $pc_right_x $pc_y $p_top 0.17
+hwire li $pc_y [expr {$pc_left_x - 0.085}] [expr {$pc_right_x + 0.085}] 0.17
+
+# track heights over the PMOS row
+set p_track1 [expr {$p_top - 0.13}]
+set p_track3 [expr {$p_bottom + 0.13}]
+
+# GBST: pin, the stack's end down to the PMOS, PMOS drains, the gate pair
+vwire m2 $gbst_x 0 $p_track1 0.2
+vwire li $stack_gbst_x $stack_bottom $p_top 0.17
+mcon $p_gbst_x $p_track1 x
+mcon $p_gbst_right_x $p_track1 x
+hwire m1 $p_track1 $gbst_x $p_gbst_right_x
+via1 $gbst_x $p_track1
+set gbst_pad_y -2.6
+polycontact $gbst_pad_x $gbst_pad_y y y
+mcon $gbst_pad_x $gbst_pad_y x
+hwire m1 $gbst_pad_y $gbst_pad_x $gbst_x
+via1 $gbst_x $gbst_pad_y
+
+# GCC: pin stepped clear of INB's via, NMOS drains, PMOS drain, the stack's gate
+set gcc_track_y -1.1
+set gcc_step_y -0.15
+set gcc_pin_down_x 3.3
+vwire m2 $gcc_x 0 $gcc_step_y 0.2
+hwire m2 $gcc_step_y $gcc_pin_down_x $gcc_x 0.2
+vwire m2 $gcc_pin_down_x $gcc_step_y $gcc_track_y 0.2
+via1 $gcc_pin_down_x $gcc_track_y
+mcon $m18_gcc_x $gcc_track_y x
+mcon $m13_gcc_x $gcc_track_y x
+hwire m1 $gcc_track_y $m18_gcc_x $gcc_pin_down_x
+set gcc_down_x 1.72
+via1 $gcc_down_x $gcc_track_y
+vwire m2 $gcc_down_x $gcc_track_y $p_track1 0.2
+via1 $gcc_down_x $p_track1
+mcon $p_gcc_x $p_track1 x
+hwire m1 $p_track1 $p_gcc_x $gcc_down_x
+set gcc_pad_y -3.0
+gate_pad $m10_x 0.15 $stack_bottom $m10_x $gcc_pad_y 0
+mcon $m10_x $gcc_pad_y x
+hwire m1 $gcc_pad_y $gcc_down_x $m10_x
+via1 $gcc_down_x $gcc_pad_y
+
+# X: the two drains joined in li across the gap, then the three gates below
+vwire li $core_x_x $core_bottom $p_top 0.17
+set x_track_y -4.4
+set x_pad_y -5.0
+set x_turn_x 4.3
+vwire li $cross_x_x $cross_bottom [expr {$x_track_y - 0.1}] 0.17
+mcon $cross_x_x $x_track_y x
+gate_pad $m3_x [length $s M3] $cross_bottom $m3_x $x_track_y
+hwire m1 $x_track_y $x_turn_x $m3_x
+gate_pad $m9_x 0.15 $p_bottom $m9_x $x_pad_y 0
+mcon $m9_x $x_pad_y x
+hwire m1 $x_pad_y $m9_x $x_turn_x
+vwire m1 $x_turn_x $x_pad_y $x_track_y
+
+# XB: the two drains joined in li, the gate pair over to the pull-down's drain, and
+# the cross-coupled gate through met2
+rect li [expr {$core_xb_x - 0.085}] $p_top [expr {$cross_xb_x + 0.085}] $core_bottom
+set xb_pad_y -2.2
+polycontact $xb_pad_x $xb_pad_y y y
+mcon $xb_pad_x $xb_pad_y x
+mcon $core_xb_x $xb_pad_y x
+hwire m1 $xb_pad_y $xb_pad_x $core_xb_x
+set xb_via_y -3.9
+mcon $cross_xb_x $xb_via_y y
+via1 $cross_xb_x $xb_via_y
+vwire m2 $cross_xb_x $xb_via_y $x_pad_y 0.2
+via1 $cross_xb_x $x_pad_y
+gate_pad $m4_x [length $s M4] $cross_bottom $m4_x $x_pad_y 0
+mcon $m4_x $x_pad_y x
+hwire m1 $x_pad_y $m4_x $cross_xb_x
+
+# IN from its met3 line; INB up to a via above the pull-downs, then down in met2 to
+# the inverter in the latch rows
+set vcs_boost_y -2.6
+set in_pad_x 5.14
+set in_pad_y -2.95
+gate_pad $m5_x 0.15 $core_bottom $in_pad_x $in_pad_y 0
+mcon $in_pad_x $in_pad_y x
+via1 $in_pad_x $in_pad_y
+vwire m2 $in_pad_x $in_pad_y $vcs_boost_y 0.26
+via2 $in_pad_x $vcs_boost_y
+hwire m3 $vcs_boost_y 0 $width 0.3
+set inb_x 4.7
+set inb_pad_y -0.9
+gate_pad $m6_x 0.15 $core_top $inb_x $inb_pad_y 0
+mcon $inb_x $inb_pad_y x
+via1 $inb_x $inb_pad_y
+
+# ROFF: both PMOS gates below the row, the first one also M18's through its block
+set roff_y -5.0
+set roff_via_x 1.9
+gate_pad $roff_left_x [length $s M17] $p_bottom $roff_left_x $roff_y 0
+gate_pad $roff_right_x [length $s M17] $p_bottom $roff_right_x $roff_y 0
+mcon $roff_left_x $roff_y x
+mcon $roff_right_x $roff_y x
+hwire m1 $roff_y $roff_left_x $roff_right_x
+via12 $roff_via_x $roff_y
+hwire m3 $roff_y 0 $width 0.3
+
+# ROFF_N
+set roff_n_y -5.65
+gate_pad $m16_x 0.15 $p_bottom $m16_x $roff_n_y 0
+mcon $m16_x $roff_n_y x
+via12 $m16_x $roff_n_y
+hwire m3 $roff_n_y 0 $width 0.3
+
+# VBOOST onto the cross-coupled pair's source, from above
+set vboost_y -3.5
+vwire li $cross_vbst_x $p_top [expr {$vboost_y + 0.15}] 0.17
+mcon $cross_vbst_x $vboost_y x
+via12 $cross_vbst_x $vboost_y
+hwire m3 $vboost_y 0 $width 0.3
+
+# VNW: PMOS sources over the row, down to the tap below, and the well
+set vnw_y -6.3
+foreach x [list $p_vnw_x $p_vnw_mid_x $p_vnw_right_x] {
+    mcon $x $p_track3 x
+}
+set vnw_down_x 0.3
+hwire m1 $p_track3 $vnw_down_x $p_vnw_right_x
+vwire m1 $vnw_down_x $p_track3 $vnw_y
+rect nsd 0.2 [expr {$vnw_y - 0.145}] [expr {$width - 0.2}] [expr {$vnw_y + 0.145}]
+rect li 0.2 [expr {$vnw_y - 0.085}] [expr {$width - 0.2}] [expr {$vnw_y + 0.085}]
+rect m1 0 [expr {$vnw_y - 0.17}] $width [expr {$vnw_y + 0.17}]
+for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
+    square nsc $x $vnw_y 0.17
+    square mcon $x $vnw_y 0.17
+}
+via12 3.5 $vnw_y
+hwire m3 $vnw_y 0 $width 0.3
+set vnw_well_bottom [expr {$vnw_y - 0.145 - 0.18}]
+rect nwell 0 $vnw_well_bottom $width -3.0
+
+file mkdir build/layout
+gds write build/layout/bit_io.gds
+quit -noprompt
