@@ -331,6 +331,192 @@ hwire m3 $vnw_y 0 $width 0.3
 set vnw_well_bottom [expr {$vnw_y - 0.145 - 0.18}]
 rect nwell 0 $vnw_well_bottom $width -3.0
 
+# ---------------------------------------------------------------------------
+# output latch: NMOS row under a VSS tap, PMOS row in the VCC well below, both
+# facing a channel that their shared gate columns cross
+
+# place a run of devices that share their diffusion contacts, from the contact at x0;
+# returns the contact x of each node
+proc run {cell names x0 edge_y align} {
+    global sizes gate_x
+    set x $x0
+    set contacts [list $x]
+    foreach name $names {
+        set l [length $cell $name]
+        set w [width $cell $name]
+        set gate [expr {$x + 0.145 + $l / 2.0}]
+        set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
+        device $cell $name $gate $top
+        set gate_x($cell,$name) $gate
+        set x [expr {$x + 0.29 + $l}]
+        lappend contacts $x
+    }
+    return $contacts
+}
+
+proc run_folded {cell name fingers x0 edge_y align} {
+    global sizes gate_x
+    set l [length $cell $name]
+    set w [expr {[width $cell $name] / double($fingers)}]
+    set x $x0
+    set contacts [list $x]
+    set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set gate [expr {$x + 0.145 + $l / 2.0}]
+        device $cell $name $gate $top $fingers
+        lappend gate_x($cell,$name) $gate
+        set x [expr {$x + 0.29 + $l}]
+        lappend contacts $x
+    }
+    return $contacts
+}
+
+proc tap {layer contact y} {
+    global width
+    rect $layer 0.2 [expr {$y - 0.145}] [expr {$width - 0.2}] [expr {$y + 0.145}]
+    rect li 0.2 [expr {$y - 0.085}] [expr {$width - 0.2}] [expr {$y + 0.085}]
+    rect m1 0 [expr {$y - 0.17}] $width [expr {$y + 0.17}]
+    for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
+        square $contact $x $y 0.17
+        square mcon $x $y 0.17
+    }
+}
+
+set o output_latch
+set on_bottom -8.9
+set level1 -9.45
+set level2 -9.85
+set level3 -10.25
+set level4 -10.65
+set level5 -11.05
+set op_top -11.4
+set diff_gap 0.56
+
+# NMOS: MENN, HOLDN1, HOLDN2 (ENB, EN, VSS, Q, hold_low, ENB, X); then the
+# low-threshold MINN2, MINN1 (X, EN, input_low, D, VSS) with D under MINP1's gate;
+# MOUTN (VSS, X, Q) with X under MOUTP's
+set x0 0.3
+lassign [run $o {MENN MHOLDN1 MHOLDN2} $x0 $on_bottom bottom] on_enb_x on_vss_x - on_x_x
+
+# PMOS: MENP, HOLDP1, HOLDP2 (ENB, EN, VCC, Q, hold_high, EN, X); MINP2 (X, ENB,
+# input_high); MINP1 (input_high, D, VCC); MOUTP in two fingers (VCC, X, Q, X, VCC)
+lassign [run $o {MENP MHOLDP1 MHOLDP2} $x0 $op_top top] op_enb_x op_vcc_x - op_x_x
+lassign [run $o {MINP2} [expr {$op_x_x + $diff_gap}] $op_top top] op_x2_x op_ih_x
+lassign [run $o {MINP1} [expr {$op_ih_x + $diff_gap}] $op_top top] op_ih2_x op_vcc2_x
+lassign [run_folded $o MOUTP 2 [expr {$op_vcc2_x + $diff_gap}] $op_top top] op_vcc3_x op_q_x op_vcc4_x
+set op_bottom [expr {$op_top - [width $o MINP2]}]
+
+set d_x $gate_x($o,MINP1)
+set out_x [lindex $gate_x($o,MOUTP) 0]
+set lvt_x0 [expr {$d_x - 0.145 - [length $o MINN1] / 2.0 - 0.29 - [length $o MINN2]}]
+lassign [run $o {MINN2 MINN1} $lvt_x0 $on_bottom bottom] on_x2_x - on_vss2_x
+lassign [run $o {MOUTN} [expr {$out_x - 0.145 - [length $o MOUTN] / 2.0}] $on_bottom bottom] on_vss3_x on_q_x
+if {abs($gate_x($o,MINN1) - $d_x) > 1e-6 || abs($gate_x($o,MOUTN) - $out_x) > 1e-6} {
+    error "bit_io: output latch gate columns do not line up"
+}
+if {abs($gate_x($o,MENN) - $gate_x($o,MENP)) > 1e-6 ||
+    abs(($gate_x($o,MHOLDN1) - [length $o MHOLDN1] / 2.0) - ($gate_x($o,MHOLDP1) - [length $o MHOLDP1] / 2.0)) > 1e-6} {
+    error "bit_io: output latch EN or Q column does not line up"
+}
+set on_top [expr {$on_bottom + [width $o MINN1]}]
+
+# VSS tap above, and the VSS rail
+set vss_o_y -6.95
+tap psd psc $vss_o_y
+via12 3.0 $vss_o_y
+hwire m3 $vss_o_y 0 $width 0.3
+set on_enb_top [expr {$on_bottom + [width $o MENN]}]
+mcon $on_vss_x [expr {$on_bottom + 0.2}] y
+vwire m1 $on_vss_x [expr {$on_bottom + 0.2}] $vss_o_y
+foreach x [list $on_vss2_x $on_vss3_x] {
+    vwire li $x [expr {$on_bottom + 0.5}] $vss_o_y 0.17
+}
+
+# shared gate columns: EN, Q (left edges in line), D and X
+set en_x $gate_x($o,MENN)
+vwire poly $en_x $on_bottom $op_top 0.15
+set q_left [expr {$gate_x($o,MHOLDN1) - [length $o MHOLDN1] / 2.0}]
+rect poly $q_left $op_top [expr {$q_left + [length $o MHOLDN1]}] $on_bottom
+vwire poly $d_x $on_bottom $op_top 0.15
+vwire poly $out_x $on_bottom $op_top 0.15
+set bar_y [expr {$op_top + 0.15}]
+hwire poly $bar_y [expr {$out_x - 0.075}] [expr {[lindex $gate_x($o,MOUTP) 1] + [length $o MOUTP] / 2.0}] 0.15
+
+# ENB: both ends of the hold and enable runs, HOLDN2 above the NMOS, MINP2 in the channel
+set enb_n_y -7.8
+vwire li $on_enb_x $on_enb_top $enb_n_y 0.17
+set holdn2_x $gate_x($o,MHOLDN2)
+hwire li $enb_n_y [expr {$on_enb_x - 0.085}] $holdn2_x 0.17
+gate_pad $holdn2_x [length $o MHOLDN2] $on_enb_top $holdn2_x $enb_n_y 0
+mcon $on_enb_x $enb_n_y x
+via1 $on_enb_x $enb_n_y
+vwire m2 $on_enb_x $enb_n_y $level5 0.2
+via1 $on_enb_x $level5
+vwire li $op_enb_x $op_top [expr {$level5 + 0.1}] 0.17
+mcon $op_enb_x $level5 x
+set minp2_x $gate_x($o,MINP2)
+gate_pad $minp2_x [length $o MINP2] $op_top $minp2_x $level5 0
+mcon $minp2_x $level5 x
+hwire m1 $level5 $op_enb_x $minp2_x
+
+# EN (REN): the enable column, HOLDP2 and MINN2, to the REN line
+set ren_y $level1
+set holdp2_x $gate_x($o,MHOLDP2)
+set minn2_x $gate_x($o,MINN2)
+gate_pad $en_x 0.15 $on_bottom $en_x $ren_y 0
+gate_pad $holdp2_x [length $o MHOLDP2] $op_top $holdp2_x $ren_y 0
+gate_pad $minn2_x [length $o MINN2] $on_bottom $minn2_x $ren_y 0
+foreach x [list $en_x $holdp2_x $minn2_x] {
+    mcon $x $ren_y x
+}
+hwire m1 $ren_y $en_x $minn2_x
+via12 1.85 $ren_y
+hwire m3 $ren_y 0 $width 0.3
+
+# X: NMOS drains joined in the row, PMOS drains in theirs, one li link between, and
+# the output inverter's column
+set x_link_x 2.1
+set x_n_y [expr {$on_bottom + 0.2}]
+set x_p_y [expr {$op_top - 0.2}]
+hwire li $x_n_y [expr {$on_x_x - 0.085}] [expr {$on_x2_x + 0.085}] 0.17
+rect li [expr {$op_x_x - 0.085}] [expr {$x_p_y - 0.085}] [expr {$op_x2_x + 0.085}] [expr {$op_top + 0.02}]
+vwire li $x_link_x $op_top $x_n_y 0.17
+set x_pad_x [expr {$out_x - 0.135}]
+polycontact $x_pad_x $level2 y y
+mcon $x_pad_x $level2 x
+mcon $x_link_x $level2 x
+hwire m1 $level2 $x_link_x $x_pad_x
+
+# Q: drains joined across the channel, the hold column, and down to the pin in met2
+rect li [expr {$on_q_x - 0.085}] $op_top [expr {$op_q_x + 0.085}] $on_bottom
+set q_col_x [expr {$q_left + [length $o MHOLDN1] / 2.0}]
+polycontact $q_col_x $level3 y y
+mcon $q_col_x $level3 x
+set q_x 5.55
+mcon $op_q_x $level3 x
+hwire m1 $level3 $q_col_x $q_x
+via1 $q_x $level3
+
+# SO from the column to D
+polycontact $d_x $level4 y y
+mcon $d_x $level4 x
+hwire m1 $level4 $so_x $d_x
+via1 $so_x $level4
+vwire m2 $so_x 0 $level4 0.14
+
+# input_high between MINP2 and MINP1
+hwire li [expr {$op_top - 0.3}] [expr {$op_ih_x - 0.085}] [expr {$op_ih2_x + 0.085}] 0.17
+
+# VCC tap below, PMOS sources down to it, and the well
+set vcc_y -14.85
+tap nsd nsc $vcc_y
+via12 3.0 $vcc_y
+hwire m3 $vcc_y 0 $width 0.3
+foreach x [list $op_vcc_x $op_vcc2_x $op_vcc3_x $op_vcc4_x] {
+    vwire li $x [expr {$op_top - 0.3}] $vcc_y 0.17
+}
+rect nwell 0 [expr {$vcc_y - 0.5}] $width -9.6
+
 file mkdir build/layout
 gds write build/layout/bit_io.gds
 quit -noprompt
