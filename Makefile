@@ -46,13 +46,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # The column's layout, drawn by Magic with the kit's device generators. Magic exits
 # with 0 when the script fails, so the GDS is removed first and must come back.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/bit_io.gds
 
 build/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(dir $@)
 	rm -f $@
 	echo 'source layout/column.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# The bit slice below each column, sized from the three leaves' netlists.
+BIT_IO_LEAVES := $(addprefix build/netlist/,input_latch.spice split_shifter.spice output_latch.spice)
+build/layout/bit_io.gds: $(wildcard layout/*.tcl) $(BIT_IO_LEAVES)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	echo 'source layout/bit_io.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/bit_io.log 2>&1
+	@test -f $@ || { tail -20 build/layout/bit_io.log; echo "Magic wrote no $@"; exit 1; }
 
 # picture of the built column for the documentation; needs KLayout's Python module
 PYTHON_EXE ?= python3

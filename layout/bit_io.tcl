@@ -517,6 +517,205 @@ foreach x [list $op_vcc_x $op_vcc2_x $op_vcc3_x $op_vcc4_x] {
 }
 rect nwell 0 [expr {$vcc_y - 0.5}] $width -9.6
 
+# The shifter's input inverter: M1 under MINP1 in the VCC well, M2 with the input
+# latch's NMOS. IN comes down from its line in met2, INB goes up in met2.
+set in_x 3.9
+set inb_x 4.7
+set m1_top -12.9
+set m1_x $d_x
+lassign [run $s {M1} [expr {$m1_x - 0.22}] $m1_top top] m1_inb_x m1_vcc_x
+set m1_bottom [expr {$m1_top - [width $s M1]}]
+set m1_pad_x [expr {$m1_x - 0.12}]
+set m1_pad_y -14.15
+gate_pad $m1_x [length $s M1] $m1_bottom $m1_pad_x $m1_pad_y 0
+mcon $m1_pad_x $m1_pad_y x
+hwire m1 $m1_pad_y $m1_pad_x $in_x
+via1 $in_x $m1_pad_y
+vwire m2 $in_x $vcs_boost_y $m1_pad_y 0.14
+via2 $in_x $vcs_boost_y
+set m1_inb_y [expr {$m1_top - 0.4}]
+mcon $m1_inb_x $m1_inb_y x
+hwire m1 $m1_inb_y $m1_inb_x $inb_x
+via1 $inb_x $m1_inb_y
+vwire m2 $inb_x $inb_pad_y $m1_inb_y 0.2
+
+# ---------------------------------------------------------------------------
+# input latch: PMOS row at the bottom of the VCC well, NMOS row below, facing each
+# other across a channel like the output latch's; the PMOS run starts 0.1 um left of
+# the NMOS one so that the EN column lines up on its right edge and the hold
+# column on its left
+set i input_latch
+set ip_bottom -18.3
+set chan1 -18.65
+set chan2 -19.05
+set chan3 -19.45
+set chan4 -19.85
+set chan5 -20.25
+set in_top -20.8
+
+# PMOS: MENP, HOLDP1, HOLDP2 (ENB, EN, VCC, LD, hold_high, EN, X); MINP2, MINP1 (X,
+# ENB, input_high, D, VCC); MOUTP (VCC, X, LD)
+set ix0 0.35
+lassign [run $i {MENP MHOLDP1 MHOLDP2} [expr {$ix0 - 0.1}] $ip_bottom bottom] ip_enb_x ip_vcc_x - ip_x_x
+lassign [run $i {MINP2 MINP1} [expr {$ip_x_x + $diff_gap}] $ip_bottom bottom] ip_x2_x - ip_vcc2_x
+lassign [run $i {MOUTP} [expr {$ip_vcc2_x + $diff_gap}] $ip_bottom bottom] ip_vcc3_x ip_ld_x
+
+# NMOS: MENN, HOLDN1, HOLDN2 (ENB, EN, VSS, LD, hold_low, ENB, X); MINN2, MINN1 (X,
+# EN, input_low, D, VSS) with D under MINP1's; MOUTN (VSS, X, LD) under MOUTP; M2
+lassign [run $i {MENN MHOLDN1 MHOLDN2} $ix0 $in_top top] in_enb_x in_vss_x - in_x_x
+set id_x $gate_x($i,MINP1)
+set iout_x $gate_x($i,MOUTP)
+set ilvt_x0 [expr {$id_x - 0.145 - [length $i MINN1] / 2.0 - 0.29 - [length $i MINN2]}]
+lassign [run $i {MINN2 MINN1} $ilvt_x0 $in_top top] in_x2_x - in_vss2_x
+lassign [run $i {MOUTN} [expr {$iout_x - 0.145 - [length $i MOUTN] / 2.0}] $in_top top] in_vss3_x in_ld_x
+lassign [run $s {M2} [expr {$in_ld_x + $diff_gap}] $in_top top] m2_inb_x m2_vss_x
+set en_left [expr {$gate_x($i,MENP) + [length $i MENP] / 2.0 - [length $i MENN]}]
+set hold_left [expr {$gate_x($i,MHOLDP1) - [length $i MHOLDP1] / 2.0}]
+if {abs($gate_x($i,MINN1) - $id_x) > 1e-6 || abs($gate_x($i,MOUTN) - $iout_x) > 1e-6 ||
+    abs($en_left - ($gate_x($i,MENN) - [length $i MENN] / 2.0)) > 1e-6 ||
+    abs($hold_left - ($gate_x($i,MHOLDN1) - [length $i MHOLDN1] / 2.0)) > 1e-6} {
+    error "bit_io: input latch gate columns do not line up"
+}
+set in_enb_bottom [expr {$in_top - [width $i MENN]}]
+
+# shared gate columns: EN, hold (LD), D and X
+rect poly $en_left $in_top [expr {$en_left + [length $i MENN]}] $ip_bottom
+rect poly $hold_left $in_top [expr {$hold_left + [length $i MHOLDN1]}] $ip_bottom
+vwire poly $id_x $in_top $ip_bottom 0.15
+vwire poly $iout_x $in_top $ip_bottom 0.15
+
+# ENB: HOLDN2 below the NMOS, up in met2 to the PMOS end and MINP2
+set enb_i_y -21.9
+vwire li $in_enb_x $in_enb_bottom $enb_i_y 0.17
+set holdn2_i_x $gate_x($i,MHOLDN2)
+hwire li $enb_i_y [expr {$in_enb_x - 0.085}] $holdn2_i_x 0.17
+gate_pad $holdn2_i_x [length $i MHOLDN2] $in_enb_bottom $holdn2_i_x $enb_i_y 0
+mcon $in_enb_x $enb_i_y x
+via1 $in_enb_x $enb_i_y
+vwire m2 $in_enb_x $enb_i_y $chan1 0.2
+via1 $in_enb_x $chan1
+vwire li $ip_enb_x $ip_bottom [expr {$chan1 - 0.1}] 0.17
+mcon $ip_enb_x $chan1 x
+set minp2_i_x $gate_x($i,MINP2)
+gate_pad $minp2_i_x [length $i MINP2] $ip_bottom $minp2_i_x $chan1 0
+mcon $minp2_i_x $chan1 x
+hwire m1 $chan1 $ip_enb_x $minp2_i_x
+
+# EN (LOPEN): the enable column, HOLDP2 and MINN2, to the LOPEN line
+set lopen_y $chan5
+set en_i_x [expr {$en_left + [length $i MENN] / 2.0}]
+set holdp2_i_x $gate_x($i,MHOLDP2)
+set minn2_i_x $gate_x($i,MINN2)
+polycontact $en_i_x $lopen_y y y
+gate_pad $holdp2_i_x [length $i MHOLDP2] $ip_bottom $holdp2_i_x $lopen_y 0
+gate_pad $minn2_i_x [length $i MINN2] $in_top $minn2_i_x $lopen_y 0
+foreach x [list $en_i_x $holdp2_i_x $minn2_i_x] {
+    mcon $x $lopen_y x
+}
+hwire m1 $lopen_y $en_i_x $minn2_i_x
+via12 1.85 $lopen_y
+hwire m3 $lopen_y 0 $width 0.3
+
+# X: drains joined in each row, one li link, the output inverter's column
+set xi_link_x 2.1
+rect li [expr {$ip_x_x - 0.085}] [expr {$ip_bottom - 0.02}] [expr {$ip_x2_x + 0.085}] [expr {$ip_bottom + 0.25}]
+hwire li [expr {$in_top - 0.2}] [expr {$in_x_x - 0.085}] [expr {$in_x2_x + 0.085}] 0.17
+vwire li $xi_link_x $ip_bottom [expr {$in_top - 0.2}] 0.17
+set xi_pad_x [expr {$iout_x - 0.14}]
+polycontact $xi_pad_x $chan4 y y
+mcon $xi_pad_x $chan4 x
+mcon $xi_link_x $chan4 x
+hwire m1 $chan4 $xi_link_x $xi_pad_x
+
+# LD: drains joined across the channel, the hold column, and up to the column's D
+rect li [expr {$in_ld_x - 0.085}] $ip_bottom [expr {$ip_ld_x + 0.085}] $in_top
+set hold_i_x [expr {$hold_left + [length $i MHOLDN1] / 2.0}]
+polycontact $hold_i_x $chan3 y y
+mcon $hold_i_x $chan3 x
+set ld_link_x [expr {($in_ld_x + $ip_ld_x) / 2.0}]
+mcon $ld_link_x $chan3 x
+hwire m1 $chan3 $hold_i_x $ld_link_x
+via1 $ld_x $chan3
+vwire m2 $ld_x 0 $chan3 0.14
+
+# D from its pin
+set d_pin_x 3.5
+polycontact $id_x $chan2 y y
+mcon $id_x $chan2 x
+hwire m1 $chan2 $id_x $d_pin_x
+via1 $d_pin_x $chan2
+
+# VCC: PMOS sources up to the tap
+foreach x [list $ip_vcc_x $ip_vcc2_x $ip_vcc3_x] {
+    vwire li $x [expr {$ip_bottom + 0.3}] $vcc_y 0.17
+}
+rect nwell 0 -18.7 $width $vcc_y
+
+# M2: INB from its met2, IN from the same met2 as M1's
+set m2_x $gate_x($s,M2)
+set in_top_bottom [expr {$in_top - [width $s M2]}]
+set m2_inb_y [expr {$in_top - 0.2}]
+mcon $m2_inb_x $m2_inb_y x
+hwire m1 $m2_inb_y $inb_x $m2_inb_x
+via1 $inb_x $m2_inb_y
+vwire m2 $inb_x $m1_inb_y $m2_inb_y 0.2
+set m2_pad_x [expr {$m2_x - 0.12}]
+gate_pad $m2_x [length $s M2] $in_top_bottom $m2_pad_x $enb_i_y 0
+mcon $m2_pad_x $enb_i_y x
+hwire m1 $enb_i_y $in_x $m2_pad_x
+via1 $in_x $enb_i_y
+vwire m2 $in_x $m1_pad_y $enb_i_y 0.14
+
+# VSS tap at the bottom edge, NMOS sources down to it
+set vss_i_y -22.55
+tap psd psc $vss_i_y
+via12 3.0 $vss_i_y
+hwire m3 $vss_i_y 0 $width 0.3
+mcon $in_vss_x [expr {$in_top - 0.2}] y
+vwire m1 $in_vss_x [expr {$in_top - 0.2}] $vss_i_y
+foreach x [list $in_vss2_x $in_vss3_x $m2_vss_x] {
+    vwire li $x [expr {$in_top - 0.3}] $vss_i_y 0.17
+}
+set bottom [expr {$vss_i_y - 0.35}]
+
+# D and Q leave at the bottom edge
+vwire m2 $d_pin_x $bottom $chan2 0.14
+vwire m2 $q_x $bottom $level3 0.2
+
+# VSS lines joined by a met4 strap
+set vss_strap_x 0.9
+foreach y [list $vss_top_y $vss_o_y $vss_i_y] {
+    via3 $vss_strap_x $y
+}
+vwire m4 $vss_strap_x $vss_i_y $vss_top_y 0.3
+
+# ports, in the order of spice/bit_io.spice, each on metal of the top cell
+proc pin {name layer x y} {
+    square $layer $x $y 0.2
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+set top_pin_y -0.1
+set bottom_pin_y [expr {$bottom + 0.1}]
+pin D m2 $d_pin_x $bottom_pin_y
+pin LOPEN m3 0.2 $lopen_y
+pin LD m2 $ld_x $top_pin_y
+pin VCS_BOOST m3 0.2 $vcs_boost_y
+pin ROFF m3 0.2 $roff_y
+pin ROFF_N m3 0.2 $roff_n_y
+pin GCC m2 $gcc_x $top_pin_y
+pin GBST m2 $gbst_x $top_pin_y
+pin SO m2 $so_x $top_pin_y
+pin REN m3 0.2 $ren_y
+pin Q m2 $q_x $bottom_pin_y
+pin VCC m3 0.2 $vcc_y
+pin VBOOST m3 0.2 $vboost_y
+pin VNW m3 0.2 $vnw_y
+pin VSS m3 0.2 $vss_top_y
+
+set bit_io(height) [expr {-$bottom}]
+puts "bit_io: [format %.3f $width] um by [format %.3f $bit_io(height)] um"
+
 file mkdir build/layout
 gds write build/layout/bit_io.gds
 quit -noprompt
