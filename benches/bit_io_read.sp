@@ -15,19 +15,21 @@ rvss VSS 0 0.5
 xbit D LOPEN LD VCS_BOOST ROFF ROFF_N GCC GBST SO REN Q VCC VBOOST VNW VSS bit_io
 
 * The column's sense stage drives SO. RBL falls from 4 ns as a cell reading 1 pulls
-* it, then its own precharge device pulls it up again from 10 ns.
-vrbl rbl_source 0 pwl(0 {vdd} 4n {vdd} 5n 0 10n 0 10.1n {vdd})
+* it, then its own precharge device pulls it up again from 10 ns, both with the latch
+* open. The macro's own order follows: a 1 from 13 ns, the latch closed at 16 ns,
+* the precharge at 17 ns, and the latch opened on a 0 at 19 ns.
+vrbl rbl_source 0 pwl(0 {vdd} 4n {vdd} 5n 0 10n 0 10.1n {vdd} 13n {vdd} 14n 0 17n 0 17.1n {vdd})
 rrbl rbl_source RBL 2k
 * RBL, 48 um at 0.17 fF/um
 crbl RBL VSS 8.2f
-vpre pre_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 12n 0 12.1n {vdd})
+vpre pre_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0 18.5n 0 18.6n {vdd})
 rpre pre_source pre_in 100
 xpre pre_in VSS VSS VCC VCC PRE_N sky130_fd_sc_hd__buf_2
 .include $ROOT/build/netlist/read_sense.spice
 xsense PRE_N RBL SO VCC VSS read_sense
 
-* REN opens the output latch at 2 ns and holds it open
-vren ren_source 0 pwl(0 0 2n 0 2.1n {vdd})
+* REN opens the output latch at 2 ns, closes it at 16 ns and opens it again at 19 ns
+vren ren_source 0 pwl(0 0 2n 0 2.1n {vdd} 16n {vdd} 16.1n 0 19n 0 19.1n {vdd})
 rren ren_source ren_in 100
 xren ren_in VSS VSS VCC VCC REN sky130_fd_sc_hd__buf_2
 
@@ -54,7 +56,7 @@ rwblb VCC WBLB 10k
 .control
 set num_threads=1
 save SO Q REN VCC
-tran 5p 16n
+tran 5p 22n
 
 meas tran vcc_level find v(VCC) at=3.9n
 let vcc_half = vcc_level / 2
@@ -75,6 +77,16 @@ end
 echo "so_to_q_rise_ns = $&rise_ns"
 echo "so_to_q_fall_ns = $&fall_ns"
 echo "so_to_q_ns = $&so_to_q_ns"
+
+* the read of a 0 as the macro makes it: Q leaves 1 as the latch opens on a low SO
+meas tran q_closed find v(Q) at=18.9n
+let q_held = q_closed gt vcc_half
+echo "q_held = $&q_held"
+meas tran ren_open when v(REN)=vcc_half rise=1 from=18.5n
+let q_open = 22e-9
+meas tran q_open when v(Q)=vcc_half fall=1 from=18.5n to=22n
+let ren_to_q_fall_ns = (q_open - ren_open) * 1e9
+echo "ren_to_q_fall_ns = $&ren_to_q_fall_ns"
 .endc
 
 .end
