@@ -36,7 +36,6 @@ proc device {cell name x top {fingers 1}} {
     lassign $sizes($cell,$name) kind w l
     set finger_w [expr {$w / double($fingers)}]
     mos $kind $finger_w $l $x [expr {$top - $finger_w / 2.0}]
-    return [list $finger_w $l]
 }
 
 proc length {cell name} {
@@ -49,16 +48,13 @@ proc width {cell name} {
     return [lindex $sizes($cell,$name) 1]
 }
 
-# gate pad: poly from the device edge at edge_y to a contact at (x, y), li on it, and
-# optionally mcon; gate_x is the gate's centre, x may sit beside it
-proc gate_pad {gate_x l edge_y x y {metal 1}} {
+# gate contact: poly from the device edge at edge_y to a contact at (x, y) with li on
+# it; gate_x is the gate's centre, and x may sit beside it
+proc gate_pad {gate_x l edge_y x y} {
     set half [expr {$l / 2.0}]
     rect poly [expr {$gate_x - $half}] [tcl::mathfunc::min $edge_y $y] \
         [expr {$gate_x + $half}] [tcl::mathfunc::max $edge_y $y]
     polycontact $x $y y y
-    if {$metal} {
-        mcon $x $y y
-    }
 }
 
 proc hwire {layer y x1 x2 {w 0.23}} {
@@ -77,6 +73,61 @@ proc via12 {x y} {
     via2 $x $y
 }
 
+# place a run of devices that share their diffusion contacts, from the contact at x0;
+# returns the contact x of each node
+proc run {cell names x0 edge_y align} {
+    global sizes gate_x
+    set x $x0
+    set contacts [list $x]
+    foreach name $names {
+        set l [length $cell $name]
+        set w [width $cell $name]
+        set gate [expr {$x + 0.145 + $l / 2.0}]
+        set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
+        device $cell $name $gate $top
+        set gate_x($cell,$name) $gate
+        set x [expr {$x + 0.29 + $l}]
+        lappend contacts $x
+    }
+    return $contacts
+}
+
+proc run_folded {cell name fingers x0 edge_y align} {
+    global sizes gate_x
+    set l [length $cell $name]
+    set w [expr {[width $cell $name] / double($fingers)}]
+    set x $x0
+    set contacts [list $x]
+    set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set gate [expr {$x + 0.145 + $l / 2.0}]
+        device $cell $name $gate $top $fingers
+        lappend gate_x($cell,$name) $gate
+        set x [expr {$x + 0.29 + $l}]
+        lappend contacts $x
+    }
+    return $contacts
+}
+
+# tap strip across the slice, strapped in met1
+proc tap {layer contact y} {
+    global width
+    rect $layer 0.2 [expr {$y - 0.145}] [expr {$width - 0.2}] [expr {$y + 0.145}]
+    rect li 0.2 [expr {$y - 0.085}] [expr {$width - 0.2}] [expr {$y + 0.085}]
+    rect m1 0 [expr {$y - 0.17}] $width [expr {$y + 0.17}]
+    for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
+        square $contact $x $y 0.17
+        square mcon $x $y 0.17
+    }
+}
+
+# a port's label on a piece of its metal in the top cell
+proc pin {name layer x y} {
+    square $layer $x $y 0.2
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
 set width $bitcell(width)
 set so_x $periphery(so_x)
 set ld_x $periphery(d_x)
@@ -86,18 +137,11 @@ set gcc_x $periphery(gcc_x)
 cellname create bit_io
 load bit_io
 
-# ---------------------------------------------------------------------------
 # split shifter: NMOS row under the top VSS tap, PMOS row in the VNW well below
 set s split_shifter
 
 set vss_top_y -0.35
-rect psd 0.2 [expr {$vss_top_y - 0.145}] [expr {$width - 0.2}] [expr {$vss_top_y + 0.145}]
-rect li 0.2 [expr {$vss_top_y - 0.085}] [expr {$width - 0.2}] [expr {$vss_top_y + 0.085}]
-rect m1 0 [expr {$vss_top_y - 0.17}] $width [expr {$vss_top_y + 0.17}]
-for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
-    square psc $x $vss_top_y 0.17
-    square mcon $x $vss_top_y 0.17
-}
+tap psd psc $vss_top_y
 via12 0.6 $vss_top_y
 hwire m3 $vss_top_y 0 $width 0.3
 
@@ -114,6 +158,11 @@ set m9_x 3.84
 set m6_x 4.84
 set m5_x 5.28
 set core_top -1.45
+foreach name {M18 M14 M13 M16 M10 M9 M6 M5} {
+    if {[length $s $name] > 0.15 + 1e-6} {
+        error "bit_io: the shifter's NMOS row is laid out for L = 0.15 um, $name is longer"
+    }
+}
 device $s M18 $m18_x $n_top
 device $s M14 $m14_x $n_top
 device $s M13 $m13_x $n_top
@@ -233,7 +282,7 @@ via1 $gcc_down_x $p_track1
 mcon $p_gcc_x $p_track1 x
 hwire m1 $p_track1 $p_gcc_x $gcc_down_x
 set gcc_pad_y -3.0
-gate_pad $m10_x 0.15 $stack_bottom $m10_x $gcc_pad_y 0
+gate_pad $m10_x 0.15 $stack_bottom $m10_x $gcc_pad_y
 mcon $m10_x $gcc_pad_y x
 hwire m1 $gcc_pad_y $gcc_down_x $m10_x
 via1 $gcc_down_x $gcc_pad_y
@@ -246,8 +295,9 @@ set x_turn_x 4.3
 vwire li $cross_x_x $cross_bottom [expr {$x_track_y - 0.1}] 0.17
 mcon $cross_x_x $x_track_y x
 gate_pad $m3_x [length $s M3] $cross_bottom $m3_x $x_track_y
+mcon $m3_x $x_track_y y
 hwire m1 $x_track_y $x_turn_x $m3_x
-gate_pad $m9_x 0.15 $p_bottom $m9_x $x_pad_y 0
+gate_pad $m9_x 0.15 $p_bottom $m9_x $x_pad_y
 mcon $m9_x $x_pad_y x
 hwire m1 $x_pad_y $m9_x $x_turn_x
 vwire m1 $x_turn_x $x_pad_y $x_track_y
@@ -265,7 +315,7 @@ mcon $cross_xb_x $xb_via_y y
 via1 $cross_xb_x $xb_via_y
 vwire m2 $cross_xb_x $xb_via_y $x_pad_y 0.2
 via1 $cross_xb_x $x_pad_y
-gate_pad $m4_x [length $s M4] $cross_bottom $m4_x $x_pad_y 0
+gate_pad $m4_x [length $s M4] $cross_bottom $m4_x $x_pad_y
 mcon $m4_x $x_pad_y x
 hwire m1 $x_pad_y $m4_x $cross_xb_x
 
@@ -274,7 +324,7 @@ hwire m1 $x_pad_y $m4_x $cross_xb_x
 set vcs_boost_y -2.6
 set in_pad_x 5.14
 set in_pad_y -2.95
-gate_pad $m5_x 0.15 $core_bottom $in_pad_x $in_pad_y 0
+gate_pad $m5_x 0.15 $core_bottom $in_pad_x $in_pad_y
 mcon $in_pad_x $in_pad_y x
 via1 $in_pad_x $in_pad_y
 vwire m2 $in_pad_x $in_pad_y $vcs_boost_y 0.26
@@ -282,15 +332,15 @@ via2 $in_pad_x $vcs_boost_y
 hwire m3 $vcs_boost_y 0 $width 0.3
 set inb_x 4.7
 set inb_pad_y -0.9
-gate_pad $m6_x 0.15 $core_top $inb_x $inb_pad_y 0
+gate_pad $m6_x 0.15 $core_top $inb_x $inb_pad_y
 mcon $inb_x $inb_pad_y x
 via1 $inb_x $inb_pad_y
 
 # ROFF: both PMOS gates below the row, the first one also M18's through its block
 set roff_y -5.0
 set roff_via_x 1.9
-gate_pad $roff_left_x [length $s M17] $p_bottom $roff_left_x $roff_y 0
-gate_pad $roff_right_x [length $s M17] $p_bottom $roff_right_x $roff_y 0
+gate_pad $roff_left_x [length $s M17] $p_bottom $roff_left_x $roff_y
+gate_pad $roff_right_x [length $s M17] $p_bottom $roff_right_x $roff_y
 mcon $roff_left_x $roff_y x
 mcon $roff_right_x $roff_y x
 hwire m1 $roff_y $roff_left_x $roff_right_x
@@ -299,7 +349,7 @@ hwire m3 $roff_y 0 $width 0.3
 
 # ROFF_N
 set roff_n_y -5.65
-gate_pad $m16_x 0.15 $p_bottom $m16_x $roff_n_y 0
+gate_pad $m16_x 0.15 $p_bottom $m16_x $roff_n_y
 mcon $m16_x $roff_n_y x
 via12 $m16_x $roff_n_y
 hwire m3 $roff_n_y 0 $width 0.3
@@ -319,68 +369,14 @@ foreach x [list $p_vnw_x $p_vnw_mid_x $p_vnw_right_x] {
 set vnw_down_x 0.3
 hwire m1 $p_track3 $vnw_down_x $p_vnw_right_x
 vwire m1 $vnw_down_x $p_track3 $vnw_y
-rect nsd 0.2 [expr {$vnw_y - 0.145}] [expr {$width - 0.2}] [expr {$vnw_y + 0.145}]
-rect li 0.2 [expr {$vnw_y - 0.085}] [expr {$width - 0.2}] [expr {$vnw_y + 0.085}]
-rect m1 0 [expr {$vnw_y - 0.17}] $width [expr {$vnw_y + 0.17}]
-for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
-    square nsc $x $vnw_y 0.17
-    square mcon $x $vnw_y 0.17
-}
+tap nsd nsc $vnw_y
 via12 3.5 $vnw_y
 hwire m3 $vnw_y 0 $width 0.3
 set vnw_well_bottom [expr {$vnw_y - 0.145 - 0.18}]
 rect nwell 0 $vnw_well_bottom $width -3.0
 
-# ---------------------------------------------------------------------------
 # output latch: NMOS row under a VSS tap, PMOS row in the VCC well below, both
 # facing a channel that their shared gate columns cross
-
-# place a run of devices that share their diffusion contacts, from the contact at x0;
-# returns the contact x of each node
-proc run {cell names x0 edge_y align} {
-    global sizes gate_x
-    set x $x0
-    set contacts [list $x]
-    foreach name $names {
-        set l [length $cell $name]
-        set w [width $cell $name]
-        set gate [expr {$x + 0.145 + $l / 2.0}]
-        set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
-        device $cell $name $gate $top
-        set gate_x($cell,$name) $gate
-        set x [expr {$x + 0.29 + $l}]
-        lappend contacts $x
-    }
-    return $contacts
-}
-
-proc run_folded {cell name fingers x0 edge_y align} {
-    global sizes gate_x
-    set l [length $cell $name]
-    set w [expr {[width $cell $name] / double($fingers)}]
-    set x $x0
-    set contacts [list $x]
-    set top [expr {$align eq "top" ? $edge_y : $edge_y + $w}]
-    for {set k 0} {$k < $fingers} {incr k} {
-        set gate [expr {$x + 0.145 + $l / 2.0}]
-        device $cell $name $gate $top $fingers
-        lappend gate_x($cell,$name) $gate
-        set x [expr {$x + 0.29 + $l}]
-        lappend contacts $x
-    }
-    return $contacts
-}
-
-proc tap {layer contact y} {
-    global width
-    rect $layer 0.2 [expr {$y - 0.145}] [expr {$width - 0.2}] [expr {$y + 0.145}]
-    rect li 0.2 [expr {$y - 0.085}] [expr {$width - 0.2}] [expr {$y + 0.085}]
-    rect m1 0 [expr {$y - 0.17}] $width [expr {$y + 0.17}]
-    for {set x 0.45} {$x < $width - 0.4} {set x [expr {$x + 0.5}]} {
-        square $contact $x $y 0.17
-        square mcon $x $y 0.17
-    }
-}
 
 set o output_latch
 set on_bottom -8.9
@@ -447,7 +443,7 @@ set enb_n_y -7.8
 vwire li $on_enb_x $on_enb_top $enb_n_y 0.17
 set holdn2_x $gate_x($o,MHOLDN2)
 hwire li $enb_n_y [expr {$on_enb_x - 0.085}] $holdn2_x 0.17
-gate_pad $holdn2_x [length $o MHOLDN2] $on_enb_top $holdn2_x $enb_n_y 0
+gate_pad $holdn2_x [length $o MHOLDN2] $on_enb_top $holdn2_x $enb_n_y
 mcon $on_enb_x $enb_n_y x
 via1 $on_enb_x $enb_n_y
 vwire m2 $on_enb_x $enb_n_y $level5 0.2
@@ -455,7 +451,7 @@ via1 $on_enb_x $level5
 vwire li $op_enb_x $op_top [expr {$level5 + 0.1}] 0.17
 mcon $op_enb_x $level5 x
 set minp2_x $gate_x($o,MINP2)
-gate_pad $minp2_x [length $o MINP2] $op_top $minp2_x $level5 0
+gate_pad $minp2_x [length $o MINP2] $op_top $minp2_x $level5
 mcon $minp2_x $level5 x
 hwire m1 $level5 $op_enb_x $minp2_x
 
@@ -463,9 +459,9 @@ hwire m1 $level5 $op_enb_x $minp2_x
 set ren_y $level1
 set holdp2_x $gate_x($o,MHOLDP2)
 set minn2_x $gate_x($o,MINN2)
-gate_pad $en_x 0.15 $on_bottom $en_x $ren_y 0
-gate_pad $holdp2_x [length $o MHOLDP2] $op_top $holdp2_x $ren_y 0
-gate_pad $minn2_x [length $o MINN2] $on_bottom $minn2_x $ren_y 0
+gate_pad $en_x 0.15 $on_bottom $en_x $ren_y
+gate_pad $holdp2_x [length $o MHOLDP2] $op_top $holdp2_x $ren_y
+gate_pad $minn2_x [length $o MINN2] $on_bottom $minn2_x $ren_y
 foreach x [list $en_x $holdp2_x $minn2_x] {
     mcon $x $ren_y x
 }
@@ -520,14 +516,13 @@ rect nwell 0 [expr {$vcc_y - 0.5}] $width -9.6
 # The shifter's input inverter: M1 under MINP1 in the VCC well, M2 with the input
 # latch's NMOS. IN comes down from its line in met2, INB goes up in met2.
 set in_x 3.9
-set inb_x 4.7
 set m1_top -12.9
 set m1_x $d_x
 lassign [run $s {M1} [expr {$m1_x - 0.22}] $m1_top top] m1_inb_x m1_vcc_x
 set m1_bottom [expr {$m1_top - [width $s M1]}]
 set m1_pad_x [expr {$m1_x - 0.12}]
 set m1_pad_y -14.15
-gate_pad $m1_x [length $s M1] $m1_bottom $m1_pad_x $m1_pad_y 0
+gate_pad $m1_x [length $s M1] $m1_bottom $m1_pad_x $m1_pad_y
 mcon $m1_pad_x $m1_pad_y x
 hwire m1 $m1_pad_y $m1_pad_x $in_x
 via1 $in_x $m1_pad_y
@@ -539,7 +534,6 @@ hwire m1 $m1_inb_y $m1_inb_x $inb_x
 via1 $inb_x $m1_inb_y
 vwire m2 $inb_x $inb_pad_y $m1_inb_y 0.2
 
-# ---------------------------------------------------------------------------
 # input latch: PMOS row at the bottom of the VCC well, NMOS row below, facing each
 # other across a channel like the output latch's; the PMOS run starts 0.1 um left of
 # the NMOS one so that the EN column lines up on its right edge and the hold
@@ -589,7 +583,7 @@ set enb_i_y -21.9
 vwire li $in_enb_x $in_enb_bottom $enb_i_y 0.17
 set holdn2_i_x $gate_x($i,MHOLDN2)
 hwire li $enb_i_y [expr {$in_enb_x - 0.085}] $holdn2_i_x 0.17
-gate_pad $holdn2_i_x [length $i MHOLDN2] $in_enb_bottom $holdn2_i_x $enb_i_y 0
+gate_pad $holdn2_i_x [length $i MHOLDN2] $in_enb_bottom $holdn2_i_x $enb_i_y
 mcon $in_enb_x $enb_i_y x
 via1 $in_enb_x $enb_i_y
 vwire m2 $in_enb_x $enb_i_y $chan1 0.2
@@ -597,7 +591,7 @@ via1 $in_enb_x $chan1
 vwire li $ip_enb_x $ip_bottom [expr {$chan1 - 0.1}] 0.17
 mcon $ip_enb_x $chan1 x
 set minp2_i_x $gate_x($i,MINP2)
-gate_pad $minp2_i_x [length $i MINP2] $ip_bottom $minp2_i_x $chan1 0
+gate_pad $minp2_i_x [length $i MINP2] $ip_bottom $minp2_i_x $chan1
 mcon $minp2_i_x $chan1 x
 hwire m1 $chan1 $ip_enb_x $minp2_i_x
 
@@ -607,8 +601,8 @@ set en_i_x [expr {$en_left + [length $i MENN] / 2.0}]
 set holdp2_i_x $gate_x($i,MHOLDP2)
 set minn2_i_x $gate_x($i,MINN2)
 polycontact $en_i_x $lopen_y y y
-gate_pad $holdp2_i_x [length $i MHOLDP2] $ip_bottom $holdp2_i_x $lopen_y 0
-gate_pad $minn2_i_x [length $i MINN2] $in_top $minn2_i_x $lopen_y 0
+gate_pad $holdp2_i_x [length $i MHOLDP2] $ip_bottom $holdp2_i_x $lopen_y
+gate_pad $minn2_i_x [length $i MINN2] $in_top $minn2_i_x $lopen_y
 foreach x [list $en_i_x $holdp2_i_x $minn2_i_x] {
     mcon $x $lopen_y x
 }
@@ -653,14 +647,14 @@ rect nwell 0 -18.7 $width $vcc_y
 
 # M2: INB from its met2, IN from the same met2 as M1's
 set m2_x $gate_x($s,M2)
-set in_top_bottom [expr {$in_top - [width $s M2]}]
+set m2_bottom [expr {$in_top - [width $s M2]}]
 set m2_inb_y [expr {$in_top - 0.2}]
 mcon $m2_inb_x $m2_inb_y x
 hwire m1 $m2_inb_y $inb_x $m2_inb_x
 via1 $inb_x $m2_inb_y
 vwire m2 $inb_x $m1_inb_y $m2_inb_y 0.2
 set m2_pad_x [expr {$m2_x - 0.12}]
-gate_pad $m2_x [length $s M2] $in_top_bottom $m2_pad_x $enb_i_y 0
+gate_pad $m2_x [length $s M2] $m2_bottom $m2_pad_x $enb_i_y
 mcon $m2_pad_x $enb_i_y x
 hwire m1 $enb_i_y $in_x $m2_pad_x
 via1 $in_x $enb_i_y
@@ -689,12 +683,7 @@ foreach y [list $vss_top_y $vss_o_y $vss_i_y] {
 }
 vwire m4 $vss_strap_x $vss_i_y $vss_top_y 0.3
 
-# ports, in the order of spice/bit_io.spice, each on metal of the top cell
-proc pin {name layer x y} {
-    square $layer $x $y 0.2
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
+# ports, in the order of spice/bit_io.spice
 set top_pin_y -0.1
 set bottom_pin_y [expr {$bottom + 0.1}]
 pin D m2 $d_pin_x $bottom_pin_y
