@@ -348,10 +348,12 @@ via12 $roff_via_x $roff_y
 hwire m3 $roff_y 0 $width 0.3
 
 # ROFF_N
-set roff_n_y -5.65
-gate_pad $m16_x 0.15 $p_bottom $m16_x $roff_n_y
-mcon $m16_x $roff_n_y x
-via12 $m16_x $roff_n_y
+set roff_n_y -4.25
+gate_pad $m16_x 0.15 $p_bottom $m16_x $x_pad_y
+mcon $m16_x $x_pad_y x
+via1 $m16_x $x_pad_y
+vwire m2 $m16_x $x_pad_y $roff_n_y 0.2
+via2 $m16_x $roff_n_y
 hwire m3 $roff_n_y 0 $width 0.3
 
 # VBOOST onto the cross-coupled pair's source, from above
@@ -362,7 +364,7 @@ via12 $cross_vbst_x $vboost_y
 hwire m3 $vboost_y 0 $width 0.3
 
 # VNW: PMOS sources over the row, down to the tap below, and the well
-set vnw_y -6.3
+set vnw_y -5.65
 foreach x [list $p_vnw_x $p_vnw_mid_x $p_vnw_right_x] {
     mcon $x $p_track3 x
 }
@@ -379,13 +381,14 @@ rect nwell 0 $vnw_well_bottom $width -3.0
 # facing a channel that their shared gate columns cross
 
 set o output_latch
-set on_bottom -8.9
-set level1 -9.45
-set level2 -9.85
-set level3 -10.25
-set level4 -10.65
-set level5 -11.05
-set op_top -11.4
+set vss_o_y [expr {$vnw_y - 0.65}]
+set on_bottom [expr {$vss_o_y - 1.95}]
+set level1 [expr {$on_bottom - 0.55}]
+set level2 [expr {$level1 - 0.4}]
+set level3 [expr {$level2 - 0.4}]
+set level4 [expr {$level3 - 0.4}]
+set level5 [expr {$level4 - 0.4}]
+set op_top [expr {$level5 - 0.35}]
 set diff_gap 0.56
 
 # NMOS: MENN, HOLDN1, HOLDN2 (ENB, EN, VSS, Q, hold_low, ENB, X); then the
@@ -417,7 +420,6 @@ if {abs($gate_x($o,MENN) - $gate_x($o,MENP)) > 1e-6 ||
 set on_top [expr {$on_bottom + [width $o MINN1]}]
 
 # VSS tap above, and the VSS rail
-set vss_o_y -6.95
 tap psd psc $vss_o_y
 via12 3.0 $vss_o_y
 hwire m3 $vss_o_y 0 $width 0.3
@@ -439,7 +441,7 @@ set bar_y [expr {$op_top + 0.15}]
 hwire poly $bar_y [expr {$out_x - 0.075}] [expr {[lindex $gate_x($o,MOUTP) 1] + [length $o MOUTP] / 2.0}] 0.15
 
 # ENB: both ends of the hold and enable runs, HOLDN2 above the NMOS, MINP2 in the channel
-set enb_n_y -7.8
+set enb_n_y [expr {$on_bottom + 1.1}]
 vwire li $on_enb_x $on_enb_top $enb_n_y 0.17
 set holdn2_x $gate_x($o,MHOLDN2)
 hwire li $enb_n_y [expr {$on_enb_x - 0.085}] $holdn2_x 0.17
@@ -504,24 +506,24 @@ vwire m2 $so_x 0 $level4 0.14
 hwire li [expr {$op_top - 0.3}] [expr {$op_ih_x - 0.085}] [expr {$op_ih2_x + 0.085}] 0.17
 
 # VCC tap below, PMOS sources down to it, and the well
-set vcc_y -14.85
+set vcc_y [expr {$op_top - 3.45}]
 tap nsd nsc $vcc_y
 via12 3.0 $vcc_y
 hwire m3 $vcc_y 0 $width 0.3
 foreach x [list $op_vcc_x $op_vcc2_x $op_vcc3_x $op_vcc4_x] {
     vwire li $x [expr {$op_top - 0.3}] $vcc_y 0.17
 }
-rect nwell 0 [expr {$vcc_y - 0.5}] $width -9.6
+rect nwell 0 [expr {$vcc_y - 0.5}] $width [expr {$on_bottom - 0.7}]
 
 # The shifter's input inverter: M1 under MINP1 in the VCC well, M2 with the input
 # latch's NMOS. IN comes down from its line in met2, INB goes up in met2.
 set in_x 3.9
-set m1_top -12.9
+set m1_top [expr {$op_top - 1.5}]
 set m1_x $d_x
 lassign [run $s {M1} [expr {$m1_x - 0.22}] $m1_top top] m1_inb_x m1_vcc_x
 set m1_bottom [expr {$m1_top - [width $s M1]}]
 set m1_pad_x [expr {$m1_x - 0.12}]
-set m1_pad_y -14.15
+set m1_pad_y [expr {$op_top - 2.75}]
 gate_pad $m1_x [length $s M1] $m1_bottom $m1_pad_x $m1_pad_y
 mcon $m1_pad_x $m1_pad_y x
 hwire m1 $m1_pad_y $m1_pad_x $in_x
@@ -539,13 +541,13 @@ vwire m2 $inb_x $inb_pad_y $m1_inb_y 0.2
 # the NMOS one so that the EN column lines up on its right edge and the hold
 # column on its left
 set i input_latch
-set ip_bottom -18.3
-set chan1 -18.65
-set chan2 -19.05
-set chan3 -19.45
-set chan4 -19.85
-set chan5 -20.25
-set in_top -20.8
+set ip_bottom [expr {$vcc_y - 3.45}]
+set chan1 [expr {$ip_bottom - 0.35}]
+set chan2 [expr {$chan1 - 0.4}]
+set chan3 [expr {$chan2 - 0.4}]
+set chan4 [expr {$chan3 - 0.4}]
+set chan5 [expr {$chan4 - 0.4}]
+set in_top [expr {$chan5 - 0.55}]
 
 # PMOS: MENP, HOLDP1, HOLDP2 (ENB, EN, VCC, LD, hold_high, EN, X); MINP2, MINP1 (X,
 # ENB, input_high, D, VCC); MOUTP (VCC, X, LD)
@@ -579,7 +581,7 @@ vwire poly $id_x $in_top $ip_bottom 0.15
 vwire poly $iout_x $in_top $ip_bottom 0.15
 
 # ENB: HOLDN2 below the NMOS, up in met2 to the PMOS end and MINP2
-set enb_i_y -21.9
+set enb_i_y [expr {$in_top - 1.1}]
 vwire li $in_enb_x $in_enb_bottom $enb_i_y 0.17
 set holdn2_i_x $gate_x($i,MHOLDN2)
 hwire li $enb_i_y [expr {$in_enb_x - 0.085}] $holdn2_i_x 0.17
@@ -643,7 +645,7 @@ via1 $d_pin_x $chan2
 foreach x [list $ip_vcc_x $ip_vcc2_x $ip_vcc3_x] {
     vwire li $x [expr {$ip_bottom + 0.3}] $vcc_y 0.17
 }
-rect nwell 0 -18.7 $width $vcc_y
+rect nwell 0 [expr {$ip_bottom - 0.4}] $width $vcc_y
 
 # M2: INB from its met2, IN from the same met2 as M1's
 set m2_x $gate_x($s,M2)
@@ -661,7 +663,7 @@ via1 $in_x $enb_i_y
 vwire m2 $in_x $m1_pad_y $enb_i_y 0.14
 
 # VSS tap at the bottom edge, NMOS sources down to it
-set vss_i_y -22.55
+set vss_i_y [expr {$in_top - 1.75}]
 tap psd psc $vss_i_y
 via12 3.0 $vss_i_y
 hwire m3 $vss_i_y 0 $width 0.3
