@@ -581,7 +581,7 @@ vwire poly $id_x $in_top $ip_bottom 0.15
 vwire poly $iout_x $in_top $ip_bottom 0.15
 
 # ENB: HOLDN2 below the NMOS, up in met2 to the PMOS end and MINP2
-set enb_i_y [expr {$in_top - 1.1}]
+set enb_i_y [expr {$in_top - 0.8}]
 vwire li $in_enb_x $in_enb_bottom $enb_i_y 0.17
 set holdn2_i_x $gate_x($i,MHOLDN2)
 hwire li $enb_i_y [expr {$in_enb_x - 0.085}] $holdn2_i_x 0.17
@@ -663,7 +663,7 @@ via1 $in_x $enb_i_y
 vwire m2 $in_x $m1_pad_y $enb_i_y 0.14
 
 # VSS tap at the bottom edge, NMOS sources down to it
-set vss_i_y [expr {$in_top - 1.75}]
+set vss_i_y [expr {$in_top - 1.45}]
 tap psd psc $vss_i_y
 via12 3.0 $vss_i_y
 hwire m3 $vss_i_y 0 $width 0.3
