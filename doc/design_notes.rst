@@ -1650,3 +1650,58 @@ miss is in the pending list. The fix wants the VBOOST switch to conduct only onc
 VBOOST is above VNW (its gate from the cross-coupled pair rather than from the mode
 signal), or a detector whose trip point follows VCC; neither is built yet. Until then
 the datasheet asks for RAIL_OFF high while VBOOST returns.
+
+Bit slice drawn
+---------------
+
+The bit slice (``layout/bit_io.tcl``) holds the input latch, the split shifter and the
+output latch of one bit in the column's 5.80 um, below the column's periphery, 21.95 um
+tall. From the top: the shifter's NMOS under a VSS tap, its PMOS in the VNW well, the
+output latch and the input latch, whose PMOS share one VCC well. The control lines
+and rails cross the slice on met3 from edge to edge, so abutted slices join them. Only
+two devices are folded: the shifter's 2.0/0.25 series device and the output latch's
+5.0/0.18 Q pull-up, each into two fingers. The shifter's input inverter keeps its body
+on VCC, as in its schematic, so it sits in the VCC well.
+
+Four things failed on the way. Magic refuses two generated devices whose contacts only
+partly overlap, so shared contacts sit at exactly one contact pitch, and gates that do
+not line up are joined through poly clear of both diffusions. A narrow device sharing
+a contact with a wider one left its gate poly on the wide diffusion, so devices of
+different widths get diffusions of their own joined by local interconnect. Poly
+contacts on gates at the minimum pitch came 0.17 um apart where 0.21 um is needed, so
+they are staggered. Tap contacts sat 0.115 um from the end of their strip, so the row
+of contacts starts further in.
+
+The slice's row (``signoff/bit_io.toml``, 10 samples at ss_cold) is the read edge:
+SO rising to Q rising, 0.270 ns to 0.289 ns extracted (0.232 ns on the schematic),
+against the 0.5 ns that the read path gives the sense inverter, the output latch and
+Q. Q falls much more slowly, 1.23 ns to 1.38 ns from a falling SO, because the latch's
+inner node is pulled up through two PMOS in series into the 5 um gate of the Q
+pull-up. That edge is not on the read path: a 0 leaves SO low, and Q falls as REN
+opens the latch, about 2 ns after CLK, while a 1 reaches SO only after the bitline has
+discharged. The bench prints both falling edges.
+
+Control corner, first two layouts
+---------------------------------
+
+The first control corner was placed by a script that read the netlists and set every
+finger of the corner into long rows with every net on a track of a channel below its
+row. DRC and LVS passed, but the block came out 125.4 um by 126.8 um, bigger than the
+plan's estimate for the whole macro, and a netlist-driven placer and router is not the
+project's way of drawing. Its extraction showed why size matters here: the nets between
+the input latches and the mode select carried 51 fF to 103 fF (LOPEN_ALL 103 fF against
+the 6.8 fF estimate), RD was still low when CLK rose, and CLK to REN took 1.63 ns to
+2.49 ns over 10 samples at ss_cold against 0.33 ns on the schematic. Signoff also
+refuses the estimated capacitors of the control's SPICE level as ideal elements in a
+drawn block's schematic, so the block is compared with a copy of that level without
+them, which the Makefile writes.
+
+The second layout is drawn by hand, leaf by leaf, in nine rows: the latches, the mode
+select, the clock delay with the precharge clock and phase enables, the split shifter
+with the well selector (its cross-coupled pair mirror-symmetric on a shared VNW
+contact), the rail switch, and the two decoupling devices. It builds but is not yet
+clean: 94.6 um by 81.1 um, met3 lines 0.6 um apart where their via pads need 0.9 um
+(which also shorts RAIL_OFF to ROFF_N), and diffusion more than 15 um from a tap on
+the 43 um decoupling row, so it stays out of the build, on a branch of its own, until it is clean. The next layout runs the
+inter-row lines inside the leaves at a 0.9 um pitch, splits the mode select and the
+enables over two rows, and adds taps in the long rows.
