@@ -113,7 +113,7 @@ write-after-write: netlists layout
 # Data retention voltage at every corner of the lock: the lowest VCC at which every cell
 # keeps a checkerboard and its inverse through 10 us in retention, and the current there.
 retention: netlists layout
-	signoff sim $(CONFIG) retention --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1 | tee build/retention.txt
+	signoff sim $(CONFIG) retention --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 | tee build/retention.txt
 
 # self-test logic: lint in each tool that reads it, and the stock OpenROAD flow
 rtl-lint:

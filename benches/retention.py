@@ -23,7 +23,7 @@ RAMP_NS = 200.0
 HOLD_NS = 10000.0
 RECOVER_NS = 1000.0
 CURRENT_NS = 2000.0
-PRINT_STEP_NS = 20.0
+PRINT_STEP_NS = 50.0
 
 PATTERNS = (("checkerboard", False), ("inverse", True))
 
