@@ -46,13 +46,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # The column's layout, drawn by Magic with the kit's device generators. Magic exits
 # with 0 when the script fails, so the GDS is removed first and must come back.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/rowdec.gds
 
 build/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(dir $@)
 	rm -f $@
 	echo 'source layout/column.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+build/layout/rowdec.gds: layout/rowdec.tcl layout/rowdec_shapes.tcl layout/shapes.tcl layout/bitcell.tcl $(NETLISTS)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	echo 'source layout/rowdec.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/rowdec.log 2>&1
+	@test -f $@ || { tail -20 build/layout/rowdec.log; echo "Magic wrote no $@"; exit 1; }
 
 # picture of the built column for the documentation; needs KLayout's Python module
 PYTHON_EXE ?= python3

@@ -90,60 +90,4 @@ XRD15 RSEL_N15 RWL15 VCC VWL VSS wordline_driver
 XWN15 LO3 HI3 WEN WSEL_N15 VCC VSS row_nand
 XWD15 WSEL_N15 WWL15 VCC VWL VSS write_wordline_driver
 
-* Wire estimates use met1 0.14 um wide from the kit's extraction rules: 25.78 aF/um2 area,
-* 40.57 aF/um fringe per edge and 44 aF/um sidewall to each neighbour, 0.17 fF/um in all.
-* The VWL rail is 1.0 um wide without neighbours, 0.11 fF/um.
-
-* Wordlines, 10 um each at 0.17 fF/um from the driver to the first column. Each
-* column carries its own part in its extraction.
-CRWL0 RWL0 VSS 1.7f
-CRWL1 RWL1 VSS 1.7f
-CRWL2 RWL2 VSS 1.7f
-CRWL3 RWL3 VSS 1.7f
-CRWL4 RWL4 VSS 1.7f
-CRWL5 RWL5 VSS 1.7f
-CRWL6 RWL6 VSS 1.7f
-CRWL7 RWL7 VSS 1.7f
-CRWL8 RWL8 VSS 1.7f
-CRWL9 RWL9 VSS 1.7f
-CRWL10 RWL10 VSS 1.7f
-CRWL11 RWL11 VSS 1.7f
-CRWL12 RWL12 VSS 1.7f
-CRWL13 RWL13 VSS 1.7f
-CRWL14 RWL14 VSS 1.7f
-CRWL15 RWL15 VSS 1.7f
-CWWL0 WWL0 VSS 1.7f
-CWWL1 WWL1 VSS 1.7f
-CWWL2 WWL2 VSS 1.7f
-CWWL3 WWL3 VSS 1.7f
-CWWL4 WWL4 VSS 1.7f
-CWWL5 WWL5 VSS 1.7f
-CWWL6 WWL6 VSS 1.7f
-CWWL7 WWL7 VSS 1.7f
-CWWL8 WWL8 VSS 1.7f
-CWWL9 WWL9 VSS 1.7f
-CWWL10 WWL10 VSS 1.7f
-CWWL11 WWL11 VSS 1.7f
-CWWL12 WWL12 VSS 1.7f
-CWWL13 WWL13 VSS 1.7f
-CWWL14 WWL14 VSS 1.7f
-CWWL15 WWL15 VSS 1.7f
-
-* predecoded lines, 50 um each at 0.17 fF/um
-CLO0 LO0 VSS 8.5f
-CLO1 LO1 VSS 8.5f
-CLO2 LO2 VSS 8.5f
-CLO3 LO3 VSS 8.5f
-CHI0 HI0 VSS 8.5f
-CHI1 HI1 VSS 8.5f
-CHI2 HI2 VSS 8.5f
-CHI3 HI3 VSS 8.5f
-
-* phase enables, 48 um along the rows at 0.17 fF/um
-CREN REN VSS 8.2f
-CWEN WEN VSS 8.2f
-
-* VWL rail, 48 um along the rows plus a 20 um feed at 0.11 fF/um
-CVWL VWL VSS 7.5f
-
 .ends rowdec
