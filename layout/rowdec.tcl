@@ -420,14 +420,16 @@ for {set row 0} {$row < $rows} {incr row} {
     line_via $line_x(REN) [row_y $row [track_y 3]]
 }
 
-# predecoder outputs onto their lines, lines up through the rows
+# predecoder outputs onto their lines, each line up to the last row it serves
 foreach k {0 1 2 3} {
     set low_y [expr {-[track_y [expr {$k + 2}]]}]
     set high_y [expr {-2 * $h + [track_y [expr {$k + 2}]]}]
     line_via $line_x(LO$k) $low_y
     line_via $line_x(HI$k) $high_y
-    rect m3 [expr {$line_x(LO$k) - 0.15}] $low_y [expr {$line_x(LO$k) + 0.15}] $top
-    rect m3 [expr {$line_x(HI$k) - 0.15}] $high_y [expr {$line_x(HI$k) + 0.15}] $top
+    set low_top [expr {[row_y [expr {12 + $k}] [track_y 0]] + 0.2}]
+    set high_top [expr {[row_y [expr {4 * $k + 3}] [track_y 1]] + 0.2}]
+    rect m3 [expr {$line_x(LO$k) - 0.15}] $low_y [expr {$line_x(LO$k) + 0.15}] $low_top
+    rect m3 [expr {$line_x(HI$k) - 0.15}] $high_y [expr {$line_x(HI$k) + 0.15}] $high_top
 }
 foreach name {WEN REN} {
     rect m3 [expr {$line_x($name) - 0.15}] $bottom [expr {$line_x($name) + 0.15}] $top
