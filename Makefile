@@ -27,7 +27,13 @@ setup-layout:
 
 setup: setup-test setup-sim setup-layout
 
-netlists: $(NETLISTS) $(COSIM)
+netlists: $(NETLISTS) $(COSIM) build/netlist/rowdec.spice
+
+# The macro's decks simulate the row decoder's SPICE level with its estimated wires,
+# while the drawn block is compared with the devices alone, which this copy holds.
+build/netlist/rowdec.spice: spice/rowdec.spice
+	@mkdir -p $(dir $@)
+	grep -v '^C' $< > $@
 
 # The self-test as compiled for the segment bench's co-simulation in ngspice. It has no
 # timescale of its own and takes the wrapper's, which the warning would report.
@@ -46,7 +52,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # The column's layout, drawn by Magic with the kit's device generators. Magic exits
 # with 0 when the script fails, so the GDS is removed first and must come back.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/column.gds build/layout/bit_io.gds
+layout: build/layout/column.gds build/layout/bit_io.gds build/layout/rowdec.gds
 
 build/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(dir $@)
@@ -61,6 +67,13 @@ build/layout/bit_io.gds: $(wildcard layout/*.tcl) $(BIT_IO_LEAVES)
 	rm -f $@
 	echo 'source layout/bit_io.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/bit_io.log 2>&1
 	@test -f $@ || { tail -20 build/layout/bit_io.log; echo "Magic wrote no $@"; exit 1; }
+
+# the row decoder, rows at the cell pitch over its two predecoders
+build/layout/rowdec.gds: layout/rowdec.tcl layout/rowdec_shapes.tcl layout/shapes.tcl layout/bitcell.tcl $(NETLISTS)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	echo 'source layout/rowdec.tcl' | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/rowdec.log 2>&1
+	@test -f $@ || { tail -20 build/layout/rowdec.log; echo "Magic wrote no $@"; exit 1; }
 
 # picture of the built column for the documentation; needs KLayout's Python module
 PYTHON_EXE ?= python3
