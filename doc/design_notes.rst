@@ -1705,3 +1705,38 @@ clean: 94.6 um by 81.1 um, met3 lines 0.6 um apart where their via pads need 0.9
 the 43 um decoupling row, so it stays out of the build, on a branch of its own, until it is clean. The next layout runs the
 inter-row lines inside the leaves at a 0.9 um pitch, splits the mode select and the
 enables over two rows, and adds taps in the long rows.
+
+Row decoder drawn
+-----------------
+
+The row decoder (``layout/rowdec.tcl``) draws one row of gates a cell row, 3.495 um,
+mirrored in pairs like the cells so that each pair shares its VSS and VWL rails, with
+the two predecoders in two rows below row 0. It is 70.50 um wide, wider than the plan
+assumed, and 63.31 um tall. Each row holds its read and write row NAND gates and both
+wordline drivers, and the RWL and WWL of each row leave the right edge on met4 at the
+column's own heights, so the column abuts it. Every rail, tap and well stops short of
+that edge, and the VWL well stays 1.27 um clear of the column's VNW well. The large
+devices are single fingers of at most 1 um along the row (the read driver's 16 um
+pull-up as 16 of them), which LVS merges.
+
+Four things failed on the way. The kit's generator draws gate contacts at alternating
+ends of a multi-finger device at short L whatever its contact options say, and the
+lower ones landed on the VSS rail, so each finger is its own single-finger device on
+shared diffusion contacts. The generator's contact li reaches 0.08 um past the
+diffusion and came too close to the gate pads (li.3, 640 errors), so the stacks' gate
+pads moved away from it. The generator's own n-well reaches 0.31 um below each PMOS
+and left notches under the drawn well (nwell.2a, hvi.5), so the drawn well starts at
+that edge. The read driver's low-threshold NMOS and high-threshold PMOS implants must
+be 0.74 um apart (lvtn.9), so that stage's PMOS starts 1.5 um right of its NMOS.
+
+Its two rows (``signoff/rowdec.toml``, 10 samples at ss_cold) hold the unselected
+wordlines at 0.48 mV to 0.51 mV while the address moves, and take 3.10 ns to 3.31 ns
+from LA0 to the selected RWL's far end at 90 % of VWL with REN held high (1.07 ns and
+1.40 ns on the schematic, rising and falling). The extracted path spends 1.31 ns in the
+predecoder driving LO0, which carries 43 fF of wire against the 8.5 fF of its estimate,
+because each predecoded line reaches the rows on met2 across the block's width.
+Stopping each line at the last row it serves took 0.07 ns off. The decode is not on
+the access path: the address is set up 4 ns before the rising edge, through latches
+that are transparent in the low phase, so the row holds it to that 4 ns. The macro's
+decks still simulate the row decoder's SPICE level with its estimates, and the drawn
+block is compared in LVS with a copy of that level without them.
