@@ -27,6 +27,9 @@ PRINT_STEP_NS = 50.0
 
 PATTERNS = (("checkerboard", False), ("inverse", True))
 
+# column 0's cell supply, which the VCC switch leaves a threshold above a low VCC
+VCS_PROBE = "xdut.xcol0.vcs"
+
 
 class BracketError(Exception):
     pass
@@ -79,9 +82,10 @@ def first_failure(flips, windows):
 
 
 def lowest_held(levels, failed):
-    """The lowest level held before the first failure, and the level that failed."""
+    """The lowest level held before the first failure, and the level that failed, which
+    is None when every cell held down to the bottom of the search."""
     if failed is None:
-        raise BracketError(f"every cell held down to {levels[-1]:.3f} V, the bottom of the search")
+        return levels[-1], None
     if failed == 0:
         raise BracketError(f"cells lost their value at {levels[0]:.3f} V, the top of the search")
     return levels[failed - 1], levels[failed]
@@ -133,18 +137,21 @@ def deck_text(header, netlist, nominal, levels, inverse):
     words = {row: gen.checker_word(row, inverse) for row in range(gen.WORDS)}
 
     control = [".control", "set num_threads=1",
-               gen.wrap("save " + " ".join(list(gen.RAIL_SAVES) + [
+               gen.wrap("save " + " ".join(list(gen.RAIL_SAVES) + [VCS_PROBE] + [
                    f"{gen.cell_node(row, node, column)}" for row, column in cells() for node in ("q", "qb")])),
                "run"]
     for row, column in cells():
         name = flip_name(row, column)
-        control += [f"let {name} = -1",
-                    f"meas tran {name} when v({gen.cell_node(row, 'q', column)})=v({gen.cell_node(row, 'qb', column)}) cross=1",
-                    f'echo "{name} = $&{name}"']
+        # meas prints its own line under its name, so the figure is echoed under another
+        control += [f"let t_{name} = -1",
+                    f"meas tran t_{name} when v({gen.cell_node(row, 'q', column)})=v({gen.cell_node(row, 'qb', column)}) cross=1",
+                    f'echo "{name} = $&t_{name}"']
     for index, (_, _, _, end, _) in enumerate(windows):
         control += gen.rail_current_lines(f"level{index}", end - CURRENT_NS, end)
-        control += [f'echo "level{index}_vcc_ua = $&level{index}_vcc_ua"',
-                    f'echo "level{index}_vboost_ua = $&level{index}_vboost_ua"']
+        control += [f"meas tran level{index}_vcs_min min v({VCS_PROBE}) from={end - CURRENT_NS:g}n to={end:g}n",
+                    f'echo "level{index}_vcc_ua = $&level{index}_vcc_ua"',
+                    f'echo "level{index}_vboost_ua = $&level{index}_vboost_ua"',
+                    f'echo "level{index}_vcs_v = $&level{index}_vcs_min"']
     control += ["let deck_done = time[length(time) - 1] ge " + f"{stop - 10.0:g}e-9",
                 'echo "deck_done = $&deck_done"', ".endc"]
 
@@ -173,11 +180,12 @@ def parse(text, windows):
     """Each cell's first flip in ns (None if it never crossed) and each level's currents."""
     required = ["deck_done"] + [flip_name(row, column) for row, column in cells()]
     for index in range(len(windows)):
-        required += [f"level{index}_vcc_ua", f"level{index}_vboost_ua"]
+        required += [f"level{index}_vcc_ua", f"level{index}_vboost_ua", f"level{index}_vcs_v"]
     values = vmin.deck_figures(text, required, (), ())
     flips = [values[flip_name(row, column)] for row, column in cells()]
     flips = [None if time == -1 else time * 1e9 for time in flips]
-    currents = [(values[f"level{index}_vcc_ua"], values[f"level{index}_vboost_ua"]) for index in range(len(windows))]
+    currents = [tuple(values[f"level{index}_{name}"] for name in ("vcc_ua", "vboost_ua", "vcs_v"))
+                for index in range(len(windows))]
     return flips, currents
 
 
@@ -198,6 +206,8 @@ def search(workdir, header, netlist, nominal, name, inverse):
     coarse = descending(TOP_V, BOTTOM_V, COARSE_STEP_V)
     failed, coarse_currents = simulate(workdir, header, netlist, nominal, coarse, inverse, f"{name}_coarse")
     held, lost = lowest_held(coarse, failed)
+    if lost is None:
+        return held, coarse_currents[-1]
     fine = fine_levels(held, lost)
     fine_failed, fine_currents = simulate(workdir, header, netlist, nominal, fine, inverse, f"{name}_fine")
     drv = combine(held, lost, fine, fine_failed)
@@ -222,10 +232,14 @@ def main():
         print(f"retention: {error}", file=sys.stderr)
         return 1
 
-    for (name, _), (drv, (vcc_ua, vboost_ua)) in zip(PATTERNS, found):
-        print(f"{name}: held down to {drv:.3f} V, drawing {vcc_ua:.3f} uA from VCC and {vboost_ua:.3f} uA from VBOOST")
-    drv, (vcc_ua, vboost_ua) = worse(found)
+    for (name, _), (drv, (vcc_ua, vboost_ua, vcs_v)) in zip(PATTERNS, found):
+        print(f"{name}: held down to {drv:.3f} V with VCS at {vcs_v:.3f} V, drawing {vcc_ua:.4f} uA from VCC "
+              f"and {vboost_ua:.4f} uA from VBOOST")
+    if all(drv == BOTTOM_V for drv, _ in found):
+        print(f"every cell held at the bottom of the search, {BOTTOM_V:.3f} V")
+    drv, (vcc_ua, vboost_ua, vcs_v) = worse(found)
     print(f"drv_v = {drv:.3f}")
+    print(f"drv_vcs_v = {vcs_v:.4f}")
     print(f"drv_vcc_ua = {vcc_ua:.4f}")
     print(f"drv_vboost_ua = {vboost_ua:.4f}")
     print(f"drv_ua = {vcc_ua + vboost_ua:.4f}")

@@ -47,10 +47,9 @@ def test_first_failure_refuses_flips_outside_the_dips():
 def test_lowest_held_and_its_bracket():
     levels = [1.0, 0.95, 0.9]
     assert retention.lowest_held(levels, 2) == (0.95, 0.9)
+    assert retention.lowest_held(levels, None) == (0.9, None)
     with pytest.raises(retention.BracketError):
         retention.lowest_held(levels, 0)
-    with pytest.raises(retention.BracketError):
-        retention.lowest_held(levels, None)
 
 
 def test_fine_levels_lie_between():
@@ -79,7 +78,8 @@ def printed(windows, flips, drop=None, garble=None):
     for (row, column), time in zip(retention.cells(), flips):
         lines.append(f"{retention.flip_name(row, column)} = {time}")
     for index in range(len(windows)):
-        lines += [f"level{index}_vcc_ua = {0.5 + index}", f"level{index}_vboost_ua = 0.02"]
+        lines += [f"level{index}_vcc_ua = {0.5 + index}", f"level{index}_vboost_ua = 0.02",
+                  f"level{index}_vcs_v = {0.4 - 0.1 * index}"]
     if drop:
         lines = [line for line in lines if not line.startswith(drop + " ")]
     if garble:
@@ -94,8 +94,15 @@ def test_parse_reads_flips_in_ns_and_currents():
     found, currents = retention.parse(printed(windows, flips), windows)
     assert found[5] == pytest.approx(14500.0)
     assert found[0] is None
-    assert currents == [(0.5, 0.02), (1.5, 0.02)]
+    assert currents == [(0.5, 0.02, 0.4), (1.5, 0.02, pytest.approx(0.3))]
     assert retention.first_failure(found, windows) == 1
+
+
+def test_parse_refuses_a_figure_printed_twice():
+    _, windows = retention.staircase([1.0, 0.9], 1.35)
+    text = printed(windows, [-1] * len(retention.cells()))
+    with pytest.raises(vmin.ResultError):
+        retention.parse(text + "\nflip_r0_c0 = 1e-05", windows)
 
 
 def test_parse_fails_on_a_missing_or_garbled_figure():
