@@ -550,9 +550,9 @@ def device_probe(path, model):
 
 
 # Pull-ups whose current the split moves from one group to another, as (device, model,
-# its rail, the node it drives): the read wordline pull-ups on VWL and REN's driver.
-READ_WORDLINE_PULLUPS = tuple((f"xdut.xrowdec.xrd{row}.xmpo", "sky130_fd_pr__pfet_01v8_hvt", "xdut.vwl",
-                               f"xdut.rwl{row}") for row in range(WORDS))
+# its rail, the node it drives): REN's driver. The read wordline pull-ups are in the
+# drawn row decoder, whose extraction renumbers them, so the wordline rail's part holds
+# the read wordlines too.
 REN_PULLUP = (("xdut.xcontrol.xread.xmdrvp", "sky130_fd_pr__pfet_01v8", "vcc", "xdut.ren"),)
 
 # Parts of the split, each as its metered groups and the pull-ups moved in (+1) or out
@@ -561,8 +561,7 @@ SPLIT_PARTS = (
     ("cell_supplies", [("vboost", "columns")], [("vcs_vcc", 1)]),
     ("split_shifters", [("vcc", "shifters"), ("vboost", "shifters")], []),
     ("well_selector", [("vcc", "well"), ("vboost", "well")], []),
-    ("wordline_rail", [("vcc", "rail"), ("vboost", "rail")], [("read_wordline", -1)]),
-    ("read_wordline", [], [("read_wordline", 1)]),
+    ("wordline_rail", [("vcc", "rail"), ("vboost", "rail")], []),
     ("sense_bitlines", [("vcc", "columns")], [("vcs_vcc", -1)]),
     ("control", [("vcc", "control")], [("ren", -1)]),
     ("ren_driver", [], [("ren", 1)]),
@@ -580,7 +579,6 @@ def moved_probes():
     """Each moved current as (name, its rail's source, the pull-ups or switches that carry it)."""
     switches = [(path, SWITCH_MODELS["vcc"], rail, fed) for path, rail, fed in VCS_SWITCHES["vcc"]]
     return (("vcs_vcc", "vcc_src", switches),
-            ("read_wordline", "vboost_src", READ_WORDLINE_PULLUPS),
             ("ren", "vcc_src", REN_PULLUP))
 
 

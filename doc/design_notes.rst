@@ -1699,12 +1699,27 @@ them, which the Makefile writes.
 The second layout is drawn by hand, leaf by leaf, in nine rows: the latches, the mode
 select, the clock delay with the precharge clock and phase enables, the split shifter
 with the well selector (its cross-coupled pair mirror-symmetric on a shared VNW
-contact), the rail switch, and the two decoupling devices. It builds but is not yet
-clean: 94.6 um by 81.1 um, met3 lines 0.6 um apart where their via pads need 0.9 um
-(which also shorts RAIL_OFF to ROFF_N), and diffusion more than 15 um from a tap on
-the 43 um decoupling row, so it stays out of the build, on a branch of its own, until it is clean. The next layout runs the
-inter-row lines inside the leaves at a 0.9 um pitch, splits the mode select and the
-enables over two rows, and adds taps in the long rows.
+contact), the rail switch, and the two decoupling devices. It is 96.7 um by 81.1 um.
+Its first build had met3 lines 0.6 um apart where their via pads needed more room,
+met3 stacks under minimum area, and diffusion more than 15 um from a tap on the 43 um
+decoupling row. Square 0.33 um via pads at a 0.65 um pitch, met3 stubs stretched to
+minimum area, the decoupling fingers split into groups with a p-tap beside each, and
+n-taps inside the long PMOS groups made it DRC clean in Magic and KLayout. LVS then
+showed opens where each leaf's track segment overwrote the previous leaf's segment of
+the same net on the same track, and two missing terminals (the input latch's XMOUTN
+gate and a NAND pull-up drain of the phase enables); with segments of one net joined
+along a track it matches (179 devices, 25 ports).
+
+Its rows still miss, over 10 samples at ss_cold: CLK to REN 0.384 ns to 0.629 ns
+against 0.4 ns, and CLK to PRE_N 0.781 ns to 0.837 ns against 0.7 ns (0.33 ns and
+0.59 ns on the schematic). The late cycle is the read right after a write, where RD
+settles only about 0.1 ns before CLK: the nets from the latches to the mode select
+still carry several times their estimates (LOPEN_ALL 62 fF against 6.8 fF, CE_HELD
+24 fF against 3.4 fF, RD 13.7 fF after it was moved over its own leaf). The next
+layout places the precharge clock at the end of the clock row beside the PRE_N pin,
+keeps LOPEN_ALL inside the four latch rows, and brings the mode select next to the
+enables. Until it meets both rows the corner stays out of the build, on a branch of
+its own.
 
 Row decoder drawn
 -----------------
@@ -1740,3 +1755,22 @@ the access path: the address is set up 4 ns before the rising edge, through latc
 that are transparent in the low phase, so the row holds it to that 4 ns. The macro's
 decks still simulate the row decoder's SPICE level with its estimates, and the drawn
 block is compared in LVS with a copy of that level without them.
+
+Read energy with the row decoder drawn
+--------------------------------------
+
+With the drawn row decoder listed in ``signoff/subdra.toml`` every deck that places it
+simulates its extraction. ``energy`` at tt (``signoff sim``, extracted column and row
+decoder, the rest schematic) read 4.51 pJ for the read after a write, against 4.25 pJ
+with the estimated wires. The split shows where the 0.26 pJ went: the row decoder's own
+part rose from 0.11 pJ to 0.22 pJ, REN's driver from 0.28 pJ to 0.40 pJ, and the
+wordline rail with the read wordlines from 0.26 pJ to 0.34 pJ. Each is wire the
+estimates left out: the predecoded lines cross the 70.5 um block on met2 (43 fF for
+LO0 against 8.5 fF), and REN and WEN run the block's height to every row's gates. The
+extraction renumbers the read wordline pull-ups, which the split used to probe by their
+schematic names, so the wordline rail's part now holds the read wordlines too.
+
+That leaves 0.49 pJ under the specification's 5 pJ for the control corner and the
+macro's own wiring, which the first control layouts showed to be several times their
+estimates. The predecoded lines are the first place to win some back: run on met3
+along the rows with short drops, or predecode closer to the rows they serve.

@@ -70,14 +70,14 @@ def test_the_macro_is_metered_whole():
 
 # split of the energy, on a stand-in with a sink on every metered group
 
-# Each group draws a current (uA) from its rail from 20 ns on; the three moved currents
+# Each group draws a current (uA) from its rail from 20 ns on; the two moved currents
 # are carried by kit-named PMOS into sinks, each inside the group that it leaves.
 GROUP_UA = {("vcc", "control"): 110, ("vcc", "rowdec"): 70, ("vcc", "rail"): 5, ("vboost", "rail"): 90,
             ("vcc", "well"): 3, ("vboost", "well"): 45,
             ("vcc", "shifters"): 20, ("vboost", "shifters"): 60, ("vcc", "columns"): 300,
             ("vboost", "columns"): 250, ("vcc", "data"): 30, ("vcc", "outputs"): 80, ("vcc", "loads"): 15}
-MOVED_UA = {"vcs_vcc": 40, "read_wordline": 35, "ren": 25}
-MOVED_FROM = {"vcs_vcc": ("vcc", "columns"), "read_wordline": ("vboost", "rail"), "ren": ("vcc", "control")}
+MOVED_UA = {"vcs_vcc": 40, "ren": 25}
+MOVED_FROM = {"vcs_vcc": ("vcc", "columns"), "ren": ("vcc", "control")}
 
 
 def step(current_ua):
@@ -128,7 +128,6 @@ def test_split_known_answer(tmp_path):
         "split_shifters": energy_pj(GROUP_UA["vcc", "shifters"], VCC) + energy_pj(GROUP_UA["vboost", "shifters"], VBOOST),
         "wordline_rail": energy_pj(GROUP_UA["vcc", "rail"], VCC) + energy_pj(GROUP_UA["vboost", "rail"], VBOOST),
         "well_selector": energy_pj(GROUP_UA["vcc", "well"], VCC) + energy_pj(GROUP_UA["vboost", "well"], VBOOST),
-        "read_wordline": energy_pj(MOVED_UA["read_wordline"], VBOOST),
         "sense_bitlines": energy_pj(GROUP_UA["vcc", "columns"], VCC),
         "control": energy_pj(GROUP_UA["vcc", "control"], VCC),
         "ren_driver": energy_pj(MOVED_UA["ren"], VCC),
@@ -139,7 +138,7 @@ def test_split_known_answer(tmp_path):
     }
     for part, value in expected.items():
         assert figures[f"window_{part}_pj"] == pytest.approx(value, rel=0.01), part
-    vboost_ua = sum(current for (rail, _), current in GROUP_UA.items() if rail == "vboost") + MOVED_UA["read_wordline"]
+    vboost_ua = sum(current for (rail, _), current in GROUP_UA.items() if rail == "vboost")
     assert figures["window_vboost_pj"] == pytest.approx(energy_pj(vboost_ua, VBOOST), rel=0.01)
     assert figures["window_split_sum_pj"] == pytest.approx(figures["window_pj"], rel=1e-3)
     assert abs(figures["window_split_gap_pj"]) < gen_benches.SPLIT_TOLERANCE_PJ
