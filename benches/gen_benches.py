@@ -184,7 +184,7 @@ def stimulus(cycles, launch=0.0, garbage=False, boost_off=0, bits=BITS, rail_off
     return lines
 
 
-MACRO_LEVELS = [f".include $ROOT/spice/{level}.spice" for level in ("control", "rowdec", "column", "subdra")]
+MACRO_LEVELS = [f".include $ROOT/spice/{level}.spice" for level in ("control", "rowdec", "column", "bit_io", "subdra")]
 
 
 def macro_lines():
@@ -437,10 +437,8 @@ SUPPLY_GROUPS = (
     ("rowdec", r"xrowdec"),
     ("rail", r"xrailshift|xrail"),
     ("well", r"xwell"),
-    ("shifters", r"xshift\d+"),
     ("columns", r"xcol\d+"),
-    ("data", r"xdlatch\d+"),
-    ("outputs", r"xout\d+"),
+    ("slices", r"xio\d+"),
 )
 RAILS = ("vcc", "vboost")
 
@@ -559,15 +557,13 @@ REN_PULLUP = (("xdut.xcontrol.xread.xmdrvp", "sky130_fd_pr__pfet_01v8", "vcc", "
 # (-1). The cell supply switches on VCC sit in the columns' VCC group.
 SPLIT_PARTS = (
     ("cell_supplies", [("vboost", "columns")], [("vcs_vcc", 1)]),
-    ("split_shifters", [("vcc", "shifters"), ("vboost", "shifters")], []),
     ("well_selector", [("vcc", "well"), ("vboost", "well")], []),
     ("wordline_rail", [("vcc", "rail"), ("vboost", "rail")], []),
     ("sense_bitlines", [("vcc", "columns")], [("vcs_vcc", -1)]),
     ("control", [("vcc", "control")], [("ren", -1)]),
     ("ren_driver", [], [("ren", 1)]),
     ("row_decoder", [("vcc", "rowdec")], []),
-    ("data_latches", [("vcc", "data")], []),
-    ("output_latches", [("vcc", "outputs")], []),
+    ("bit_slices", [("vcc", "slices"), ("vboost", "slices")], []),
     ("output_loads", [("vcc", "loads")], []),
 )
 

@@ -13,7 +13,7 @@ import simulation  # noqa: E402
 NS = 1e-9
 HIGH_NS = 10.0
 MASK = 0xFFFF
-MACRO_LEVELS = [ROOT / "spice" / f"{level}.spice" for level in ("control", "rowdec", "subdra")]
+MACRO_LEVELS = [ROOT / "spice" / f"{level}.spice" for level in ("control", "rowdec", "bit_io", "subdra")]
 
 # The energy bench's cycles come first, exactly as it runs them, and its windows are
 # measured here in the same run. The characterisation follows on words with 4 and 12

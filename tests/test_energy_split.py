@@ -23,7 +23,7 @@ xcontrol A REN VCC VSS control
 xcol0 REN SO0 VCC
 + VBOOST VSS column
 Cren REN VSS 17f
-xout0 SO0 REN Q VCC VSS output_latch
+xio0 SO0 REN Q VCC VSS bit_io
 .ends subdra
 """
 
@@ -31,11 +31,11 @@ xout0 SO0 REN Q VCC VSS output_latch
 def test_metered_macro_gives_each_group_its_rails():
     lines, pins = gen_benches.metered_macro(TOY_MACRO)
     text = "\n".join(lines).replace("\n+", "")
-    assert pins == [("vcc", "control"), ("vcc", "columns"), ("vboost", "columns"), ("vcc", "outputs")]
-    assert text.splitlines()[0] == ".subckt subdra_metered A Q vcc_control vcc_columns vboost_columns vcc_outputs VSS"
+    assert pins == [("vcc", "control"), ("vcc", "columns"), ("vboost", "columns"), ("vcc", "slices")]
+    assert text.splitlines()[0] == ".subckt subdra_metered A Q vcc_control vcc_columns vboost_columns vcc_slices VSS"
     assert "xcontrol A REN vcc_control VSS control" in text
     assert "xcol0 REN SO0 vcc_columns vboost_columns VSS column" in text
-    assert "xout0 SO0 REN Q vcc_outputs VSS output_latch" in text
+    assert "xio0 SO0 REN Q vcc_slices VSS bit_io" in text
     assert "Cren REN VSS 17f" in text
     assert "comment" not in text
     assert text.splitlines()[-1] == ".ends subdra_metered"
@@ -43,7 +43,7 @@ def test_metered_macro_gives_each_group_its_rails():
 
 def test_metered_macro_refuses_an_instance_outside_the_groups():
     with pytest.raises(ValueError):
-        gen_benches.metered_macro(TOY_MACRO.replace("xout0", "xkeeper0"))
+        gen_benches.metered_macro(TOY_MACRO.replace("xio0", "xkeeper0"))
 
 
 def test_metered_macro_refuses_a_device_on_a_rail():
@@ -62,9 +62,9 @@ def test_the_macro_is_metered_whole():
     lines, pins = gen_benches.metered_macro(gen_benches.MACRO_FILE.read_text())
     text = "\n".join(lines).replace("\n+", "")
     assert len(re.findall(r"^xcol\d+ ", text, re.MULTILINE)) == gen_benches.BITS
-    assert len(re.findall(r"^xshift\d+ ", text, re.MULTILINE)) == gen_benches.BITS
+    assert len(re.findall(r"^xio\d+ ", text, re.MULTILINE)) == gen_benches.BITS
     assert not re.search(r"\b(VCC|VBOOST)\b", text, re.IGNORECASE)
-    assert len(pins) == 12
+    assert len(pins) == 10
     assert ("vboost", "well") in pins
 
 
@@ -74,8 +74,8 @@ def test_the_macro_is_metered_whole():
 # are carried by kit-named PMOS into sinks, each inside the group that it leaves.
 GROUP_UA = {("vcc", "control"): 110, ("vcc", "rowdec"): 70, ("vcc", "rail"): 5, ("vboost", "rail"): 90,
             ("vcc", "well"): 3, ("vboost", "well"): 45,
-            ("vcc", "shifters"): 20, ("vboost", "shifters"): 60, ("vcc", "columns"): 300,
-            ("vboost", "columns"): 250, ("vcc", "data"): 30, ("vcc", "outputs"): 80, ("vcc", "loads"): 15}
+            ("vcc", "slices"): 130, ("vboost", "slices"): 60, ("vcc", "columns"): 300,
+            ("vboost", "columns"): 250, ("vcc", "loads"): 15}
 MOVED_UA = {"vcs_vcc": 40, "ren": 25}
 MOVED_FROM = {"vcs_vcc": ("vcc", "columns"), "ren": ("vcc", "control")}
 
@@ -125,15 +125,13 @@ def test_split_known_answer(tmp_path):
     figures = run_split(tmp_path, netlist, moved)
     expected = {
         "cell_supplies": energy_pj(GROUP_UA["vboost", "columns"], VBOOST) + energy_pj(MOVED_UA["vcs_vcc"], VCC),
-        "split_shifters": energy_pj(GROUP_UA["vcc", "shifters"], VCC) + energy_pj(GROUP_UA["vboost", "shifters"], VBOOST),
         "wordline_rail": energy_pj(GROUP_UA["vcc", "rail"], VCC) + energy_pj(GROUP_UA["vboost", "rail"], VBOOST),
         "well_selector": energy_pj(GROUP_UA["vcc", "well"], VCC) + energy_pj(GROUP_UA["vboost", "well"], VBOOST),
         "sense_bitlines": energy_pj(GROUP_UA["vcc", "columns"], VCC),
         "control": energy_pj(GROUP_UA["vcc", "control"], VCC),
         "ren_driver": energy_pj(MOVED_UA["ren"], VCC),
         "row_decoder": energy_pj(GROUP_UA["vcc", "rowdec"], VCC),
-        "data_latches": energy_pj(GROUP_UA["vcc", "data"], VCC),
-        "output_latches": energy_pj(GROUP_UA["vcc", "outputs"], VCC),
+        "bit_slices": energy_pj(GROUP_UA["vcc", "slices"], VCC) + energy_pj(GROUP_UA["vboost", "slices"], VBOOST),
         "output_loads": energy_pj(GROUP_UA["vcc", "loads"], VCC),
     }
     for part, value in expected.items():

@@ -49,13 +49,14 @@ boost-absent detector takes the macro into the same state by itself when VBOOST 
                                           --> ROFF, ROFF_N: every split_shifter
 ```
 
-Leaf cells are xschem schematics in `xschem/`. The column, row decoder, control and macro
-are SPICE in `spice/`, and the column is also drawn by the scripts in `layout/`. The
+Leaf cells are xschem schematics in `xschem/`. The column, bit slice, row decoder, control
+and macro are SPICE in `spice/`, and the column, bit slice and row decoder are also drawn
+by the scripts in `layout/`. The
 decks and commands that measure the design are in `benches/`. The real-number
 SystemVerilog model and its characterisation are in `model/`, the March C- self-test in
 `rtl/`, its testbenches in `tb/` and its OpenROAD flow in `flow/`. `signoff/subdra.toml`
-holds every bench and row of the macro, and `signoff/column.toml` those of the drawn
-column. The datasheet is `doc/datasheet.rst`.
+holds every bench and row of the macro, and `signoff/column.toml`, `signoff/bit_io.toml`
+and `signoff/rowdec.toml` those of the drawn blocks. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -124,22 +125,37 @@ below), and one miss of `boost_rail_off` at a crossing outside CI: at ss, -40 C 
 1.8 V a stored 1 flipped as VBOOST came back with RAIL_OFF low (`doc/crossings.rst`,
 design notes).
 
-## Column layout
+## Layout
 
-The column is drawn by the Magic scripts in `layout/` with the kit's device generators,
-and `signoff/column.toml` signs it off as a drawn block: both DRC decks clean, LVS
-matched (141 devices), one mismatch row and two planted faults (a missing RBL via and a
-read driver gated by QB in the schematic), all caught by LVS. Every n-well of the column
-sits on the well rail VNW, which has its own port, and the VBOOST switch of the cell
-supply is a high-threshold device on its own VBOOST line. The pull-up that drives Q is a
-standard-threshold 0.42/0.22 device and the one that drives QB a high-threshold
-0.42/0.15 device, in the same place in both halves.
+Three blocks are drawn by the Magic scripts in `layout/` with the kit's device
+generators, and each is signed off alone by its own configuration: DRC clean in both
+decks, LVS matched, extracted, and one row on the block alone over 10 fixed-seed
+samples at ss_cold. Every whole-macro deck simulates all three from their extraction
+(`signoff/subdra.toml` lists them with their layouts). The control corner, with the
+wordline rail switch and the well selector, is not drawn yet (design notes, "Control
+corner, first two layouts"), and neither are the assembly, its straps and its LEF.
+
+| Block | Size | Configuration and its row |
+|---|---|---|
+| column: 16 cells, sense, supply switches, write driver | 5.80 um by 70.9 um | `signoff/column.toml`: RWL0 to the sense output, 3.25 ns to 3.45 ns (at most 4.5 ns); two planted faults, both caught by LVS |
+| bit_io: input latch, split shifter, output latch of one bit, below its column | 5.80 um by 21.95 um | `signoff/bit_io.toml`: SO rising to Q into its pin load, 0.270 ns to 0.289 ns (at most 0.5 ns) |
+| rowdec: two predecoders, 32 row NAND gates, 32 wordline drivers, left of the array | 70.50 um by 63.31 um | `signoff/rowdec.toml`: LA0 to the far end of the selected RWL with REN high, 3.10 ns to 3.31 ns (at most 4 ns, the address setup); unselected wordlines at most 0.51 mV (at most 0.1 V) |
+
+The column's every n-well sits on the well rail VNW, which has its own port, and the
+VBOOST switch of the cell supply is a high-threshold device on its own VBOOST line. The
+pull-up that drives Q is a standard-threshold 0.42/0.22 device and the one that drives
+QB a high-threshold 0.42/0.15 device, in the same place in both halves. The bit slices
+abut at the column's pitch, with their control lines and rails crossing each slice on
+met3, and the row decoder's rows sit at the cell pitch, mirrored in pairs like the
+cells, with each RWL and WWL leaving its right edge on met4 at the column's own height.
 
 | Figure | Value |
 |---|---|
 | Bitcell pitch | 5.80 um by 3.495 um, 20.3 um2 (`layout/bitcell.tcl`) |
 | Column, 16 cells with sense, supply switches and write driver | 5.80 um by 70.9 um (6.16 um by 71.87 um with the well and dummy poly, 442.7 um2, `column.area_um2` of `signoff run signoff/column.toml`) |
 | Extracted wire of one column | RBL 9.34 fF, WBL 19.99 fF, WBLB 16.50 fF, VCS 24.76 fF, SO 2.57 fF, VNW 47.77 fF (15.06 fF of it the n-well), VBOOST 2.02 fF, RWL 1.47 fF and WWL 1.92 fF a row (`signoff extract signoff/column.toml column`) |
+| Bit slice | 131.7 um2 with the well's overhang (`bit_io.area_um2` of `signoff run signoff/bit_io.toml`) |
+| Row decoder | 4,484 um2, 1,225 fF of extracted wire (`rowdec.area_um2` and `rowdec.wiring_fF` of `signoff run signoff/rowdec.toml`); its predecoded line LO0 carries 43 fF against the 8.5 fF estimated before it was drawn |
 
 ![Column layout](doc/column_layout.png)
 
@@ -156,18 +172,20 @@ the Debian packages and pytest that they use where they are missing
 |---|---|
 | `make test` | builds the netlists and passes the tests of the project's own measurement code |
 | `make sim BENCH=array CORNER=tt` | builds the netlists and the column layout, then runs the whole macro, writing and reading the checkerboard and its inverse, at the typical corner |
-| `make layout` | draws the column into `build/layout/column.gds` |
+| `make` | builds the netlists and draws every layout that `signoff run` reads |
+| `make layout` | draws the column, the bit slice and the row decoder into `build/layout/` |
 | `make render` | renders the built column into `doc/column_layout.png` |
 | `make signoff` | runs `signoff run signoff/subdra.toml` on six cores |
 | `make vmin-wide-stack` | reruns the VMIN search with a read stack four times wider, in the schematic and the layout of a copy |
 | `make write-vmin` | bisects the write VMIN of the critical column, boosted and with BOOST_OFF, over 5 samples at ss_cold |
+| `make retention` | finds the data retention voltage of the whole macro at every corner of the lock, with the current at it |
 | `make write-after-write` | writes consecutive rows with address and data moving right after the falling edge, at ff_hot and ss_cold |
 | `make rtl-lint` | reads the self-test in Icarus, Verilator and Yosys |
 | `make flow` | takes the self-test through the stock OpenROAD flow into `build/flow` and prints its violations and slack |
 | `python3 doc/plots.py build/signoff/subdra` | draws the datasheet's plots from the figures of a `signoff run` (needs matplotlib) |
 | `python3 scripts/run_times.py build/signoff/*` | prints the simulation minutes of each bench of the last `signoff run` |
 
-`.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the column,
+`.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the blocks,
 runs `signoff run` on every configuration in `signoff/` with one job per core and per
 3 GB of free memory, prints the simulation minutes of each bench and the pending list.
 
