@@ -187,7 +187,7 @@ the Debian packages and pytest that they use where they are missing
 
 `.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the blocks,
 runs `signoff run` on every configuration in `signoff/` with one job per core and per
-3 GB of free memory, prints the simulation minutes of each bench and the pending list.
+4 GB of free memory, prints the simulation minutes of each bench and the pending list.
 
 ## Run time
 
