@@ -268,7 +268,11 @@ which closed them.
        for 20 us, VBOOST first and both together, each followed by a write and a
        read of both values, with the charge and peak current into each rail, and
        rows on the reads and on VNW's settling. Done: every read correct, VNW
-       within 50 mV of the higher rail as each ramp ends.
+       within 50 mV of the higher rail as each ramp ends. Drawn: the bit slice's
+       split shifter has its PMOS wells on VNW (LVS of ``signoff/bit_io.toml``),
+       and the row decoder's wells sit on VWL and VCC as in its schematic (LVS of
+       ``signoff/rowdec.toml``). The selector's own layout is open with the
+       control corner (``signoff/pending``).
    * - 19
      - serious
      - A cross-coupled well selector leaves both devices off while the rails
@@ -276,7 +280,8 @@ which closed them.
      - A static RAIL_OFF pin with a switch from VBOOST and one from VCC.
      - ``leakage`` at ff, 125 C, 1.35 V prints VNW against VBOOST with BOOST_OFF
        high (row ``well_rail_boost_off``, at most 50 mV), and ``boost_rail_off``
-       prints it in each steady state. Done: under 1 mV.
+       prints it in each steady state. Done: under 1 mV, on the schematic
+       selector; open on a drawn one, which waits for the control corner.
    * - 20
      - fatal
      - With VBOOST at 0 V the split shifters' core collapses and every supply
@@ -284,7 +289,10 @@ which closed them.
      - The stage that drives each VCC switch is a NOR with RAIL_OFF on VNW.
      - ``boost_rail_off``, 20 us with VBOOST at 0 V, rows on VCS and VWL (at most
        20 mV below VCC) and on the wordlines (under 0.1 V). Done: both within
-       0.1 mV of VCC at ss_cold and ff_hot, both values read back.
+       0.1 mV of VCC at ss_cold and ff_hot, both values read back. The drawn bit
+       slice holds the shifter with its NOR and OR on VNW (LVS of
+       ``signoff/bit_io.toml``, and every whole-macro deck simulates its
+       extraction).
    * - 21
      - fatal
      - The drawn column ties its taps and the supply_mux well to VBOOST and has
@@ -346,7 +354,8 @@ column before it was taken.
        ss_cold, ff_hot and fs_hot. Open at one crossing run outside CI: at ss,
        -40 C and VCC 1.8 V a stored 1 flipped as VBOOST came back with RAIL_OFF
        low, because the detector hands VNW to VBOOST about 600 mV below VCC
-       (``doc/crossings.rst``, ``signoff/pending``).
+       (``doc/crossings.rst``, ``signoff/pending``). The detector and the
+       selector are drawn with the control corner, which is not yet signed off.
    * - 25
      - serious
      - RAIL_OFF high with VBOOST still up, on entry and exit, holds VNW at VCC
