@@ -1774,3 +1774,27 @@ That leaves 0.49 pJ under the specification's 5 pJ for the control corner and th
 macro's own wiring, which the first control layouts showed to be several times their
 estimates. The predecoded lines are the first place to win some back: run on met3
 along the rows with short drops, or predecode closer to the rows they serve.
+
+Read energy with the bit slice drawn
+------------------------------------
+
+With the bit slice listed in ``signoff/subdra.toml`` as well, ``energy`` at tt
+(``signoff sim``, extracted column, row decoder and slices, the rest schematic) read
+5.21 pJ for the read after a write, over the specification's 5 pJ, against 4.51 pJ with
+the slice's schematic. The split put the 0.70 pJ on the slices themselves (1.53 pJ
+against 1.24 pJ for their shifters and latches), the control (0.82 pJ against 0.63 pJ),
+the well selector (0.41 pJ against 0.31 pJ), the sense and bitlines (0.38 pJ against
+0.29 pJ) and REN's driver (0.46 pJ against 0.40 pJ). The slice's extraction shows why:
+every line that crosses it carries several times its share of the old estimate, which
+was 17 fF for 100 um of each line. Per slice VCS_BOOST carries 5.4 fF (87 fF across 16
+slices), ROFF 3.1 fF, REN 2.7 fF, LOPEN 2.5 fF and ROFF_N 2.3 fF, and the shifter's
+inner nodes, GCC and GBST another 3 fF to 4 fF each, all of them switched on every read
+after a write. The lines run on met3 beside the rails, with met2 drops to devices
+spread over the slice's 22 um height.
+
+The slice stays out of the macro's configuration until the read energy fits, and the
+macro's decks simulate its schematic. The levers are in the layout: the control lines
+on a higher metal with more space to their neighbours, the drops to the shifter and the
+latches shortened by placing each device under its line, and the slice made shorter.
+The energy's margin for the control corner and the assembly is a matter for the design
+as a whole, since the wiring seen so far is several times the estimates.

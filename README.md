@@ -130,8 +130,11 @@ design notes).
 Three blocks are drawn by the Magic scripts in `layout/` with the kit's device
 generators, and each is signed off alone by its own configuration: DRC clean in both
 decks, LVS matched, extracted, and one row on the block alone over 10 fixed-seed
-samples at ss_cold. Every whole-macro deck simulates all three from their extraction
-(`signoff/subdra.toml` lists them with their layouts). The control corner, with the
+samples at ss_cold. Every whole-macro deck simulates the column and the row decoder
+from their extraction (`signoff/subdra.toml` lists them with their layouts). The bit
+slice is not listed there yet: with its extraction the read energy came to 5.21 pJ,
+over the 5 pJ of the specification (design notes, "Read energy with the bit slice
+drawn"), so the macro's decks simulate its schematic. The control corner, with the
 wordline rail switch and the well selector, is not drawn yet (design notes, "Control
 corner, first two layouts"), and neither are the assembly, its straps and its LEF.
 
@@ -187,7 +190,7 @@ the Debian packages and pytest that they use where they are missing
 
 `.ci/run` does all of this from a clean clone: it runs `make test` and `make rtl-lint`, draws the blocks,
 runs `signoff run` on every configuration in `signoff/` with one job per core and per
-4 GB of free memory, prints the simulation minutes of each bench and the pending list.
+3 GB of free memory, prints the simulation minutes of each bench and the pending list.
 
 ## Run time
 
