@@ -17,7 +17,14 @@ Where the figures come from
      - Simulated as
    * - Column (16 cells, read_sense, supply_mux, write_driver)
      - extracted layout (capacitance only), in every bench
-   * - Row decoder, control, split shifters, rail switch, well selector, output latches
+   * - Row decoder (predecoders, row NAND gates, wordline drivers)
+     - extracted layout (capacitance only), in the whole-macro benches and ``write``;
+       the read, VMIN and model benches build their row path from its leaves'
+       schematics
+   * - Bit slices (input latch, split shifter, output latch of each bit)
+     - drawn and signed off alone; the macro's benches simulate their schematic,
+       since their extraction takes the read energy over 5 pJ (section "Layout")
+   * - Control, rail switch, well selector
      - schematic, kit devices with junction areas and wire loads estimated from the
        kit's metal capacitance
    * - Boost rail off mode and power-up
@@ -719,6 +726,18 @@ Layout
      - RBL 9.34 fF, WBL 19.95 fF, WBLB 16.50 fF, VCS 24.90 fF, SO 2.54 fF, and
        1.47 fF of RWL and 1.92 fF of WWL a row (``signoff extract signoff/column.toml
        column``)
+
+   * - Bit slice (input latch, split shifter, output latch)
+     - 5.80 um by 21.95 um, below its column (``signoff run signoff/bit_io.toml``)
+   * - Row decoder (2 predecoders, 32 row NAND gates, 32 wordline drivers)
+     - 70.50 um by 63.31 um, left of the array, 4,484 um2 (``signoff run
+       signoff/rowdec.toml``)
+
+The control corner and the assembly with its straps, pins and LEF are not drawn yet,
+so the macro's size, its pin positions and its layout picture will follow them. The
+bit slice is drawn and signed off, but with its extraction in the macro the read
+energy came to 5.21 pJ at tt, over the 5 pJ of the specification, so the macro's
+benches simulate its schematic until its wiring is tightened.
 
 .. image:: column_layout.png
 
