@@ -674,7 +674,7 @@ def energy_deck():
     control += ["", "* the same read with WE toggled in its low phase"]
     control += energy_lines("read_we_toggle", edge_time(11) + 10.0, edge_time(12) + 10.0)
     control += split_lines("read_we_toggle", edge_time(11) + 10.0, edge_time(12) + 10.0, pins)
-    levels = [".include $ROOT/spice/{level}.spice".replace("{level}", level) for level in ("control", "rowdec", "column")]
+    levels = [line for line in MACRO_LEVELS if "subdra" not in line]
     return deck("Subdra energy bench: reads of all-discharge and all-hold words on the whole macro",
                 cycles, control, extra_saves=RAIL_SAVES + split_saves(pins), step=0.1,
                 circuit=levels + [""] + circuit,
