@@ -475,6 +475,46 @@ wordline rail draws 0.18 uA and the cell supplies 0.07 uA (all zeros). Most of t
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
 
+Data retention voltage
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make retention`` finds the lowest VCC at which every cell of the whole macro keeps a
+checkerboard, and then its inverse, through 10 us in retention (CE low, the clock
+stopped, BOOST_OFF high, the wordlines low), with VBOOST at its nominal level. VCC
+steps down from 0.60 V, first in 50 mV and then in 10 mV steps below the last level
+that held, ramping down and back up over 200 ns around each 10 us hold and recovering
+for 1 us at the corner's VCC before the next. A cell counts as lost once its two
+storage nodes cross. The current is the mean over the last 2 us of the hold at the
+retention voltage. Runs of ``signoff sim signoff/subdra.toml retention`` (extracted
+column and row decoder, the rest schematic, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Retention voltage
+     - Cell supply there
+     - Current there (VCC, VBOOST)
+   * - ff_hot (VCC 1.8 V)
+     - 0.32 V
+     - 0.321 V
+     - 0.147 uA, 0.034 uA
+   * - fs_hot (VCC 1.8 V)
+     - 0.19 V
+     - 0.202 V
+     - 0.031 uA, 0.037 uA
+   * - sf_cold
+     - held at 0 V
+     - 0.641 V
+     - -0.029 uA, 0.003 uA
+
+Both patterns gave the same voltage at each corner. At sf_cold every cell held with
+VCC at 0 V, because the cell supply's VCC switch stops conducting once VCS is a PMOS
+threshold above VCC and nothing discharges VCS further within 10 us when cold. The
+figure is therefore the macro's, not the bare cell's, and a longer hold would lower
+VCS further. The runs at tt and ss_cold stopped in their fine search when the macro's
+SPICE level changed under them and are still to be repeated.
+
 Boost rail off mode
 -------------------
 

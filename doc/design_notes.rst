@@ -1798,3 +1798,13 @@ on a higher metal with more space to their neighbours, the drops to the shifter 
 latches shortened by placing each device under its line, and the slice made shorter.
 The energy's margin for the control corner and the assembly is a matter for the design
 as a whole, since the wiring seen so far is several times the estimates.
+
+CI run time with the row decoder drawn
+--------------------------------------
+
+The ``.ci/run`` that first listed the drawn row decoder took 463.5 CPU-minutes and 75.8
+minutes of wall time. Its extraction (1,225 fF of wire in the block) made each deck
+that places it slower: the five ``array`` runs took 189 minutes
+against 127 and the ``write`` bench 54 against 26, while the ``read`` bench, which builds
+its row path from the leaves, stayed near its old time. The row decoder's own
+configuration adds 19 minutes.

@@ -61,10 +61,16 @@ and `signoff/rowdec.toml` those of the drawn blocks. The datasheet is `doc/datas
 ## Results
 
 Every macro figure below comes from benches that simulate the drawn column (16 cells,
-sense, supply switches and write driver) from its extraction, and the rest of the macro
-from its schematic (kit devices with junction areas, wire loads estimated from the kit's
-metal capacitance), unless its row names the model or the self-test's logic. Each is
-from the final `.ci/run` in a fresh clone and names its signoff bench and corner.
+sense, supply switches and write driver) and the drawn row decoder from their
+extraction, and the rest of the macro from its schematic (kit devices with junction
+areas, wire loads estimated from the kit's metal capacitance), unless its row names the
+model or the self-test's logic. Each is from the last fresh-clone `.ci/run`, which
+listed the row decoder for the first time, and names its signoff bench and corner;
+where the drawn row decoder moved a figure, the figure with its estimated wires (the
+`.ci/run` before) follows in brackets. That run missed one figure: the energy deck had
+no include for the bit slice's SPICE level, which the macro now places, so
+`read_energy` gave no value. With the include, `signoff sim signoff/subdra.toml energy
+--corner tt` on the same design gives the figure in its row.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -74,9 +80,9 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 | read_delay | at most 6 ns | 4.84 ns at ss and 125 C, the worst of five corners at -40 C and 125 C (4.41 ns at ss_cold, 2.81 ns at ff and -40 C) | `read`, every corner at both temperatures, VCC 1.35 V |
 | read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.46 ns at -40 C, 4.76 ns to 4.92 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V with boost, 1.33 V to 1.34 V with the boost held off), periphery 25.1 % to 25.7 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
-| write_settle | at most 10 ns | 2.99 ns to 3.41 ns over 10 samples, every write with a 6 ns or 10 ns high phase | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
+| write_settle | at most 10 ns | 3.41 ns to 3.94 ns over 10 samples, every write with a 6 ns or 10 ns high phase (2.99 ns to 3.41 ns) | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
 | read_energy | at most 5 pJ | 4.25 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.67 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
-| retention_leakage (stretch) | at most 2 uA | 0.75 uA (0.73 uA from VCC, 0.02 uA from VBOOST), met | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| retention_leakage (stretch) | at most 2 uA | 0.98 uA, met (0.75 uA) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
 | rail_off_mode_retained, rail_off_transition_retained, lost_boost_retained (own rows) | 2 bits each | 2 bits in each case at all three corners: RAIL_OFF high with VBOOST at 0 V and still up, and VBOOST lost with RAIL_OFF low, each held 20 us | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | power_up_vcc_first, power_up_boost_first, power_up_together (own rows) | 2 bits each | 2 bits, the first write and read after each order of power-up, at all three corners | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | well_selector_startup (own row) | at most 1 us | 0 ns: VNW within 50 mV of the higher rail by the end of every ramp | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
@@ -84,8 +90,8 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 | rail_off_cell_supply, rail_off_wordline_rail (own rows) | at most 20 mV | VCS at most 0.022 mV and VWL at most 0.007 mV below VCC | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | rail_off_wordlines_low (own row) | at most 0.1 V | 0.77 mV | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | well_rail_boost_off (own row) | at most 50 mV | 0.014 mV of VNW below VBOOST with BOOST_OFF high | `leakage`, ff_hot, VCC 1.35 V |
-| rail_off_retention (own row) | at most 2 uA | 0.78 uA in the mode with VBOOST at 0 V | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
-| rail_off_retention_open (own row) | at most 2 uA | 1.15 uA in the mode with VBOOST open (it floats at 0.89 V) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| rail_off_retention (own row) | at most 2 uA | 1.01 uA in the mode with VBOOST at 0 V (0.78 uA) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| rail_off_retention_open (own row) | at most 2 uA | 1.39 uA in the mode with VBOOST open (1.15 uA) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
 | column_read_mismatch (column) | at most 4.5 ns | 3.25 ns to 3.45 ns over 10 samples, RWL to the sense output | `column_mismatch`, extracted column alone, ss_cold, VCC 1.35 V |
 | model_read_delay | within 15 % | 0.52 % to 1.41 % (model against transistors, each corner's supply and 1.35 V) | `model`, every corner |
 | model_read_access (own row) | at most 6 ns | 4.39 ns, the model's read delay | `model`, ss_cold |
@@ -99,8 +105,10 @@ from the final `.ci/run` in a fresh clone and names its signoff bench and corner
 The array bench writes the checkerboard with a 6 ns high phase and its inverse with a
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
 1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
-also splits the retention current: the wordline rail draws 0.18 uA, the cell supplies
-0.07 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.47 uA (all zeros stored). The energy bench splits
+also splits the retention current: the wordline rail draws 0.15 uA, the cell supplies
+0.07 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.73 uA (all zeros stored). With
+the estimated row decoder the rest of VCC drew 0.47 uA; the drawn row decoder's gates
+on VCC are the change, and which of their devices leaks more is not traced yet. The energy bench splits
 its read by block (datasheet). The design notes (`doc/design_notes.rst`) keep every
 design step with its figures, among them the three leakage attempts that took the
 retention current from 28.3 uA, the two-device keeper that took the hot read from
@@ -119,9 +127,10 @@ boosted VMIN 110 mV lower with a read stack four times wider (1.12 V against 1.2
 mismatch).
 
 The pending list `signoff/pending` names every row and part that is not met, with its
-reason and its best figure. It holds the straps' IR drop and the drawn macro with its
-LEF (not built yet, only the column is drawn), the CI run's CPU budget (Run time,
-below), and one miss of `boost_rail_off` at a crossing outside CI: at ss, -40 C and VCC
+reason and its best figure. It holds the control corner, the assembled macro with its
+LEF and the straps' IR drop (not built yet), the bit slice's place in the macro's
+configuration (its extraction takes the read energy over 5 pJ), the CI run's CPU
+budget (Run time, below), and one miss of `boost_rail_off` at a crossing outside CI: at ss, -40 C and VCC
 1.8 V a stored 1 flipped as VBOOST came back with RAIL_OFF low (`doc/crossings.rst`,
 design notes).
 
@@ -194,43 +203,46 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 
 ## Run time
 
-The final `.ci/run` ran in a fresh clone with an empty HOME on eight cores
-(`signoff -j 7`), under `/usr/bin/time -v`. It exited 0 after 57.8 minutes of wall
-time and 314.6 CPU-minutes (18,657 s user and 222 s system), and no process went
-above 2.65 GiB (2,781,204 kB of resident memory). 302 tests passed, and both configurations ended SIGNOFF PASS (column and
-subdra). That is over the budget of 200 CPU-minutes, which stays in the pending list:
-the design before the well rail took 134.7 CPU-minutes in its own final run on another
-machine, and its `write` bench, run side by side with this design's on this machine,
-took 1,518 s of CPU against 1,628 s (+7 %), where that run's table gave it 9.0 minutes.
-The machine of this run is therefore about 2.8 times slower on the same decks, and the
-new benches add about 25 minutes (design notes, "CI run time against its budget").
+The last `.ci/run` ran in a fresh clone with an empty HOME on eight cores
+(`signoff -j 7`), under `/usr/bin/time -v`. It took 75.8 minutes of wall time and
+463.5 CPU-minutes (27,457 s user and 355 s system), and no process went above 3.11 GiB
+(3,259,776 kB of resident memory). 314 tests passed, `bit_io`, `column` and `rowdec`
+ended SIGNOFF PASS, and `subdra` met 33 of its 34 rows and all four faults but ended
+SIGNOFF FAIL, since `read_energy` gave no value (Results, above); it exited 1. The run
+before, with the row decoder's estimated wires, took 314.6 CPU-minutes. The drawn row
+decoder's extraction made every deck that places it slower (the five `array` runs 189
+minutes against 127, `write` 54 against 26), and its own configuration adds 19 minutes.
+Both are over the budget of 200 CPU-minutes, which stays in the pending list (design
+notes, "CI run time against its budget" and "CI run time with the row decoder drawn").
 
-Every simulation that CI runs is listed below with its minutes, as
+Every simulation that CI ran is listed below with its minutes, as
 `scripts/run_times.py` printed them in that run. Each ngspice run is single-threaded
 and CI never runs more jobs than cores, so a run's wall time bounds its CPU time.
 
 | Configuration | Bench or fault | Runs | Minutes |
 |---|---|---|---|
-| column | `column_mismatch` | 10 | 1.3 |
-| subdra | `array` (five corners) | 5 | 127.0 |
-| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 24.5 |
-| subdra | `write` (10 samples) | 10 | 26.4 |
-| subdra | `model` (five corners; energy fit at tt) | 185 | 41.1 |
-| subdra | `vmin` (5 samples) | 90 | 21.4 |
-| subdra | `leakage` (four states, all ones and all zeros) | 1 | 24.9 |
-| subdra | `segment` | 1 | 12.7 |
-| subdra | `energy` | 1 | 10.2 |
-| subdra | `boost_rail_off` (ss_cold, ff_hot, fs_hot) | 3 | 6.7 |
-| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 5.2 |
-| subdra | `bist` | 36 | 4.0 |
-| subdra | fault `read_enable_driver_long` | 10 | 3.2 |
-| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 3.2 |
-| subdra | fault `precharge_pullup_narrow` | 35 | 4.4 |
-| subdra | fault `march_down_skips_word_zero` | 36 | 4.1 |
-| all | | 466 | 320.2 |
+| bit_io | `bit_io_read` (10 samples) | 10 | 0.7 |
+| column | `column_mismatch` | 10 | 1.2 |
+| rowdec | `rowdec_path` (10 samples) | 10 | 18.6 |
+| subdra | `array` (five corners) | 5 | 189.2 |
+| subdra | `model` (five corners; energy fit at tt) | 185 | 61.7 |
+| subdra | `write` (10 samples) | 10 | 54.3 |
+| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 30.7 |
+| subdra | `leakage` (four states, all ones and all zeros) | 1 | 27.8 |
+| subdra | `vmin` (5 samples) | 90 | 26.4 |
+| subdra | `segment` | 1 | 19.8 |
+| subdra | `boost_rail_off` (ss_cold, ff_hot, fs_hot) | 3 | 11.0 |
+| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 7.1 |
+| subdra | `bist` | 36 | 5.6 |
+| subdra | `energy` (stopped at its start, see above) | 1 | 0.3 |
+| subdra | fault `read_enable_driver_long` | 10 | 4.0 |
+| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 4.3 |
+| subdra | fault `precharge_pullup_narrow` | 35 | 5.4 |
+| subdra | fault `march_down_skips_word_zero` | 36 | 5.1 |
+| all | | 486 | 473.2 |
 
 The rest of the CPU time is the tests, the netlists, the layout, DRC, LVS and
-extraction of the column, and the `flow`. Reading and setting up one whole-macro deck
+extraction of the drawn blocks, and the `flow`. Reading and setting up one whole-macro deck
 takes about 4.5 minutes of each such run on this machine (design notes, "Leakage bench
 past its time-out").
 
