@@ -408,17 +408,17 @@ Energy and leakage
      - Bench, corner
    * - Read energy, both rails, one clock period
      - 5 pJ
-     - 4.25 pJ (read after a write, from the write's falling edge); 2.74 pJ (all
-       bits discharging after a read); 2.08 pJ (all bits holding after a read)
-     - ``energy``, tt, VCC 1.35 V, 50 MHz
+     - 4.51 pJ (read after a write, from the write's falling edge); 3.03 pJ (all
+       bits discharging after a read); 2.34 pJ (all bits holding after a read)
+     - ``energy``, tt, VCC 1.35 V, 50 MHz (``signoff sim`` on the final design)
    * - Read energy with WE pulsed in the low phase before it
      - none
-     - 6.67 pJ
-     - ``energy``, tt, VCC 1.35 V
+     - 5.78 pJ
+     - ``energy``, tt, VCC 1.35 V (``signoff sim`` on the final design)
    * - Retention current, boost off, clock stopped (stretch)
      - 2 uA
-     - 0.75 uA (VCC 0.73 uA, VBOOST 0.02 uA), met
-     - ``leakage``, ff_hot, VCC 1.35 V
+     - 0.98 uA (VCC 0.96 uA, VBOOST 0.02 uA), met
+     - ``leakage``, ff_hot, VCC 1.35 V (last ``.ci/run``)
 
 The read energy holds for inputs that change once a cycle, on the falling edge, as the
 self-test drives them. It is the worst of four windows of one clock period, and the
@@ -431,44 +431,43 @@ split shifters and the well selector (2.09 pJ against 0.75 pJ) and the control
 (1.06 pJ against 0.62 pJ).
 
 The ``energy`` bench splits the locked window by block through supply meters, and the
-parts add up to the rail totals (final ``.ci/run``, tt):
+parts add up to the rail totals (``signoff sim signoff/subdra.toml energy --corner tt``
+on the final design, extracted column and row decoder):
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Energy
+   * - Bit slices (split shifters, data and output latches, Q and the load's gate)
+     - 1.24 pJ
    * - Cell supplies, through both supply switches
      - 1.11 pJ
-   * - Output latches, with Q and the load's gate
-     - 0.74 pJ
    * - Control (clocks, PRE_N, latch enables, mode select, latches)
-     - 0.62 pJ
-   * - Split shifters of the 16 columns
-     - 0.44 pJ
+     - 0.63 pJ
+   * - REN's driver
+     - 0.40 pJ
+   * - Wordline rail, its switch and shifter, and the read wordlines
+     - 0.34 pJ
    * - Well selector (VNW and its stages)
      - 0.31 pJ
    * - Sense, bitlines and write drivers
-     - 0.28 pJ
-   * - REN's driver
-     - 0.28 pJ
-   * - Read wordline pull-ups
-     - 0.19 pJ
-   * - Data latches
-     - 0.12 pJ
+     - 0.29 pJ
    * - Row decoder
-     - 0.11 pJ
-   * - Wordline rail, its switch and shifter
-     - 0.07 pJ
+     - 0.22 pJ
    * - Output loads' own supply
-     - -0.03 pJ
+     - -0.01 pJ
    * - VCC, VBOOST
-     - 2.15 pJ, 2.10 pJ
+     - 2.33 pJ, 2.18 pJ
+
+The drawn row decoder's wires added 0.26 pJ to the 4.25 pJ of the estimates (design
+notes, "Read energy with the row decoder drawn"). Its extraction renumbers the read
+wordline pull-ups, so the wordline rail's part now holds the read wordlines.
 
 The data latches stay shut in a low phase ahead of a read, so a read does not flip
 them and the write drivers behind them. That took the figure from 4.77 pJ to 4.15 pJ
 before the well rail (design notes). With the well selector, and the split shifters'
-output stages on VNW, the final ``.ci/run`` gives 4.25 pJ.
+output stages on VNW, it was 4.25 pJ with the estimated row decoder.
 
 The retention current is the worse of all ones and all zeros stored. Of it, the
 wordline rail draws 0.18 uA and the cell supplies 0.07 uA (all zeros). Most of the rest is the

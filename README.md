@@ -81,7 +81,7 @@ no include for the bit slice's SPICE level, which the macro now places, so
 | read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.46 ns at -40 C, 4.76 ns to 4.92 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V with boost, 1.33 V to 1.34 V with the boost held off), periphery 25.1 % to 25.7 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
 | write_settle | at most 10 ns | 3.41 ns to 3.94 ns over 10 samples, every write with a 6 ns or 10 ns high phase (2.99 ns to 3.41 ns) | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.25 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 6.67 pJ with WE pulsed in the low phase before it | `energy`, tt, VCC 1.35 V |
+| read_energy | at most 5 pJ | 4.51 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 5.78 pJ with WE pulsed in the low phase before it (4.25 pJ and 6.67 pJ) | `energy`, tt, VCC 1.35 V, by `signoff sim` on the final design (the `.ci/run` gave no value, see above) |
 | retention_leakage (stretch) | at most 2 uA | 0.98 uA, met (0.75 uA) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
 | rail_off_mode_retained, rail_off_transition_retained, lost_boost_retained (own rows) | 2 bits each | 2 bits in each case at all three corners: RAIL_OFF high with VBOOST at 0 V and still up, and VBOOST lost with RAIL_OFF low, each held 20 us | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | power_up_vcc_first, power_up_boost_first, power_up_together (own rows) | 2 bits each | 2 bits, the first write and read after each order of power-up, at all three corners | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
