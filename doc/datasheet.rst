@@ -248,7 +248,8 @@ Timing and function
      - ``read``, VCC 1.35 V
    * - Write, CLK to 90 % of the rail
      - 10 ns
-     - 2.99 ns to 3.41 ns over 10 samples, 6 ns and 10 ns high phases
+     - 3.41 ns to 3.94 ns over 10 samples, 6 ns and 10 ns high phases (last
+       ``.ci/run``, drawn row decoder)
      - ``write``, ss_cold, VCC 1.35 V
    * - Checkerboard and inverse, whole macro
      - 512 bits
@@ -557,21 +558,24 @@ stored (``leakage``, whole macro):
      - VBOOST
      - Together
    * - BOOST_OFF high, RAIL_OFF low (normal retention)
-     - 0.73 uA
+     - 0.96 uA
      - 0.02 uA
-     - 0.75 uA
+     - 0.98 uA
    * - RAIL_OFF high, VBOOST still up (transition)
-     - 0.72 uA
+     - 0.94 uA
      - 0.12 uA
-     - 0.84 uA
+     - 1.06 uA
    * - RAIL_OFF high, VBOOST at 0 V
-     - 0.78 uA
+     - 1.01 uA
      - -0.008 uA
-     - 0.78 uA
+     - 1.01 uA
    * - RAIL_OFF high, VBOOST open
-     - 1.15 uA
+     - 1.39 uA
      - 0 (floats at 0.89 V)
-     - 1.15 uA
+     - 1.39 uA
+
+The figures are the worse of all ones and all zeros in the last ``.ci/run``, with the
+drawn row decoder, which raised each by about 0.23 uA on VCC.
 
 A negative VBOOST current flows into the rail held at 0 V, and the total then counts
 VCC alone. The mode's aim is 2 uA or less.
