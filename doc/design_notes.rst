@@ -1808,3 +1808,19 @@ that places it slower: the five ``array`` runs took 189 minutes
 against 127 and the ``write`` bench 54 against 26, while the ``read`` bench, which builds
 its row path from the leaves, stayed near its old time. The row decoder's own
 configuration adds 19 minutes.
+
+Retention bench's first runs
+----------------------------
+
+The first run of ``make retention`` at tt started its staircase at 1.00 V and stopped
+at 0.10 V with every cell held, so the search found no failing level. The staircase now
+runs from 0.60 V to 0 V, and a pattern that holds at 0 V is a result (sf_cold does,
+with VCS left at 0.64 V by its VCC switch). The next runs refused their own output: a
+measure that found a crossing printed its value under the same name that the bench
+echoed, and the bench rejects a figure printed twice, so the flip times are now
+measured under other names. In that same batch the fine searches at tt and ss_cold
+failed on an unknown ``bit_io``, because the macro's SPICE level was changed to place
+the bit slice while they ran, after the bench had taken its list of included files.
+Those two corners are still to be run. One whole-macro run beside four retention runs
+and another bench was stopped by the kernel's out-of-memory killer at about 3.2 GB,
+so the make target runs two corners at a time with nothing else beside it.
