@@ -19,8 +19,9 @@ Where the figures come from
      - extracted layout (capacitance only), in every bench
    * - Row decoder (predecoders, row NAND gates, wordline drivers)
      - extracted layout (capacitance only), in the whole-macro benches and ``write``;
-       the read, VMIN and model benches build their row path from its leaves'
-       schematics
+       the read, VMIN, model and ``boost_rail_off`` benches build their row path from
+       its leaves' schematics, and the model's whole-macro energy run simulates its
+       SPICE level with the estimated wires
    * - Bit slices (input latch, split shifter, output latch of each bit)
      - drawn and signed off alone; the macro's benches simulate their schematic,
        since their extraction takes the read energy over 5 pJ (section "Layout")
@@ -172,6 +173,17 @@ clock edge. The ``array`` bench drives them with wrong values outside that windo
      - 6 ns at most
    * - Q held after the next read's rising edge
      - 0.37 ns at least, VCC 1.35 V to 1.8 V (ff, 1.8 V)
+
+Every figure in this datasheet holds with each Q driving one ``sky130_fd_sc_hd__inv_1``
+and 10 fF of wire, the load of every bench. A heavier load adds its charge to the read
+energy and its delay to clock to Q. In the read that sets the read energy every Q
+rises, so each femtofarad more on every Q adds about 16 x 1 fF x (1.35 V)^2 = 29 fJ.
+The 0.49 pJ below the 5 pJ limit thus allows about 17 fF more on each Q, and a kit
+flop's D pin with 50 fF of wire on each Q takes the read energy over 5 pJ: the D pin of
+``sky130_fd_sc_hd__dfxtp_1`` is 1.68 fF against the inverter's 2.30 fF in the kit's
+typical Liberty, so each Q carries 39 fF more, which adds about 1.15 pJ to the 4.51 pJ
+(about 5.66 pJ).
+These are estimates from the load's charge at VCC; no bench has run another load.
 
 The output latch opens when the next read starts, while the bitline is still
 precharged, so Q drops to 0 until the new word arrives. The old word therefore holds
@@ -416,7 +428,7 @@ Energy and leakage
      - none
      - 5.78 pJ
      - ``energy``, tt, VCC 1.35 V (``signoff sim`` on the final design)
-   * - Retention current, boost off, clock stopped (stretch)
+   * - Retention current, boost off, clock stopped low (stretch)
      - 2 uA
      - 0.98 uA (VCC 0.96 uA, VBOOST 0.02 uA), met
      - ``leakage``, ff_hot, VCC 1.35 V (last ``.ci/run``)
@@ -470,7 +482,9 @@ them and the write drivers behind them. That took the figure from 4.77 pJ to 4.1
 before the well rail (design notes). With the well selector, and the split shifters'
 output stages on VNW, it was 4.25 pJ with the estimated row decoder.
 
-The retention current is the worse of all ones and all zeros stored. Of it, the
+The retention current is the worse of all ones and all zeros stored, with the clock
+stopped low. A clock stopped high draws more; the ``leakage`` bench does not run that
+state, so no figure is given for it. Of the current, the
 wordline rail draws 0.18 uA and the cell supplies 0.07 uA (all zeros). Most of the rest is the
 off PMOS of the periphery on VCC, lengthened or high-threshold wherever they are off
 in retention.
@@ -480,7 +494,7 @@ Data retention voltage
 
 ``make retention`` finds the lowest VCC at which every cell of the whole macro keeps a
 checkerboard, and then its inverse, through 10 us in retention (CE low, the clock
-stopped, BOOST_OFF high, the wordlines low), with VBOOST at its nominal level. VCC
+stopped low, BOOST_OFF high, the wordlines low), with VBOOST at its nominal level. VCC
 steps down from 0.60 V, first in 50 mV and then in 10 mV steps below the last level
 that held, ramping down and back up over 200 ns around each 10 us hold and recovering
 for 1 us at the corner's VCC before the next. A cell counts as lost once its two
@@ -547,8 +561,8 @@ RAIL_OFF falls, VNW is within 50 mV and the wordline rail within 20 mV of VBOOST
 15.7 ns at ss_cold and 8.7 ns at ff_hot (``boost_rail_off``). An access in the mode or
 inside the wake-up time is not defined, and the model refuses it.
 
-Retention current at ff, 125 C and VCC 1.35 V, the worse of all ones and all zeros
-stored (``leakage``, whole macro):
+Retention current at ff, 125 C and VCC 1.35 V with the clock stopped low, the worse of
+all ones and all zeros stored (``leakage``, whole macro):
 
 .. list-table::
    :header-rows: 1

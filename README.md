@@ -61,11 +61,16 @@ and `signoff/rowdec.toml` those of the drawn blocks. The datasheet is `doc/datas
 ## Results
 
 Every macro figure below comes from benches that simulate the drawn column (16 cells,
-sense, supply switches and write driver) and the drawn row decoder from their
-extraction, and the rest of the macro from its schematic (kit devices with junction
-areas, wire loads estimated from the kit's metal capacitance), unless its row names the
-model or the self-test's logic. Each is from the last fresh-clone `.ci/run`, which
-listed the row decoder for the first time, and names its signoff bench and corner;
+sense, supply switches and write driver) from its extraction and the rest of the macro
+from its schematic (kit devices with junction areas, wire loads estimated from the
+kit's metal capacitance), unless its row names the model or the self-test's logic. The
+whole-macro benches and `write` simulate the drawn row decoder from its extraction too.
+The `read`, `vmin`, `model` and `boost_rail_off` rows are the exceptions: as the
+datasheet's table "Where the figures come from" says, those benches build their row path
+from its leaves' schematics with lumped loads, and the model's energy fit runs the row
+decoder's SPICE level with its estimated wires, so the drawn row decoder's wires are not
+in those rows. Each figure is from the last fresh-clone `.ci/run`, which listed the row
+decoder for the first time, and names its signoff bench and corner;
 where the drawn row decoder moved a figure, the figure with its estimated wires (the
 `.ci/run` before) follows in brackets. That run missed one figure: the energy deck had
 no include for the bit slice's SPICE level, which the macro now places, so
@@ -81,8 +86,8 @@ no include for the bit slice's SPICE level, which the macro now places, so
 | read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.46 ns at -40 C, 4.76 ns to 4.92 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V with boost, 1.33 V to 1.34 V with the boost held off), periphery 25.1 % to 25.7 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
 | write_settle | at most 10 ns | 3.41 ns to 3.94 ns over 10 samples, every write with a 6 ns or 10 ns high phase (2.99 ns to 3.41 ns) | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.51 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 5.78 pJ with WE pulsed in the low phase before it (4.25 pJ and 6.67 pJ) | `energy`, tt, VCC 1.35 V, by `signoff sim` on the final design (the `.ci/run` gave no value, see above) |
-| retention_leakage (stretch) | at most 2 uA | 0.98 uA, met (0.75 uA) | `leakage`, ff_hot, VCC 1.35 V, the worse of all ones and all zeros |
+| read_energy | at most 5 pJ | 4.51 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 5.78 pJ with WE pulsed in the low phase before it (4.25 pJ and 6.67 pJ) | `energy`, tt, VCC 1.35 V, each Q driving one `sky130_fd_sc_hd__inv_1` and 10 fF of wire (a heavier load adds its charge, datasheet), by `signoff sim` on the final design (the `.ci/run` gave no value, see above) |
+| retention_leakage (stretch) | at most 2 uA | 0.98 uA, met (0.75 uA) | `leakage`, ff_hot, VCC 1.35 V, clock stopped low, the worse of all ones and all zeros |
 | rail_off_mode_retained, rail_off_transition_retained, lost_boost_retained (own rows) | 2 bits each | 2 bits in each case at all three corners: RAIL_OFF high with VBOOST at 0 V and still up, and VBOOST lost with RAIL_OFF low, each held 20 us | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | power_up_vcc_first, power_up_boost_first, power_up_together (own rows) | 2 bits each | 2 bits, the first write and read after each order of power-up, at all three corners | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | well_selector_startup (own row) | at most 1 us | 0 ns: VNW within 50 mV of the higher rail by the end of every ramp | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
@@ -105,8 +110,9 @@ no include for the bit slice's SPICE level, which the macro now places, so
 The array bench writes the checkerboard with a 6 ns high phase and its inverse with a
 10 ns high phase, and drives every input with wrong values except from 4 ns before to
 1 ns after each rising edge. Every bench starts with every cell preset. The leakage bench
-also splits the retention current: the wordline rail draws 0.15 uA, the cell supplies
-0.07 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.73 uA (all zeros stored). With
+stops the clock low in each of its states; a clock stopped high draws more, and no
+bench runs that state. It also splits the retention current: the wordline rail draws
+0.15 uA, the cell supplies 0.07 uA, the rest of VBOOST 0.02 uA and the rest of VCC 0.73 uA (all zeros stored). With
 the estimated row decoder the rest of VCC drew 0.47 uA; the drawn row decoder's gates
 on VCC are the change, and which of their devices leaks more is not traced yet. The energy bench splits
 its read by block (datasheet). The design notes (`doc/design_notes.rst`) keep every
