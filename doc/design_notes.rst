@@ -1809,6 +1809,14 @@ against 127 and the ``write`` bench 54 against 26, while the ``read`` bench, whi
 its row path from the leaves, stayed near its old time. The row decoder's own
 configuration adds 19 minutes.
 
+The next fresh-clone ``.ci/run``, on the same design with the energy deck's include of
+the bit slice added, took 224.6 CPU-minutes and 36.0 minutes of wall time, every
+configuration SIGNOFF PASS. Its decks ran 1.9 to 2.8 times faster than in the run
+above (``array`` 93.5 minutes against 189.2, ``write`` 29.0 against 54.3, ``model``
+21.9 against 61.7, ``rowdec_path`` 10.5 against 18.6) and gave the same figures, so
+the machine or its load, not the design, made that difference. It is still 24.6
+CPU-minutes over the budget.
+
 Retention bench's first runs
 ----------------------------
 

@@ -69,13 +69,10 @@ The `read`, `vmin`, `model` and `boost_rail_off` rows are the exceptions: as the
 datasheet's table "Where the figures come from" says, those benches build their row path
 from its leaves' schematics with lumped loads, and the model's energy fit runs the row
 decoder's SPICE level with its estimated wires, so the drawn row decoder's wires are not
-in those rows. Each figure is from the last fresh-clone `.ci/run`, which listed the row
-decoder for the first time, and names its signoff bench and corner;
-where the drawn row decoder moved a figure, the figure with its estimated wires (the
-`.ci/run` before) follows in brackets. That run missed one figure: the energy deck had
-no include for the bit slice's SPICE level, which the macro now places, so
-`read_energy` gave no value. With the include, `signoff sim signoff/subdra.toml energy
---corner tt` on the same design gives the figure in its row.
+in those rows. Each figure is from the last fresh-clone `.ci/run` (Run time, below) and
+names its signoff bench and corner; where the drawn row decoder moved a figure, the
+figure with its estimated wires (the last `.ci/run` before the row decoder was drawn)
+follows in brackets.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -86,7 +83,7 @@ no include for the bit slice's SPICE level, which the macro now places, so
 | read_delay_mismatch (own row) | at most 6 ns | 4.31 ns to 4.46 ns at -40 C, 4.76 ns to 4.92 ns at 125 C, over 10 samples | `read`, ss at both temperatures, VCC 1.35 V, 10 fixed-seed samples |
 | vmin_gain | at least 80 mV | 100 mV to 110 mV over 5 samples (VMIN 1.23 V with boost, 1.33 V to 1.34 V with the boost held off), periphery 25.1 % to 25.7 % of the access at the boosted VMIN | `vmin`, ss_cold, 5 fixed-seed samples |
 | write_settle | at most 10 ns | 3.41 ns to 3.94 ns over 10 samples, every write with a 6 ns or 10 ns high phase (2.99 ns to 3.41 ns) | `write`, ss_cold, VCC 1.35 V, 10 fixed-seed samples |
-| read_energy | at most 5 pJ | 4.51 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 5.78 pJ with WE pulsed in the low phase before it (4.25 pJ and 6.67 pJ) | `energy`, tt, VCC 1.35 V, each Q driving one `sky130_fd_sc_hd__inv_1` and 10 fF of wire (a heavier load adds its charge, datasheet), by `signoff sim` on the final design (the `.ci/run` gave no value, see above) |
+| read_energy | at most 5 pJ | 4.51 pJ (a read after a write, from the write's falling edge, with the cell supplies rising); 5.78 pJ with WE pulsed in the low phase before it (4.25 pJ and 6.67 pJ) | `energy`, tt, VCC 1.35 V, each Q driving one `sky130_fd_sc_hd__inv_1` and 10 fF of wire (a heavier load adds its charge, datasheet) |
 | retention_leakage (stretch) | at most 2 uA | 0.98 uA, met (0.75 uA) | `leakage`, ff_hot, VCC 1.35 V, clock stopped low, the worse of all ones and all zeros |
 | rail_off_mode_retained, rail_off_transition_retained, lost_boost_retained (own rows) | 2 bits each | 2 bits in each case at all three corners: RAIL_OFF high with VBOOST at 0 V and still up, and VBOOST lost with RAIL_OFF low, each held 20 us | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
 | power_up_vcc_first, power_up_boost_first, power_up_together (own rows) | 2 bits each | 2 bits, the first write and read after each order of power-up, at all three corners | `boost_rail_off`, ss_cold, ff_hot, fs_hot |
@@ -209,17 +206,19 @@ runs `signoff run` on every configuration in `signoff/` with one job per core an
 
 ## Run time
 
-The last `.ci/run` ran in a fresh clone with an empty HOME on eight cores
-(`signoff -j 7`), under `/usr/bin/time -v`. It took 75.8 minutes of wall time and
-463.5 CPU-minutes (27,457 s user and 355 s system), and no process went above 3.11 GiB
-(3,259,776 kB of resident memory). 314 tests passed, `bit_io`, `column` and `rowdec`
-ended SIGNOFF PASS, and `subdra` met 33 of its 34 rows and all four faults but ended
-SIGNOFF FAIL, since `read_energy` gave no value (Results, above); it exited 1. The run
-before, with the row decoder's estimated wires, took 314.6 CPU-minutes. The drawn row
-decoder's extraction made every deck that places it slower (the five `array` runs 189
-minutes against 127, `write` 54 against 26), and its own configuration adds 19 minutes.
-Both are over the budget of 200 CPU-minutes, which stays in the pending list (design
-notes, "CI run time against its budget" and "CI run time with the row decoder drawn").
+The last `.ci/run` ran on the design of this tree, in a fresh clone with an empty HOME, on eight cores
+(`signoff -j 7`), under `/usr/bin/time -v`. It took 36.0 minutes of wall time and
+224.6 CPU-minutes (13,198 s user and 278 s system), and no process went above 3.11 GiB
+(3,259,444 kB of resident memory). 314 tests passed, and `bit_io`, `column`, `rowdec`
+and `subdra` (34 of 34 rows, 4 of 4 faults) ended SIGNOFF PASS; it exited 0. The
+`.ci/run` before it, on the same design but for the energy deck's missing include of
+the bit slice, took 463.5 CPU-minutes and 75.8 minutes of wall time: it ran the same
+decks 1.9 to 2.8 times slower (the five `array` runs 189.2 minutes against 93.5,
+`model` 61.7 against 21.9), so that difference is not the design's. The drawn row
+decoder's extraction makes every deck that places it slower than its estimated wires
+did (design notes, "CI run time with the row decoder drawn"). The run is over the
+budget of 200 CPU-minutes, which stays in the pending list (design notes, "CI run time
+against its budget").
 
 Every simulation that CI ran is listed below with its minutes, as
 `scripts/run_times.py` printed them in that run. Each ngspice run is single-threaded
@@ -227,25 +226,25 @@ and CI never runs more jobs than cores, so a run's wall time bounds its CPU time
 
 | Configuration | Bench or fault | Runs | Minutes |
 |---|---|---|---|
-| bit_io | `bit_io_read` (10 samples) | 10 | 0.7 |
-| column | `column_mismatch` | 10 | 1.2 |
-| rowdec | `rowdec_path` (10 samples) | 10 | 18.6 |
-| subdra | `array` (five corners) | 5 | 189.2 |
-| subdra | `model` (five corners; energy fit at tt) | 185 | 61.7 |
-| subdra | `write` (10 samples) | 10 | 54.3 |
-| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 30.7 |
-| subdra | `leakage` (four states, all ones and all zeros) | 1 | 27.8 |
-| subdra | `vmin` (5 samples) | 90 | 26.4 |
-| subdra | `segment` | 1 | 19.8 |
-| subdra | `boost_rail_off` (ss_cold, ff_hot, fs_hot) | 3 | 11.0 |
-| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 7.1 |
-| subdra | `bist` | 36 | 5.6 |
-| subdra | `energy` (stopped at its start, see above) | 1 | 0.3 |
-| subdra | fault `read_enable_driver_long` | 10 | 4.0 |
-| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 4.3 |
-| subdra | fault `precharge_pullup_narrow` | 35 | 5.4 |
-| subdra | fault `march_down_skips_word_zero` | 36 | 5.1 |
-| all | | 486 | 473.2 |
+| bit_io | `bit_io_read` (10 samples) | 10 | 0.6 |
+| column | `column_mismatch` | 10 | 0.9 |
+| rowdec | `rowdec_path` (10 samples) | 10 | 10.5 |
+| subdra | `array` (five corners) | 5 | 93.5 |
+| subdra | `write` (10 samples) | 10 | 29.0 |
+| subdra | `model` (five corners; energy fit at tt) | 185 | 21.9 |
+| subdra | `array_short` (ff_hot and fs_hot at 1.8 V, ss at 125 C) | 3 | 14.1 |
+| subdra | `vmin` (5 samples) | 90 | 10.8 |
+| subdra | `segment` | 1 | 9.3 |
+| subdra | `leakage` (four states, all ones and all zeros) | 1 | 8.2 |
+| subdra | `energy` | 1 | 7.6 |
+| subdra | `boost_rail_off` (ss_cold, ff_hot, fs_hot) | 3 | 2.9 |
+| subdra | `read` (five corners at two temperatures, 10 samples at two temperatures) | 30 | 2.9 |
+| subdra | `bist` | 36 | 2.4 |
+| subdra | fault `read_enable_driver_long` | 10 | 1.9 |
+| subdra | fault `wordline_pullup_gate_on_rail` | 10 | 2.0 |
+| subdra | fault `precharge_pullup_narrow` | 35 | 2.7 |
+| subdra | fault `march_down_skips_word_zero` | 36 | 2.6 |
+| all | | 486 | 223.5 |
 
 The rest of the CPU time is the tests, the netlists, the layout, DRC, LVS and
 extraction of the drawn blocks, and the `flow`. Reading and setting up one whole-macro deck
@@ -253,7 +252,7 @@ takes about 4.5 minutes of each such run on this machine (design notes, "Leakage
 past its time-out").
 
 One whole-macro `array` run (about 3,200 MOSFETs, 66 cycles) took 10 to 16 minutes on the
-earlier machine and about 25 minutes in this run.
+earlier machine and 18.7 minutes on average in this run (93.5 minutes for five).
 A 1 ns print step saved 2 % on `array`, and a 0.5 ns step on `write` moved its
 settling time by 1.6 %, so neither was taken. The 1.8 V and the hot rows run four words
 (`array_short`) instead of the whole array.
